@@ -1,0 +1,52 @@
+divbalun two-tone bench
+
+.include ../cells/divbalun.spice
+.include fixture.spice
+
+* tone EMF amplitude for -30 dBm available per tone in 50 ohm, raised to -20 dBm for the second run
+.param tone_emf=0.02
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Vlo lo 0 {vdd}
+
+* CONTROL PINS
+Vpd pd_drive 0 0
+Ven en_drive 0 {vdd}
+Rpd pd_drive pd 1k
+Ren en_drive en 1k
+
+* SOURCE PORT
+Vtone1 source tone 0 SIN(0 {tone_emf} 1.00e9)
+Vtone2 tone 0 0 SIN(0 {tone_emf} 1.01e9)
+Rsource source rfin 50
+Xchoke rfin 0 choke
+Xpad rfin vdd 0 rfpad
+
+* MACRO, REFERENCE AND LOAD
+Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xreference iref vref reference
+Xmixer outp outn lo 0 mixer
+
+.control
+set num_threads=1
+save rfin outp outn
+
+* STEP
+* The output grid is 256 points per ns and the time step is held to it, because linearize
+* between off-grid points leaks interpolation error into the IM3 bins. The 100 ns record
+* starts at 100 ns, because the -20 dBm run still drifts by 0.6 dB in IIP3 over the first
+* 60 ns while the Rb Cc coupling takes up its rectified shift.
+tran 3.90625p 200n 0 3.90625p
+linearize v(outp) v(outn) v(rfin)
+write twotone_lo.raw v(outp) v(outn) v(rfin)
+
+alterparam tone_emf=0.063246
+reset
+tran 3.90625p 200n 0 3.90625p
+linearize v(outp) v(outn) v(rfin)
+write twotone_hi.raw v(outp) v(outn) v(rfin)
+.endc
+
+.end

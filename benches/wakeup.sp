@@ -1,0 +1,45 @@
+divbalun wake-up bench
+
+.include ../cells/divbalun.spice
+.include fixture.spice
+
+* asleep = 1 holds power-down until t_release, asleep = 0 runs active throughout
+.param asleep=1 t_release=200n
+.param tone_emf=0.02
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Vlo lo 0 {vdd}
+
+* CONTROL PINS
+Vpd pd_drive 0 PWL(0 {asleep * vdd} {t_release} {asleep * vdd} {t_release + 200p} 0)
+Ven en_drive 0 PWL(0 {(1 - asleep) * vdd} {t_release} {(1 - asleep) * vdd} {t_release + 200p} {vdd})
+Rpd pd_drive pd 1k
+Ren en_drive en 1k
+
+* SOURCE PORT
+Vtone source 0 0 SIN(0 {tone_emf} 0.5e9)
+Rsource source rfin 50
+Xchoke rfin 0 choke
+Xpad rfin vdd 0 rfpad
+
+* MACRO, REFERENCE AND LOAD
+Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xreference iref vref reference
+Xmixer outp outn lo 0 mixer
+
+.control
+set num_threads=1
+save outp outn pd
+
+tran 20p 2.3u 0 20p
+write wakeup.raw v(outp) v(outn) v(pd)
+
+alterparam asleep=0
+reset
+tran 20p 300n 0 20p
+write wakeup_ref.raw v(outp) v(outn)
+.endc
+
+.end

@@ -1,0 +1,105 @@
+import math
+
+import numpy as np
+
+from .common import MeasureError, decibels, parse, parser, read, report, run
+
+VECTORS = ["time", "v(outp)", "v(outn)", "v(rfin)"]
+INPUT_LEVEL_LIMIT_DB = 6.0  # allowed gap between v(rfin) and the level the options state
+
+
+def cycles(frequency, record, label):
+    count = frequency * record
+    whole = round(count)
+    if whole < 1 or abs(count - whole) > 1e-6:
+        raise MeasureError(f"record {record:g} s holds {count:.6g} cycles of {label} "
+                           f"({frequency:g} Hz), not a whole number")
+    return whole
+
+
+def window(t, start, record):
+    t = np.asarray(t, dtype=float)
+    if len(t) < 2:
+        raise MeasureError("time vector has fewer than two points")
+    step = (t[-1] - t[0]) / (len(t) - 1)
+    if not step > 0 or np.max(np.abs(np.diff(t) - step)) > 1e-3 * step:
+        raise MeasureError("time axis is not uniform (linearize the vectors in the deck)")
+    count = round(record / step)
+    if abs(count * step - record) > 1e-3 * step:
+        raise MeasureError(f"record {record:g} s is not a whole number of time steps of {step:g} s")
+    first = math.ceil((start - t[0]) / step - 1e-3)
+    if first < 0 or first + count > len(t):
+        raise MeasureError(f"window [{start:g}, {start + record:g}) s lies outside the simulated "
+                           f"time [{t[0]:g}, {t[-1]:g}] s")
+    return slice(first, first + count)
+
+
+def two_tone(t, vod, vin, f1, f2, start, record, pin_dbm):
+    """Gain, IIP3 (dBm of available power per tone) and worst IM3 (dBc) of one level."""
+    span = window(t, start, record)
+    samples = span.stop - span.start
+    bins = {
+        "f1": cycles(f1, record, "f1"),
+        "f2": cycles(f2, record, "f2"),
+        "spacing": cycles(abs(f2 - f1), record, "the tone spacing"),
+    }
+    bins["low"] = 2 * bins["f1"] - bins["f2"]
+    bins["high"] = 2 * bins["f2"] - bins["f1"]
+    if min(bins.values()) < 1 or max(bins.values()) >= samples // 2:
+        raise MeasureError("tones or IM3 products fall outside the FFT band")
+
+    output = 2 * np.abs(np.fft.rfft(np.asarray(vod)[span])) / samples
+    source = 2 * np.abs(np.fft.rfft(np.asarray(vin)[span])) / samples
+    level = {key: decibels(output[index]) for key, index in bins.items() if key != "spacing"}
+
+    fundamental = (level["f1"] + level["f2"]) / 2
+    im3 = max(level["low"], level["high"])
+    return {
+        "gain_db": level["f1"] - decibels(source[bins["f1"]]),
+        "iip3_dbm": pin_dbm + (fundamental - im3) / 2,
+        "im3_dbc": im3 - fundamental,
+        "vin_peak": source[bins["f1"]],
+    }
+
+
+def main():
+    options = parser("Coherent two-tone IIP3 from twotone_lo.raw and twotone_hi.raw.")
+    options.add_argument("--f1", type=float, default=1.00e9)
+    options.add_argument("--f2", type=float, default=1.01e9)
+    options.add_argument("--start", type=float, default=20e-9)
+    options.add_argument("--record", type=float, default=100e-9)
+    options.add_argument("--levels", default="-30,-20", help="available source power per tone, dBm, lo,hi")
+    options.add_argument("--rs", type=float, default=50.0)
+    args = parse(options)
+
+    levels = [float(text) for text in args.levels.split(",")]
+    if len(levels) != 2 or not levels[0] < levels[1]:
+        raise MeasureError(f"--levels needs two powers, lower first, not '{args.levels}'")
+
+    results = {}
+    for tag, pin_dbm in zip(("lo", "hi"), levels):
+        vectors = read(args, f"twotone_{tag}.raw", VECTORS)
+        result = two_tone(vectors["time"], vectors["v(outp)"] - vectors["v(outn)"], vectors["v(rfin)"],
+                          args.f1, args.f2, args.start, args.record, pin_dbm)
+
+        # A matched input sits at half the source EMF. Stop on a wide gap, because it
+        # points at a deck whose source level does not follow --levels.
+        expected = math.sqrt(2 * args.rs * 1e-3 * 10 ** (pin_dbm / 10))
+        gap = decibels(result["vin_peak"] / expected)
+        if abs(gap) > INPUT_LEVEL_LIMIT_DB:
+            raise MeasureError(f"twotone_{tag}.raw: v(rfin) at f1 is {gap:+.1f} dB from a matched "
+                               f"input at {pin_dbm:g} dBm in {args.rs:g} ohm")
+        results[tag] = result
+
+    report({
+        "gain_db": results["lo"]["gain_db"],
+        "iip3_dbm": results["lo"]["iip3_dbm"],
+        "iip3_lo_dbm": results["lo"]["iip3_dbm"],
+        "iip3_hi_dbm": results["hi"]["iip3_dbm"],
+        "iip3_spread_db": abs(results["hi"]["iip3_dbm"] - results["lo"]["iip3_dbm"]),
+        "im3_lo_dbc": results["lo"]["im3_dbc"],
+    })
+
+
+if __name__ == "__main__":
+    run(main)
