@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings plots
+.PHONY: test typical signoff sweep pairless crossings
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,5 +23,3 @@ pairless:
 crossings:
 	$(PYTHON) design/crossings.py
 
-plots:
-	$(PYTHON) design/plots.py

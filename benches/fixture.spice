@@ -1,5 +1,3 @@
-* divbalun test fixture
-
 * RF CHOKE
 * 0402 wire-wound, 33 nH, Q = 40 at 1 GHz, self-resonance 3.5 GHz
 .subckt choke a b

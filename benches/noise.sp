@@ -64,14 +64,12 @@ print share_source_pct share_mcs_pct share_mcg_pct share_cascodes_pct share_mf_p
 print share_rl1_pct share_rl2_pct share_pair_pct share_other_pct
 
 * NOISE FIGURE OVER THE BAND
-* nf_max_db is left unprinted, so the row fails, when the source is not at 290 K
+* noise.raw is left unwritten, so the row fails, when the source is not at 290 K
 noise v(outp, outn) Vsource lin 211 0.4e9 2.5e9
 setplot previous
 let source_kelvin = noise1.source_kelvin
-let nf = db(inoise_spectrum / sqrt(4 * 1.380649e-23 * 290 * 50))
-let nf_max_db = vecmax(nf)
 if abs(source_kelvin - 290) < 0.1
-  print nf_max_db
+  write noise.raw inoise_spectrum
 else
   echo "source resistor noise at $&source_kelvin K, not 290 K"
 end

@@ -34,7 +34,7 @@ Xmixer outp outn lo 0 mixer
 
 .control
 set num_threads=1
-save vdd vref iref xdut.tail vdd#branch vpad#branch vref#branch vpin#branch
+save vdd vref iref outp outn xdut.tail vdd#branch vpad#branch vref#branch vpin#branch
 save @n.xreference.xout.nsg13_lv_pmos[vds] @n.xreference.xout.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xmcg.nsg13_lv_nmos[ids] @n.xdut.xcore.xmcg.nsg13_lv_nmos[vds] @n.xdut.xcore.xmcg.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xmcs.nsg13_lv_nmos[ids] @n.xdut.xcore.xmcs.nsg13_lv_nmos[vds] @n.xdut.xcore.xmcs.nsg13_lv_nmos[vdss]
@@ -74,6 +74,8 @@ meas tran mf_current_ma find mf_ma at=190n
 meas tran pair_current_ua find pair_ua at=190n
 meas tran footer_drop_mv find tail_mv at=190n
 meas tran reference_margin_mv find reference_margin at=190n
+meas tran outp_dc_v find v(outp) at=190n
+meas tran outn_dc_v find v(outn) at=190n
 
 * SATURATION MARGINS
 * switches and diode-connected devices are left out

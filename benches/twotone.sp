@@ -5,6 +5,7 @@ divbalun two-tone bench
 
 * tone EMF amplitude for -30 dBm available per tone in 50 ohm, raised to -20 dBm for the second run
 .param tone_emf=0.02
+.param en_level={vdd}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -13,7 +14,7 @@ Vlo lo 0 {vdd}
 
 * CONTROL PINS
 Vpd pd_drive 0 0
-Ven en_drive 0 {vdd}
+Ven en_drive 0 {en_level}
 Rpd pd_drive pd 1k
 Ren en_drive en 1k
 
@@ -47,6 +48,15 @@ reset
 tran 3.90625p 200n 0 3.90625p
 linearize v(outp) v(outn) v(rfin)
 write twotone_hi.raw v(outp) v(outn) v(rfin)
+
+* PAIR OFF
+* en low opens the footer, which takes the weak-inversion pair out at the lower tone level
+alterparam tone_emf=0.02
+alterparam en_level=0
+reset
+tran 3.90625p 200n 0 3.90625p
+linearize v(outp) v(outn) v(rfin)
+write twotone_pairoff.raw v(outp) v(outn) v(rfin)
 .endc
 
 .end

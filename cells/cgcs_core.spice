@@ -1,14 +1,12 @@
-* CG/CS core with cascodes and equal rsil loads
-
 .subckt cgcs_core rfin outp outn ncg ncs vb1 vb2 vdd vss
 
 * CG BRANCH
-XMCG ncg vb1 rfin vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u   ; 3.2 mA at gm/ID near 11
+XMCG ncg vb1 rfin vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u   ; 2.6 mA, narrower than MCS because it adds gmb and sees no Cc divider
 XMC2 outp vb2 ncg vss sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u   ; full width for VDS margin at 1.08 V
-XRL2 vdd outp vss rsil w=6u l=108.6u   ; 128 ohm, largest that keeps 50 mV headroom at slow_hot
+XRL2 vdd outp vss rsil w=6u l=108.6u   ; 128 ohm, NF at fast_hot against headroom at slow_hot
 
 * CS BRANCH
-XMCS ncs gcs vss vss sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+XMCS ncs gcs vss vss sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u   ; 3.3 mA at gm/ID near 11
 XMC1 outn vb2 ncs vss sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
 XRL1 vdd outn vss rsil w=6u l=108.6u
 XCc rfin gcs cap_cmim w=45u l=45u   ; 3 pF, over 20 times the MCS gate

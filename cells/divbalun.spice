@@ -1,5 +1,3 @@
-* divbalun top level
-
 .subckt divbalun rfin outp outn iref pd en vdd vss
 
 Xcore rfin outp outn ncg ncs vb1 vb2 vdd vss cgcs_core

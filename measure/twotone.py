@@ -70,14 +70,20 @@ def main():
     options.add_argument("--record", type=float, default=100e-9)
     options.add_argument("--levels", default="-30,-20", help="available source power per tone, dBm, lo,hi")
     options.add_argument("--rs", type=float, default=50.0)
+    options.add_argument("--pair-off", action="store_true",
+                         help="also read twotone_pairoff.raw, taken at the lower level with the pair off")
     args = parse(options)
 
     levels = [float(text) for text in args.levels.split(",")]
     if len(levels) != 2 or not levels[0] < levels[1]:
         raise MeasureError(f"--levels needs two powers, lower first, not '{args.levels}'")
 
+    runs = [("lo", levels[0]), ("hi", levels[1])]
+    if args.pair_off:
+        runs.append(("pairoff", levels[0]))
+
     results = {}
-    for tag, pin_dbm in zip(("lo", "hi"), levels):
+    for tag, pin_dbm in runs:
         vectors = read(args, f"twotone_{tag}.raw", VECTORS)
         result = two_tone(vectors["time"], vectors["v(outp)"] - vectors["v(outn)"], vectors["v(rfin)"],
                           args.f1, args.f2, args.start, args.record, pin_dbm)
@@ -91,14 +97,18 @@ def main():
                                f"input at {pin_dbm:g} dBm in {args.rs:g} ohm")
         results[tag] = result
 
-    report({
+    figures = {
         "gain_db": results["lo"]["gain_db"],
         "iip3_dbm": results["lo"]["iip3_dbm"],
         "iip3_lo_dbm": results["lo"]["iip3_dbm"],
         "iip3_hi_dbm": results["hi"]["iip3_dbm"],
         "iip3_spread_db": abs(results["hi"]["iip3_dbm"] - results["lo"]["iip3_dbm"]),
         "im3_lo_dbc": results["lo"]["im3_dbc"],
-    })
+    }
+    if args.pair_off:
+        # positive when the pair lowers IM3
+        figures["pair_im3_gain_db"] = results["pairoff"]["im3_dbc"] - results["lo"]["im3_dbc"]
+    report(figures)
 
 
 if __name__ == "__main__":

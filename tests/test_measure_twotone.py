@@ -166,3 +166,38 @@ def test_command_line_on_ngspice_cubic(tmp_path):
     assert values["iip3_lo_dbm"] == pytest.approx(expected_iip3(-30, 0.01), abs=0.02)
     assert values["iip3_hi_dbm"] == pytest.approx(expected_iip3(-20, math.sqrt(1e-3)), abs=0.02)
     assert values["gain_db"] == pytest.approx(20 * math.log10(A1 + 9 / 4 * A3 * 1e-4), abs=0.02)
+
+
+# PAIR OFF
+
+def write_pair_off(folder, cubic_scale):
+    t, vod, vin, _ = cubic_case(-30)
+    linear = A1 * vin
+    vod = linear + cubic_scale * (vod - linear)
+    write_raw(folder / "twotone_pairoff.raw", {"time": t, "v(outp)": 0.6 + vod / 2,
+                                              "v(outn)": 0.6 - vod / 2, "v(rfin)": vin})
+
+
+def im3_dbc(cubic, amplitude):
+    return 20 * math.log10(3 / 4 * abs(cubic) * amplitude ** 3 / abs(A1 * amplitude + 9 / 4 * cubic * amplitude ** 3))
+
+
+@pytest.mark.parametrize("cubic_scale, sign", [(2.0, 1), (0.5, -1)])
+def test_pair_off_comparison(tmp_path, cubic_scale, sign):
+    # twice the cubic term with the pair off is near 6 dB more IM3, so the pair gains 6 dB; half is -6 dB
+    write_case(tmp_path, (-30, -20))
+    write_pair_off(tmp_path, cubic_scale)
+    result = run_measure("twotone", tmp_path, "--levels", "-30,-20", "--pair-off")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    amplitude = cubic_case(-30)[3]
+    expected = im3_dbc(cubic_scale * A3, amplitude) - im3_dbc(A3, amplitude)
+    assert expected == pytest.approx(sign * 6.02, abs=0.1)
+    assert values["pair_im3_gain_db"] == pytest.approx(expected, abs=1e-3)
+    assert values["iip3_dbm"] == pytest.approx(closed_form_iip3_dbm(), abs=0.1)
+
+
+def test_pair_off_missing(tmp_path):
+    write_case(tmp_path, (-30, -20))
+    result = run_measure("twotone", tmp_path, "--levels", "-30,-20", "--pair-off")
+    assert result.returncode != 0 and not result.stdout and "twotone_pairoff.raw" in result.stderr

@@ -1,0 +1,41 @@
+divbalun open reference bench
+
+.include ../cells/divbalun.spice
+.include fixture.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vlo lo 0 {vdd}
+
+* CONTROL PINS
+* running state, but nothing drives the iref pin
+Vpd pd_drive 0 0
+Ven en_drive 0 {vdd}
+Rpd pd_drive pd 1k
+Ren en_drive en 1k
+
+* SOURCE PORT
+Vsource source 0 dc 0
+Rsource source rfin 50
+Xchoke rfin 0 choke
+Xpad rfin vdd 0 rfpad
+
+* MACRO AND LOAD
+Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xmixer outp outn lo 0 mixer
+
+.control
+set num_threads=1
+save vdd#branch xdut.vb1 xdut.vb2 xdut.vb3 xdut.vb4
+
+* an operating point may land on either side of a start-up, so the state is taken after 20 us
+tran 10n 20u 0 100n
+let supply_ua = -1e6 * i(vdd)
+meas tran floating_ua avg supply_ua from=18u to=20u
+meas tran floating_vb1_v max xdut.vb1 from=18u to=20u
+meas tran floating_vb2_v max xdut.vb2 from=18u to=20u
+meas tran floating_vb3_v max xdut.vb3 from=18u to=20u
+meas tran floating_vb4_v max xdut.vb4 from=18u to=20u
+.endc
+
+.end

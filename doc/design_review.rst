@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second review added two more cases.
+Each row gives the failing case that was shown, its severity, what the design does about it,
+and the test or run that covers it. Commands run from the project root. ``sim BENCH CORNER``
+stands for ``signoff sim signoff/divbalun.toml BENCH --corner CORNER``, and a row name is a
+``[[spec]]`` row of signoff/divbalun.toml, judged at every corner by ``signoff run`` unless it
+says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An NMOS switch on en in series with the reference passes nA at slow_cold, because its
+       source sits at vb1. The iref pin rises to the reference rail and all bias collapses.
+     - blocks every row at the slow corners
+     - PMOS pass device on pd (100 um / 0.5 um) with its n-well on the iref pin. It drops
+       20 mV at slow_cold.
+     - rows iref_pin, cg_current and cs_current (supply bench); ``sim supply slow_cold``;
+       the crossing runs listed in doc/operating_point.md
+   * - R2
+     - With RL = 150 ohm the outputs sit at 0.46 V at slow_hot, and the main device and a
+       0.6-width cascode have no room for a two-tone peak.
+     - blocks IIP3
+     - RL = 128 ohm from the operating-point sweep, cascodes at the full main width, main VDS
+       from the vb1 replica cascode in the bias mirror.
+     - row headroom (DC only, see signoff/pending); row iip3_levels (IIP3 at -30 and
+       -20 dBm per tone within 1 dB); ``make sweep``
+   * - R3
+     - About 0.6 pF of devices on rfin and a capacitive MF term put S11 near -6 dB at
+       2.5 GHz, and gmF RL spreads the real part over corners.
+     - blocks S11
+     - MF cut to 10 um (gmF about 1.7 mS at tt), which halves its capacitive term. The MF
+       replica is fed through an rsil resistor so the MF current follows 1/RL.
+     - locked row s11; the ac bench prints Yin at 0.4 and 2.5 GHz (yin_re_lo_ms and the
+       like) at every corner; ``make sweep`` (feedback width table)
+   * - R4
+     - The first noise budget left out the CG residual, the Ma pair, the outp load noise
+       returned through MF and the 358 K die against the 290 K source.
+     - risks NF
+     - Smaller gmF lowers both the MF and the returned load noise. The source is held at
+       290 K by a dtemp on the source resistor, checked in the bench.
+     - locked row nf; the noise bench prints the share of each device at 1 GHz;
+       ``sim noise fast_hot`` and ``sim noise slow_hot``
+   * - R5
+     - MCG delivers gm + gmb + gds at its source while MCS delivers gm Cc / (Cc + Cg), so
+       equal devices leave a 1.1 to 1.4 branch ratio and CMDR near -25 dB.
+     - risks CMDR
+     - MCG at 160 um against MCS at 200 um, chosen for equal output swing, and Cc = 3 pF,
+       over 20 times the MCS gate.
+     - row cmdr_nominal (-30 dB without mismatch); locked row cmdr (16 seeds); planted fault
+       cc_undersized
+   * - R6
+     - A diode replica at VDS = VGS against pair drains at 0.5 to 1.0 V moves the pair current
+       by 0.5 to 2.5 times over corners through DIBL.
+     - risks IIP3
+     - The vb4 replica (Mar) sits at the output DC under a PMOS diode, and a loop sets vb4 so
+       its current matches a mirrored target.
+     - row pair_current (within 20 percent of tt); ``sim twotone fast_cold`` and
+       ``sim twotone slow_hot``
+   * - R7
+     - The unstacked pair and MF leak 1 to 3 uA at fast_hot in power-down.
+     - degrades the pd_current stretch row
+     - NMOS footer on en under the pair, PMOS header on pd above MF, two PMOS switches in
+       series on the bias supply, long shunts on every bias line.
+     - stretch row pd_current; the supply bench prints the power-down current of each path
+       (pd_mcs_na and the like) at every corner
+   * - R8
+     - vb2 reaches 0.9 V at slow_cold, above a PMOS source that would feed its branch.
+     - risks every row at slow_cold
+     - vb2 comes from a diode at a fixed current fed from vdd through rsil and a switch, with a
+       PMOS shunt taking the surplus. No PMOS source sits on vb2.
+     - row headroom, which includes the bias current sources and cascodes; ``sim supply
+       slow_cold``
+   * - R9
+     - The models configuration needs about 70 CPU minutes and the first plan aimed three
+       faults at the ac bench.
+     - degrades CI
+     - One circuit fault now (cc_undersized, aimed at the ac bench). The model fault and the
+       layout fault come with those parts and are listed in signoff/pending.
+     - the wall time that .ci/run prints
+   * - S1
+     - A few millivolts across the footer leave the pair cancelling nothing or adding IM3, and
+       the -9 dBm row can pass without the pair.
+     - risks the linearizer
+     - Footer of 300 um, 0.24 mV at slow_hot on the schematic. The twotone bench runs a third
+       transient with en low.
+     - rows footer_drop and pair_benefit. pair_benefit is not met (see signoff/pending).
+   * - S2
+     - A wake-up bench that takes the final amplitude from its own short record passes a slow
+       tail or a dead macro.
+     - hides a wake-up failure
+     - The final amplitude comes from a second run that starts settled, and the measurement
+       fails unless the record ends with ten periods inside 1 dB of it.
+     - locked row wakeup; tests/test_measure_wakeup.py (slow tail and dead macro cases)

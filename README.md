@@ -1,0 +1,106 @@
+# divbalun
+
+divbalun is a wideband inductorless balun-LNA hard macro for the multi-band radio of a wireless
+microcontroller. It takes one 50 ohm antenna input from 0.4 to 2.5 GHz and drives the on-chip
+passive mixer with a balanced differential signal. It is built on IHP SG13G2 sg13_lv devices at
+1.2 V (1.08 to 1.32 V, -40 to 85 C), with a power-down pin.
+
+The core is a common-gate/common-source noise-cancelling balun with equal rsil loads, after "A
+Linear Wideband CMOS Balun-LNA With Balanced Loads" (Section II). A positive-feedback device MF
+holds the input match while the CG device keeps the transconductance of the CS device. A
+weak-inversion NMOS pair on the outputs is meant to cancel the third-order term of the main and
+cascode devices (post-distortion). A wide-swing cascode mirror biases everything from a 100 uA
+reference.
+
+```
+                       vdd                        vdd
+             +----------+---------+                |
+            RL         RL         |          [header, pd]
+             |          |         |                |
+   outp -----+--Ma2 d   +--Ma1 d--+-- outn        MF drain
+             |          |                          |
+            MC2 vb2    MC1 vb2        outp --Cf--- MF gate (vb3 via Rf)
+             | ncg      | ncs                      |
+            MCG vb1    MCS (vb1 via Rb)   rfin --- MF source
+             |          |
+   rfin -----+----Cc----+ (MCS gate)
+             |
+       LB (off chip)         Ma1 gate <-Ca- ncg, Ma2 gate <-Ca- ncs, bias vb4 via Ra,
+                             sources on tail, footer (en) to vss
+
+   iref --[pass, pd]-- bias mirror --> vb1 vb2 vb3 vb4    [shunts, pd, on vb1..vb4]
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, made by `signoff sim
+signoff/divbalun.toml BENCH --corner CORNER` on each bench at each of the five locked corners
+(tt; ss -40 C and 85 C at 1.08 V with worst-case passives; ff -40 C and 85 C at 1.32 V with
+best-case passives). No layout has been extracted yet. The worst column names its corner.
+
+| row | limit | tt | worst | bench |
+|---|---|---|---|---|
+| differential gain, 0.4 to 2.5 GHz | >= 13 dB | 16.04 dB | 14.37 dB (fast_cold) | ac |
+| S11 over band | <= -8 dB | -10.15 dB | -10.00 dB (slow_cold) | ac |
+| NF over band, source at 290 K | <= 5 dB | 4.29 dB | 4.89 dB (fast_hot) | noise |
+| IIP3, 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +5.29 dBm | +0.96 dBm (slow_hot) | twotone |
+| CMDR over band, 16 mismatch seeds | <= -22 dB | -38.09 dB | -36.22 dB (fast_hot, seed 7) | ac |
+| wake-up to within 1 dB | <= 2 us | 0.196 us | 0.256 us (slow_cold) | wakeup |
+| active power | <= 10 mW at tt | 8.18 mW | | supply |
+| power-down current (stretch) | <= 1 uA at fast_hot | 0.006 uA | 0.373 uA (fast_hot) | supply |
+| stability mu, 10 MHz to 20 GHz | >= 1 | 1.35 | 1.28 (slow_hot) | stability |
+| 1 GHz gain in transient | >= 13 dB | 17.53 dB | 15.15 dB (fast_cold) | twotone |
+| IIP2 from the model (stretch) | >= +25 dBm | not built | | model |
+| model gain against transistors | <= 0.5 dB | not built | | model |
+
+The pair's own effect at tt, from `make pairless` (the twotone bench on the cells and on a copy
+with the pair removed by design/pairless.patch): gain +0.15 dB, IIP3 -0.66 dB (5.29 against
+5.95 dBm). The pair does not improve linearity in this bias point, and the project row that asks
+it to is open (doc/failures.md). signoff/pending lists every row that is not met and every part
+that is not built yet.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| rfin | input | RF input, 50 ohm. DC is held at ground by the off-chip choke, which is also the CG source return |
+| outp, outn | output | differential output, DC about vdd - I RL (0.85 V and 0.77 V at tt, supply bench). The mixer is AC coupled |
+| iref | input | 100 uA sunk from the system reference. The pin stays at or below vdd - 0.33 V at every corner |
+| pd | input | power-down, active high, static CMOS level |
+| en | input | enable, active high, the complement of pd, static |
+| vdd | supply | 1.2 V, 1.08 to 1.32 V |
+| vss | ground | substrate and return |
+
+The macro runs for (pd, en) = (0, 1). With pd = 1 every bias line is held at vss.
+
+## Use
+
+The main job at the typical corner (ac, noise and twotone benches, printing gain, S11, NF and
+IIP3):
+
+    make typical
+
+The tests of the measurement code:
+
+    make test
+
+Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
+`make crossings` (doc/crossings.md) and `make pairless`.
+
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
+pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
+simulates every bench at every corner and judges it against the locked rows. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells | one SPICE subcircuit for each block, and the top level |
+| benches | the fixture and the ngspice benches |
+| measure | two-tone FFT, wake-up envelope, stability and noise figure from ngspice raw files |
+| tests | pytest tests of measure, their inputs (cases) and the planted faults |
+| signoff | the configuration, its locked limits and the list of open items |
+| design | the operating-point sweep, the crossing runs and the pair comparison |
+| doc | design review, operating point, failures |
