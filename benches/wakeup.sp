@@ -5,6 +5,11 @@ divbalun wake-up bench
 
 * asleep = 1 holds power-down until t_release, asleep = 0 runs active throughout
 .param asleep=1 t_release=200n
+
+* The power-down operating point fails at slow_cold, where the idle nodes see pA of leakage, and
+* ngspice then falls back to a transient start. 1 Tohm from every node lets it converge. The
+* settle time at slow_cold moves by 0.14 ns with it.
+.option rshunt=1e12
 .param tone_emf=0.02
 
 * SUPPLIES

@@ -1,4 +1,4 @@
-Source resistor noise for the noise figure helper
+Source resistor noise for the noise figure measurement
 * Rs alone against an open input (noise.raw) and against a matched 50 ohm load (noise_matched.raw)
 V1 in 0 dc 0 ac 1
 R1 in a 50
