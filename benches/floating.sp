@@ -3,6 +3,10 @@ divbalun open reference bench
 .include ../cells/divbalun.spice
 .include fixture.spice
 
+* With the pin open no DC path sets the reference line, and at slow_cold the operating point
+* then needs ngspice's transient fallback. 1 Tohm from every node gives it a path.
+.option rshunt=1e12
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vlo lo 0 {vdd}

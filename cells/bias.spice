@@ -40,10 +40,12 @@ XRF vb2 vb3 vss rsil w=0.5u l=480u   ; 6.7 kohm rsil, so the MF current follows 
 XMFr vb3 vb3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u   ; half of MF
 
 * VB4 REPLICA AND SENSE
-* Mar sits near the output DC under the Mpy diode. Its current is copied through Mpc and Mn1
-* and pulled from vb4 against the Mps target, which closes the loop.
+* Mar sits near the output DC under the Mpy diode, on Rr, which drops what Rt drops under the
+* pair. Its current is copied through Mpc and Mn1 and pulled from vb4 against the Mps target,
+* which closes the loop.
 XMps vb4 pt vdds vdds sg13_lv_pmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
-XMar y vb4 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=2 as=3.65p ad=1.82p ps=20.76u pd=10.38u   ; Ma/2, trim here
+XMar y vb4 sr vss sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.56u pd=8.78u   ; trimmed for 24 uA in each Ma
+XRr sr vss vss rppd w=0.5u l=7.85u   ; 4.1 kohm, the Rt drop at the replica current
 XMpy y y vdds vdds sg13_lv_pmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u   ; puts y near the output DC
 XMpc n1 y vdds vdds sg13_lv_pmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
 XMn1 n1 n1 vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.8p ad=1.9p ps=21.52u pd=10.76u   ; long L for matching

@@ -61,8 +61,8 @@ says otherwise.
      - A diode replica at VDS = VGS against pair drains at 0.5 to 1.0 V moves the pair current
        by 0.5 to 2.5 times over corners through DIBL.
      - risks IIP3
-     - The vb4 replica (Mar) sits at the output DC under a PMOS diode, and a loop sets vb4 so
-       its current matches a mirrored target.
+     - The vb4 replica (Mar) sits at the output DC under a PMOS diode, on Rr that drops what Rt
+       drops under the pair, and a loop sets vb4 so its current matches a mirrored target.
      - row pair_current (within 20 percent of tt); ``sim twotone fast_cold`` and
        ``sim twotone slow_hot``
    * - R7
@@ -90,9 +90,13 @@ says otherwise.
      - A few millivolts across the footer leave the pair cancelling nothing or adding IM3, and
        the -9 dBm row can pass without the pair.
      - risks the linearizer
-     - Footer of 300 um, 0.24 mV at slow_hot on the schematic. The twotone bench runs a third
-       transient with en low.
-     - rows footer_drop and pair_benefit. pair_benefit is not met (see signoff/pending).
+     - Held for the first cut: with sources on the footer the pair added 0.75 to 1.6 dB of IM3
+       at every corner. The footer is 300 um (0.12 mV at slow_hot), and the pair is now a
+       degenerated differential pair (Rt = 2.1 kohm under the sources, drains on the outputs
+       of the same phase as the gates), so its third-order term is compressive by design and
+       opposes the core's (doc/failures.md). The twotone bench runs a third transient with en
+       low.
+     - rows footer_drop and pair_benefit; ``sim twotone slow_hot`` (the least benefit)
    * - S2
      - A wake-up bench that takes the final amplitude from its own short record passes a slow
        tail or a dead macro.

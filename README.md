@@ -8,8 +8,9 @@ passive mixer with a balanced differential signal. It is built on IHP SG13G2 sg1
 The core is a common-gate/common-source noise-cancelling balun with equal rsil loads, after "A
 Linear Wideband CMOS Balun-LNA With Balanced Loads" (Section II). A positive-feedback device MF
 holds the input match while the CG device keeps the transconductance of the CS device. A
-weak-inversion NMOS pair on the outputs is meant to cancel the third-order term of the main and
-cascode devices (post-distortion). A wide-swing cascode mirror biases everything from a 100 uA
+weak-inversion NMOS pair on the outputs cancels part of the third-order term of the core
+(post-distortion): a degenerated differential pair whose drains sit on the outputs of the same
+phase as its gates, so that its compressive third-order current opposes the core's. A wide-swing cascode mirror biases everything from a 100 uA
 reference.
 
 ```
@@ -17,7 +18,7 @@ reference.
              +----------+---------+                |
             RL         RL         |          [header, pd]
              |          |         |                |
-   outp -----+--Ma2 d   +--Ma1 d--+-- outn        MF drain
+   outp -----+--Ma1 d   +--Ma2 d--+-- outn        MF drain
              |          |                          |
             MC2 vb2    MC1 vb2        outp --Cf--- MF gate (vb3 via Rf)
              | ncg      | ncs                      |
@@ -26,38 +27,38 @@ reference.
    rfin -----+----Cc----+ (MCS gate)
              |
        LB (off chip)         Ma1 gate <-Ca- ncg, Ma2 gate <-Ca- ncs, bias vb4 via Ra,
-                             sources on tail, footer (en) to vss
+                             sources on Rt (2.1 kohm), footer (en) to vss
 
    iref --[pass, pd]-- bias mirror --> vb1 vb2 vb3 vb4    [shunts, pd, on vb1..vb4]
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff sim
-signoff/divbalun.toml BENCH --corner CORNER` on each bench at each of the five locked corners
+Every figure below is from the schematic with estimated wire loads, made by `signoff run
+signoff/divbalun.toml` (`make signoff`), which runs each bench at each of the five locked corners
 (tt; ss -40 C and 85 C at 1.08 V with worst-case passives; ff -40 C and 85 C at 1.32 V with
 best-case passives). No layout has been extracted yet. The worst column names its corner.
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
-| differential gain, 0.4 to 2.5 GHz | >= 13 dB | 16.04 dB | 14.37 dB (fast_cold) | ac |
-| S11 over band | <= -8 dB | -10.15 dB | -10.00 dB (slow_cold) | ac |
-| NF over band, source at 290 K | <= 5 dB | 4.29 dB | 4.89 dB (fast_hot) | noise |
-| IIP3, 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +5.29 dBm | +0.96 dBm (slow_hot) | twotone |
-| CMDR over band, 16 mismatch seeds | <= -22 dB | -38.09 dB | -36.22 dB (fast_hot, seed 7) | ac |
-| wake-up to within 1 dB | <= 2 us | 0.196 us | 0.256 us (slow_cold) | wakeup |
-| active power | <= 10 mW at tt | 8.18 mW | | supply |
-| power-down current (stretch) | <= 1 uA at fast_hot | 0.006 uA | 0.373 uA (fast_hot) | supply |
-| stability mu, 10 MHz to 20 GHz | >= 1 | 1.35 | 1.28 (slow_hot) | stability |
-| 1 GHz gain in transient | >= 13 dB | 17.53 dB | 15.15 dB (fast_cold) | twotone |
+| differential gain, 0.4 to 2.5 GHz | >= 13 dB | 15.85 dB | 14.10 dB (fast_cold) | ac |
+| S11 over band | <= -8 dB | -10.27 dB | -10.10 dB (slow_cold) | ac |
+| NF over band, source at 290 K | <= 5 dB | 4.32 dB | 4.94 dB (fast_hot) | noise |
+| IIP3, 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +6.97 dBm | +1.89 dBm (slow_hot) | twotone |
+| CMDR over band, 16 mismatch seeds at tt | <= -22 dB | -36.34 dB (seed 16) | | ac |
+| wake-up to within 1 dB | <= 2 us | 0.199 us | 0.259 us (slow_cold) | wakeup |
+| active power | <= 10 mW at tt | 8.11 mW | | supply |
+| power-down current (stretch) | <= 1 uA at fast_hot | | 0.339 uA (fast_hot) | supply |
+| stability mu, 10 MHz to 20 GHz | >= 1 | 1.34 | 1.27 (slow_hot) | stability |
+| 1 GHz gain in transient | >= 13 dB | 17.21 dB | 14.80 dB (fast_cold) | twotone |
 | IIP2 from the model (stretch) | >= +25 dBm | not built | | model |
 | model gain against transistors | <= 0.5 dB | not built | | model |
 
 The pair's own effect at tt, from `make pairless` (the twotone bench on the cells and on a copy
-with the pair removed by design/pairless.patch): gain +0.15 dB, IIP3 -0.66 dB (5.29 against
-5.95 dBm). The pair does not improve linearity in this bias point, and the project row that asks
-it to is open (doc/failures.md). signoff/pending lists every row that is not met and every part
-that is not built yet.
+with the pair removed by design/pairless.patch): IIP3 +1.02 dB (6.97 against 5.95 dBm), IM3
+-2.05 dB, gain -0.17 dB. With en low at every corner (row pair_benefit) IM3 is 1.07 dB
+(slow_hot) to 3.22 dB (fast_cold) higher than with the pair running. signoff/pending lists every
+row that is not met and every part that is not built yet.
 
 ## Pins
 

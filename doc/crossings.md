@@ -8,23 +8,23 @@ schematic through signoff sim with design/crossings.toml, against the rows copie
 
 | corner | row | figure | verdict |
 |---|---|---|---|
-| slow_bcs_cold | bias_headroom | 86.76459 mV | met |
-| slow_bcs_cold | gain | 14.13194 dB | met |
-| slow_bcs_cold | s11 | -10.34233 dB | met |
-| slow_bcs_cold | cmdr_nominal | -41.8453 dB | met |
-| slow_bcs_cold | nf | 4.10552 dB | met |
-| slow_bcs_cold | iref_pin | 0.3501577 V | met |
-| slow_bcs_cold | cg_current | 2.550349 mA | met |
-| slow_bcs_cold | cs_current | 3.211873 mA | met |
-| slow_bcs_cold | headroom | 86.76459 mV | met |
-| slow_bcs_cold | pair_current | 109.9727 uA | met |
-| fast_hot_low | bias_headroom | 50.60684 mV | met |
-| fast_hot_low | gain | 15.40342 dB | met |
-| fast_hot_low | s11 | -10.50002 dB | met |
-| fast_hot_low | cmdr_nominal | -37.77823 dB | met |
-| fast_hot_low | nf | 4.88386 dB | met |
-| fast_hot_low | iref_pin | 0.4991367 V | met |
-| fast_hot_low | cg_current | 2.66493 mA | met |
-| fast_hot_low | cs_current | 3.321583 mA | met |
-| fast_hot_low | headroom | 50.60684 mV | met |
-| fast_hot_low | pair_current | 100.5653 uA | met |
+| slow_bcs_cold | bias_headroom | 86.78737 mV | met |
+| slow_bcs_cold | gain | 13.86668 dB | met |
+| slow_bcs_cold | s11 | -10.42537 dB | met |
+| slow_bcs_cold | cmdr_nominal | -41.48577 dB | met |
+| slow_bcs_cold | nf | 4.14936 dB | met |
+| slow_bcs_cold | iref_pin | 0.35016 V | met |
+| slow_bcs_cold | cg_current | 2.550586 mA | met |
+| slow_bcs_cold | cs_current | 3.212184 mA | met |
+| slow_bcs_cold | headroom | 86.78737 mV | met |
+| slow_bcs_cold | pair_current | 46.68139 uA | met |
+| fast_hot_low | bias_headroom | 50.62444 mV | met |
+| fast_hot_low | gain | 15.23895 dB | met |
+| fast_hot_low | s11 | -10.62766 dB | met |
+| fast_hot_low | cmdr_nominal | -37.15998 dB | met |
+| fast_hot_low | nf | 4.92396 dB | met |
+| fast_hot_low | iref_pin | 0.4991393 V | met |
+| fast_hot_low | cg_current | 2.665488 mA | met |
+| fast_hot_low | cs_current | 3.322309 mA | met |
+| fast_hot_low | headroom | 50.62444 mV | met |
+| fast_hot_low | pair_current | 50.53315 uA | met |

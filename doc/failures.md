@@ -31,16 +31,36 @@ what was done.
 
 ## The weak-inversion pair adds IM3
 
-- Seen: with en low (footer open) IM3 is 0.75 to 1.6 dB lower than with the pair running, at
-  every corner (row pair_benefit). Taking the pair out of the top level gives +0.66 dB of IIP3
-  and -0.15 dB of gain at tt (`make pairless`).
-- Cause: a weak-inversion pair is expansive (g3 > 0). It can only cancel a compressive core.
-  Our main devices sit at VGS near 0.58 V, below the g3 zero of this device near 0.68 V, and MF
-  is expansive too, so the pair adds to the distortion. With the first MF and ideal bias sources,
-  sweeping vb4 from 0 to 0.46 V, or crossing the pair's drains to the other outputs, moved IIP3
-  by 0.7 dB or less.
-- Not fixed. The row stays in signoff/pending. Moving the main devices above their g3 zero
-  needs about 30 uA/um, twice the present density, which the 10 mW budget and the NF row do not allow at the present gm.
+- Seen: with the pair's sources on the footer and each drain on the output of opposite phase to
+  its gate (the orientation that adds gain), IM3 was 0.75 to 1.6 dB lower with en low than with
+  the pair running, at every corner (row pair_benefit). Taking the pair out gave +0.66 dB of
+  IIP3 and -0.15 dB of gain at tt (`make pairless` at the time).
+- First reading, which the runs below showed wrong: the main devices sit below their g3 zero and
+  are expansive like the pair, so no bias of the pair can help. Sweeping vb4 from 0 to 0.46 V
+  with the first MF and ideal bias sources moved IIP3 by 0.7 dB or less.
+- Runs that found the cause, each `signoff sim signoff/divbalun.toml twotone --corner tt` on a
+  copy of the cells with one change, figure pair_im3_gain_db (IM3 with en low less IM3 with the
+  pair running):
+  1. drains crossed to the outputs of the same phase, sources still on the footer: -0.83 dB.
+     Both orientations raise IM3, so the pair's odd-order term is not what dominates.
+  2. footer replaced by an ideal 100 uA tail source: -1.74 dB uncrossed, +2.01 dB crossed.
+     With a tail that holds the pair's even-order current, the pair follows a tanh law, its
+     third-order term is compressive, and in the crossed orientation it cancels the core.
+  3. the ideal tail replaced by an rppd resistor Rt between the sources and the footer (0.5 to
+     4 kohm, crossed, about 90 uA): +2.1 to +3.5 dB at tt. Rt with a 2 to 4 pF capacitor from the
+     sources to vss, uncrossed: -1.2 to -1.4 dB.
+  4. the 20 um pair with Rt = 1.06 kohm at every corner: +0.93 to +5.2 dB, but the crossed pair
+     takes 0.47 dB of gain against the first cut and NF at fast_hot rose to 5.03 dB against the 5 dB limit
+     (`signoff sim ... noise --corner fast_hot`). Gates coupled from their own drains instead of
+     ncg and ncs gave +0.53 dB at 1 um and -3 to -16 dB at 2 to 8 um (over-cancelling).
+- Fix: Ma at 10 um each (24 uA at tt), drains on the outputs of the same phase as their gates,
+  Rt = 2.1 kohm (2 gma Rt near 3, 0.1 V), and the vb4 replica Mar on Rr, which drops the same
+  0.1 V at its current. pair_benefit is +1.07 dB at slow_hot (the least), +2.06 dB at tt and
+  +3.22 dB at fast_cold, NF at fast_hot 4.94 dB (`make signoff`). Against a copy without the pair (`make
+  pairless`, tt) IIP3 rises by 1.02 dB and the gain falls by 0.17 dB, so the pair no longer
+  raises the gain as the reference describes. The paper's
+  orientation assumes a strongly compressive main device; the runs above do not separate how much
+  of our core's IM3 comes from MCG and MCS and how much from MF.
 
 ## Bias mirror out of range at the fast corners
 
@@ -73,3 +93,11 @@ what was done.
 - Fix: the noise bench sets dtemp from the circuit temperature, checks the source noise
   temperature from its own contribution, and writes no noise.raw (so nf fails) unless it is
   290 K.
+
+## Open-pin bench fell back to a transient start
+
+- Seen: after the pair change, the floating bench at slow_cold found no operating point by gmin
+  or source stepping, and ngspice fell back to a transient start.
+- Cause: with the iref pin open nothing sets the reference line at DC.
+- Fix: `.option rshunt=1e12` in the bench, as in the wake-up bench. slow_cold then converges
+  without the fallback (`signoff sim signoff/divbalun.toml floating --corner slow_cold`).

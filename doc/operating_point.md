@@ -26,8 +26,8 @@ here are from the schematic.
 | cascodes | 200 um, vb2 about 0.28 V above vb1 | the full main width, with the VDS left to the output at slow_hot |
 | RL | 128 ohm rsil (6 um / 108.6 um) | 105 ohm costs 0.28 dB of NF at fast_hot, where NF is tightest |
 | MF | 10 um / 0.13 um, 0.15 mA, gmF about 1.7 mS | see below |
-| Ma pair | 20 um / 0.13 um each, about 50 uA | the plan's value; see doc/failures.md |
-| active power | 8.18 mW at tt | supply bench |
+| Ma pair | 10 um / 0.13 um each, 24 uA at tt, on Rt = 2.1 kohm | degenerated, drains on the same-phase outputs; wider costs NF at fast_hot (doc/failures.md) |
+| active power | 8.11 mW at tt | supply bench |
 
 The largest change from the plan is MF. Eq. 1 of "A Linear Wideband CMOS Balun-LNA With Balanced
 Loads" (Section II-A) gives gmF near 5 mS for a 50 ohm real part with our gm and RL. At that
@@ -35,22 +35,23 @@ gmF the capacitive part of the MF term, gmF (gm RL) (omega RL Cout), reached 7 m
 S11 was -7.9 dB at tt. The same device also returned enough outp load noise to put NF at 5.37 dB
 at fast_hot, and it dominated IM3 (IIP3 near -2 dBm at tt). A 10 um MF leaves the real part of
 Yin at 25 to 31 mS, above the 20 mS of a perfect match, but S11 is then at or below -10 dB at
-every corner because the imaginary part falls to 12 to 13 mS. NF at fast_hot drops to 4.89 dB and
-IIP3 at tt rises to +5.3 dBm.
+every corner because the imaginary part falls to 12 to 13 mS. NF at fast_hot drops to 4.94 dB and
+IIP3 at tt rises to +7.0 dBm (with the pair as it is now).
 
 | MF | S11 worst | NF worst | IIP3 at tt |
 |---|---|---|---|
-| 30 um (6 fingers) | -7.81 dB (fast_hot) | 5.37 dB (fast_hot) | -1.88 dBm |
-| 10 um (2 fingers) | -10.00 dB (slow_cold) | 4.89 dB (fast_hot) | +5.29 dBm |
+| 30 um (6 fingers) | -7.98 dB (slow_hot) | 5.42 dB (fast_hot) | -1.88 dBm (first-cut pair) |
+| 10 um (2 fingers) | -10.10 dB (slow_cold) | 4.94 dB (fast_hot) | +6.97 dBm |
 
 The S11 and NF columns come from the feedback width table of doc/operating_point_sweep.md. The
-IIP3 column comes from the twotone bench at tt through `signoff sim`, on the cells as committed
-and on a copy with MF at 30 um.
+IIP3 column comes from the twotone bench at tt through `signoff sim`: the 10 um figure on the
+cells as committed (`make pairless`, with pair), the 30 um figure on a copy with MF at 30 um,
+run before the pair was changed to its degenerated form and not run again.
 
 ## What is left
 
 - outn sits at 0.52 V at slow_hot (supply bench), below the 0.62 V that the plan asked for. The DC margin
-  of MC1 there is 65 mV, and a two-tone peak at -20 dBm per tone takes it out of saturation
+  of MC1 there is 68 mV, and a two-tone peak at -20 dBm per tone takes it out of saturation
   (row iip3_levels, listed in signoff/pending).
-- NF at fast_hot is 4.89 dB against the 5 dB limit, with about 0.1 dB of margin before the
-  layout adds its wiring.
+- NF at fast_hot is 4.94 dB against the 5 dB limit, with about 0.06 dB of margin before the
+  layout adds its wiring. The pair takes part of that margin: at 15 um each it was 4.99 dB.
