@@ -75,7 +75,7 @@ what was done.
 - Seen: with the iref pin open, the macro still drew 0.72 mA.
 - Cause: the rsil feed of vb2 biased the cascodes and, through them, the replica loops.
 - Fix: a feed switch (Mkg) that opens when vb1 is low. With the pin open the floating bench
-  (row open_reference) reads 0.027 uA at tt and 1.5 uA at fast_hot.
+  (row open_reference) reads 0.025 uA at tt and 1.46 uA at fast_hot (`make signoff`).
 
 ## Two-tone figures that moved with the bench
 
