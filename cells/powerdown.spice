@@ -10,7 +10,7 @@ XMsh3 vb3 pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd
 XMsh4 vb4 pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * PAIR FOOTER AND MF HEADER
-XMfoot tail en vss vss sg13_lv_nmos w=300u l=0.13u ng=30 as=60.8p ad=57p ps=332.2u pd=311.4u   ; 0.25 mV at slow_hot, small beside Rt
+XMfoot tail en vss vss sg13_lv_nmos w=300u l=0.13u ng=30 as=60.8p ad=57p ps=332.2u pd=311.4u   ; 0.12 mV at slow_hot, small beside Rt
 XMhead fbd pd vdd vdd sg13_lv_pmos w=80u l=0.2u ng=8 as=19p ad=15.2p ps=103.8u pd=83.04u   ; 20 mV at fast_cold
 
 .ends powerdown

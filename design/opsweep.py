@@ -105,6 +105,7 @@ Voffset offset 0 {point['vds_offset']:g}
 Xr3 vb3 vb3 0 0 sg13_lv_nmos {UNIT}
 I3 vdd vb3 {point['mf_ma'] / mf_fingers():.6g}m
 Xr4 vb4 vb4 s4 0 sg13_lv_nmos {UNIT}
+* the rppd under the Ma replica drops what Rt drops under the pair
 Xr4s s4 0 0 rppd w=0.5u l=16u
 I4 vdd vb4 12.5u
 .control

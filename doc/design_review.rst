@@ -6,7 +6,8 @@ Each row gives the failing case that was shown, its severity, what the design do
 and the test or run that covers it. Commands run from the project root. ``sim BENCH CORNER``
 stands for ``signoff sim signoff/divbalun.toml BENCH --corner CORNER``, and a row name is a
 ``[[spec]]`` row of signoff/divbalun.toml, judged at every corner by ``signoff run`` unless it
-says otherwise.
+says otherwise. The failing-case column gives the review's own figures; the fix column gives
+figures of the schematic, those in S1 from ``make signoff``.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ best-case passives). No layout has been extracted yet. The worst column names it
 
 The pair's own effect at tt, from `make pairless` (the twotone bench on the cells and on a copy
 with the pair removed by design/pairless.patch): IIP3 +1.02 dB (6.97 against 5.95 dBm), IM3
--2.05 dB, gain -0.17 dB. With en low at every corner (row pair_benefit) IM3 is 1.07 dB
+-2.05 dB, gain -0.17 dB. With en low at every corner (row pair_benefit, `make signoff`) IM3 is 1.07 dB
 (slow_hot) to 3.22 dB (fast_cold) higher than with the pair running. signoff/pending lists every
 row that is not met and every part that is not built yet.
 

@@ -26,7 +26,7 @@ here are from the schematic.
 | cascodes | 200 um, vb2 about 0.28 V above vb1 | the full main width, with the VDS left to the output at slow_hot |
 | RL | 128 ohm rsil (6 um / 108.6 um) | 105 ohm costs 0.28 dB of NF at fast_hot, where NF is tightest |
 | MF | 10 um / 0.13 um, 0.15 mA, gmF about 1.7 mS | see below |
-| Ma pair | 10 um / 0.13 um each, 24 uA at tt, on Rt = 2.1 kohm | degenerated, drains on the same-phase outputs; wider costs NF at fast_hot (doc/failures.md) |
+| Ma pair | 10 um / 0.13 um each, 24 uA at tt (supply bench), on Rt = 2.1 kohm | degenerated, drains on the same-phase outputs; wider costs NF at fast_hot (doc/failures.md) |
 | active power | 8.11 mW at tt | supply bench |
 
 The largest change from the plan is MF. Eq. 1 of "A Linear Wideband CMOS Balun-LNA With Balanced
@@ -36,7 +36,7 @@ S11 was -7.9 dB at tt. The same device also returned enough outp load noise to p
 at fast_hot, and it dominated IM3 (IIP3 near -2 dBm at tt). A 10 um MF leaves the real part of
 Yin at 25 to 31 mS, above the 20 mS of a perfect match, but S11 is then at or below -10 dB at
 every corner because the imaginary part falls to 12 to 13 mS. NF at fast_hot drops to 4.94 dB and
-IIP3 at tt rises to +7.0 dBm (with the pair as it is now).
+IIP3 at tt rises to +6.97 dBm (with the pair as it is now; `make pairless`).
 
 | MF | S11 worst | NF worst | IIP3 at tt |
 |---|---|---|---|
@@ -54,4 +54,5 @@ run before the pair was changed to its degenerated form and not run again.
   of MC1 there is 68 mV, and a two-tone peak at -20 dBm per tone takes it out of saturation
   (row iip3_levels, listed in signoff/pending).
 - NF at fast_hot is 4.94 dB against the 5 dB limit, with about 0.06 dB of margin before the
-  layout adds its wiring. The pair takes part of that margin: at 15 um each it was 4.99 dB.
+  layout adds its wiring. The pair takes part of that margin: with Ma at 15 um each it was 4.99 dB (`signoff sim
+  signoff/divbalun.toml noise --corner fast_hot` on a copy with the wider pair).
