@@ -39,14 +39,14 @@ let vb4 = v(xdut.vb4)
 let iref_pin_v = v(iref)
 let iref_margin_v = vsup - v(iref)
 let iref_ua = 1e6*i(viref)
-let mcs_ma = 1e3*@n.xdut.xcore.xmcs.nsg13_lv_nmos[ids]
-let mcg_ma = 1e3*@n.xdut.xcore.xmcg.nsg13_lv_nmos[ids]
-let mf_ma = 1e3*@n.xdut.xfeedback.xmf.nsg13_lv_nmos[ids]
-let mf_gm_ms = 1e3*@n.xdut.xfeedback.xmf.nsg13_lv_nmos[gm]
-let ma1_ua = 1e6*@n.xdut.xlinearizer.xma1.nsg13_lv_nmos[ids]
-let ma2_ua = 1e6*@n.xdut.xlinearizer.xma2.nsg13_lv_nmos[ids]
+let mcs_ma = 1e3*@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ids]
+let mcg_ma = 1e3*@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ids]
+let mf_ma = 1e3*@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ids]
+let mf_gm_ms = 1e3*@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[gm]
+let ma1_ua = 1e6*@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ids]
+let ma2_ua = 1e6*@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ids]
 * outn has no other DC path, so RL1 carries exactly the MC1 and Ma1 currents
-let rl_ohm = (vsup - v(outn))/(@n.xdut.xcore.xmc1.nsg13_lv_nmos[ids] + @n.xdut.xlinearizer.xma1.nsg13_lv_nmos[ids])
+let rl_ohm = (vsup - v(outn))/(@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[ids] + @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ids])
 let gmf_rl = mf_gm_ms*1e-3*rl_ohm
 let footer_mv = 1e3*v(xdut.tail)
 let bias_ua = 1e6*@n.xdut.xbias.xmsw2.nsg13_lv_pmos[ids]
@@ -59,37 +59,37 @@ print footer_mv bias_ua active_mw
 * PMOS report negative vds and vdss, so every margin is taken from magnitudes
 let margin = 1
 set worst = none
-let m = abs(@n.xdut.xcore.xmcs.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmcs.nsg13_lv_nmos[vdss])
+let m = abs(@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss])
 if m < margin
   let margin = m
   set worst = MCS
 end
-let m = abs(@n.xdut.xcore.xmcg.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmcg.nsg13_lv_nmos[vdss])
+let m = abs(@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss])
 if m < margin
   let margin = m
   set worst = MCG
 end
-let m = abs(@n.xdut.xcore.xmc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmc1.nsg13_lv_nmos[vdss])
+let m = abs(@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss])
 if m < margin
   let margin = m
   set worst = MC1
 end
-let m = abs(@n.xdut.xcore.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xmc2.nsg13_lv_nmos[vdss])
+let m = abs(@n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss])
 if m < margin
   let margin = m
   set worst = MC2
 end
-let m = abs(@n.xdut.xfeedback.xmf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xfeedback.xmf.nsg13_lv_nmos[vdss])
+let m = abs(@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss])
 if m < margin
   let margin = m
   set worst = MF
 end
-let m = abs(@n.xdut.xlinearizer.xma1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlinearizer.xma1.nsg13_lv_nmos[vdss])
+let m = abs(@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss])
 if m < margin
   let margin = m
   set worst = Ma1
 end
-let m = abs(@n.xdut.xlinearizer.xma2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlinearizer.xma2.nsg13_lv_nmos[vdss])
+let m = abs(@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss])
 if m < margin
   let margin = m
   set worst = Ma2
@@ -153,8 +153,8 @@ echo "smallest headroom in $worst"
 alterparam pdon=1
 reset
 save vdd iref xdut.vb1 xdut.vb2 xdut.vb3 xdut.vb4 vpin#branch viref#branch
-+ @n.xdut.xcore.xmcs.nsg13_lv_nmos[ids] @n.xdut.xcore.xmcg.nsg13_lv_nmos[ids]
-+ @n.xdut.xlinearizer.xma1.nsg13_lv_nmos[ids] @n.xdut.xlinearizer.xma2.nsg13_lv_nmos[ids]
++ @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ids]
++ @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ids]
 + @n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ids] @n.xdut.xbias.xmsw2.nsg13_lv_pmos[ids]
 * a failed meas keeps its old value, so each starts from a sentinel of 1 A
 let i_pd_vdd = 1
@@ -168,10 +168,10 @@ let i_pd_bias = 1
 tran 10n 2u
 meas tran i_pd_vdd avg vpin#branch from=1.5u to=2u
 meas tran i_pd_iref avg viref#branch from=1.5u to=2u
-meas tran i_pd_cs avg @n.xdut.xcore.xmcs.nsg13_lv_nmos[ids] from=1.5u to=2u
-meas tran i_pd_cg avg @n.xdut.xcore.xmcg.nsg13_lv_nmos[ids] from=1.5u to=2u
-meas tran i_pd_ma1 avg @n.xdut.xlinearizer.xma1.nsg13_lv_nmos[ids] from=1.5u to=2u
-meas tran i_pd_ma2 avg @n.xdut.xlinearizer.xma2.nsg13_lv_nmos[ids] from=1.5u to=2u
+meas tran i_pd_cs avg @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ids] from=1.5u to=2u
+meas tran i_pd_cg avg @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ids] from=1.5u to=2u
+meas tran i_pd_ma1 avg @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ids] from=1.5u to=2u
+meas tran i_pd_ma2 avg @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ids] from=1.5u to=2u
 meas tran i_pd_mf avg @n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ids] from=1.5u to=2u
 meas tran i_pd_bias avg @n.xdut.xbias.xmsw2.nsg13_lv_pmos[ids] from=1.5u to=2u
 meas tran v_pd_vb1 max xdut.vb1 from=1.5u to=2u

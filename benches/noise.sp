@@ -43,13 +43,13 @@ let total = onoise_spectrum^2
 let source = onoise_rsource^2
 let source_kelvin = (onoise_rsource * inoise_spectrum / onoise_spectrum)^2 / (4 * 1.380649e-23 * 50)
 let nf_1g_db = db(inoise_spectrum / sqrt(4 * 1.380649e-23 * 290 * 50))
-let mcs = onoise_n.xdut.xcore.xmcs.nsg13_lv_nmos^2
-let mcg = onoise_n.xdut.xcore.xmcg.nsg13_lv_nmos^2
-let cascodes = onoise_n.xdut.xcore.xmc1.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xmc2.nsg13_lv_nmos^2
-let mf = onoise_n.xdut.xfeedback.xmf.nsg13_lv_nmos^2
-let rl1 = onoise_n.xdut.xcore.xrl1.nr1^2
-let rl2 = onoise_n.xdut.xcore.xrl2.nr1^2
-let pair = onoise_n.xdut.xlinearizer.xma1.nsg13_lv_nmos^2 + onoise_n.xdut.xlinearizer.xma2.nsg13_lv_nmos^2
+let mcs = onoise_n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos^2
+let mcg = onoise_n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos^2
+let cascodes = onoise_n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos^2 + onoise_n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos^2
+let mf = onoise_n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos^2
+let rl1 = onoise_n.xdut.xrfcore.xcore.xrl1.nr1^2
+let rl2 = onoise_n.xdut.xrfcore.xcore.xrl2.nr1^2
+let pair = onoise_n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos^2 + onoise_n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos^2
 let share_source_pct = 100 * source / total
 let share_mcs_pct = 100 * mcs / total
 let share_mcg_pct = 100 * mcg / total

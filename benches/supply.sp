@@ -36,13 +36,13 @@ Xmixer outp outn lo 0 mixer
 set num_threads=1
 save vdd vref iref outp outn xdut.tail vdd#branch vpad#branch vref#branch vpin#branch
 save @n.xreference.xout.nsg13_lv_pmos[vds] @n.xreference.xout.nsg13_lv_pmos[vdss]
-save @n.xdut.xcore.xmcg.nsg13_lv_nmos[ids] @n.xdut.xcore.xmcg.nsg13_lv_nmos[vds] @n.xdut.xcore.xmcg.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xmcs.nsg13_lv_nmos[ids] @n.xdut.xcore.xmcs.nsg13_lv_nmos[vds] @n.xdut.xcore.xmcs.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xmc1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmc1.nsg13_lv_nmos[vds] @n.xdut.xcore.xmc1.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xmc2.nsg13_lv_nmos[ids] @n.xdut.xcore.xmc2.nsg13_lv_nmos[vds] @n.xdut.xcore.xmc2.nsg13_lv_nmos[vdss]
-save @n.xdut.xfeedback.xmf.nsg13_lv_nmos[ids] @n.xdut.xfeedback.xmf.nsg13_lv_nmos[vds] @n.xdut.xfeedback.xmf.nsg13_lv_nmos[vdss]
-save @n.xdut.xlinearizer.xma1.nsg13_lv_nmos[ids] @n.xdut.xlinearizer.xma1.nsg13_lv_nmos[vds] @n.xdut.xlinearizer.xma1.nsg13_lv_nmos[vdss]
-save @n.xdut.xlinearizer.xma2.nsg13_lv_nmos[ids] @n.xdut.xlinearizer.xma2.nsg13_lv_nmos[vds] @n.xdut.xlinearizer.xma2.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmmr.nsg13_lv_nmos[vds] @n.xdut.xbias.xmmr.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmcr.nsg13_lv_nmos[vds] @n.xdut.xbias.xmcr.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmt1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmt1.nsg13_lv_nmos[vdss]
@@ -54,16 +54,16 @@ save @n.xdut.xbias.xmps.nsg13_lv_pmos[vds] @n.xdut.xbias.xmps.nsg13_lv_pmos[vdss
 save @n.xdut.xbias.xmar.nsg13_lv_nmos[vds] @n.xdut.xbias.xmar.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmpc.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpc.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xmc2.nsg13_lv_nmos[ide] @n.xdut.xcore.xmc1.nsg13_lv_nmos[ide] @n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ide] @n.xdut.xlinearizer.xma1.nsg13_lv_nmos[ide] @n.xdut.xlinearizer.xma2.nsg13_lv_nmos[ide] @n.xdut.xbias.xmsw1.nsg13_lv_pmos[ide] @n.xdut.xpowerdown.xmpass.nsg13_lv_pmos[ide] @n.xdut.xcore.xmcg.nsg13_lv_nmos[ide] @n.xdut.xcore.xmcs.nsg13_lv_nmos[ide] @n.xdut.xfeedback.xmf.nsg13_lv_nmos[ide]
+save @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[ide] @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[ide] @n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ide] @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ide] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ide] @n.xdut.xbias.xmsw1.nsg13_lv_pmos[ide] @n.xdut.xpowerdown.xmpass.nsg13_lv_pmos[ide] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ide] @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ide] @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ide]
 tran 10n 50u 0 100n
 
 * ACTIVE STATE
 let power_mw = -1e3 * (v(vdd) * i(vdd) + v(vref) * i(vref))
 let pin_headroom = v(vdd) - v(iref)
-let cg_ma = 1e3 * @n.xdut.xcore.xmcg.nsg13_lv_nmos[ids]
-let cs_ma = 1e3 * @n.xdut.xcore.xmcs.nsg13_lv_nmos[ids]
-let mf_ma = 1e3 * @n.xdut.xfeedback.xmf.nsg13_lv_nmos[ids]
-let pair_ua = 1e6 * (@n.xdut.xlinearizer.xma1.nsg13_lv_nmos[ids] + @n.xdut.xlinearizer.xma2.nsg13_lv_nmos[ids])
+let cg_ma = 1e3 * @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ids]
+let cs_ma = 1e3 * @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ids]
+let mf_ma = 1e3 * @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ids]
+let pair_ua = 1e6 * (@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ids] + @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ids])
 let tail_mv = 1e3 * v(xdut.tail)
 let reference_margin = 1e3 * (abs(@n.xreference.xout.nsg13_lv_pmos[vds]) - abs(@n.xreference.xout.nsg13_lv_pmos[vdss]))
 meas tran active_mw find power_mw at=190n
@@ -79,13 +79,13 @@ meas tran outn_dc_v find v(outn) at=190n
 
 * SATURATION MARGINS
 * switches and diode-connected devices are left out
-let margin_mcg = 1e3 * (@n.xdut.xcore.xmcg.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmcg.nsg13_lv_nmos[vdss])
-let margin_mcs = 1e3 * (@n.xdut.xcore.xmcs.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmcs.nsg13_lv_nmos[vdss])
-let margin_mc1 = 1e3 * (@n.xdut.xcore.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmc1.nsg13_lv_nmos[vdss])
-let margin_mc2 = 1e3 * (@n.xdut.xcore.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xmc2.nsg13_lv_nmos[vdss])
-let margin_mf = 1e3 * (@n.xdut.xfeedback.xmf.nsg13_lv_nmos[vds] - @n.xdut.xfeedback.xmf.nsg13_lv_nmos[vdss])
-let margin_ma1 = 1e3 * (@n.xdut.xlinearizer.xma1.nsg13_lv_nmos[vds] - @n.xdut.xlinearizer.xma1.nsg13_lv_nmos[vdss])
-let margin_ma2 = 1e3 * (@n.xdut.xlinearizer.xma2.nsg13_lv_nmos[vds] - @n.xdut.xlinearizer.xma2.nsg13_lv_nmos[vdss])
+let margin_mcg = 1e3 * (@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss])
+let margin_mcs = 1e3 * (@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss])
+let margin_mc1 = 1e3 * (@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss])
+let margin_mc2 = 1e3 * (@n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss])
+let margin_mf = 1e3 * (@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss])
+let margin_ma1 = 1e3 * (@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss])
+let margin_ma2 = 1e3 * (@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss])
 let margin_mmr = 1e3 * (@n.xdut.xbias.xmmr.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmmr.nsg13_lv_nmos[vdss])
 let margin_mcr = 1e3 * (@n.xdut.xbias.xmcr.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmcr.nsg13_lv_nmos[vdss])
 let margin_mt1 = 1e3 * (@n.xdut.xbias.xmt1.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmt1.nsg13_lv_nmos[vdss])
@@ -140,14 +140,14 @@ meas tran headroom_min_mv find margin_min at=190n
 * current at the top of each path from vdd or the pin, as a check that none is missing
 let pd_total_ua = 1e6 * (i(vpin) - i(vdd))
 let pad_leak_ua = -1e6 * i(vpad)
-let drain_mcg = 1e9 * abs(@n.xdut.xcore.xmcg.nsg13_lv_nmos[ide])
-let drain_mcs = 1e9 * abs(@n.xdut.xcore.xmcs.nsg13_lv_nmos[ide])
-let drain_mc2 = 1e9 * abs(@n.xdut.xcore.xmc2.nsg13_lv_nmos[ide])
-let drain_mc1 = 1e9 * abs(@n.xdut.xcore.xmc1.nsg13_lv_nmos[ide])
-let drain_mf = 1e9 * abs(@n.xdut.xfeedback.xmf.nsg13_lv_nmos[ide])
+let drain_mcg = 1e9 * abs(@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ide])
+let drain_mcs = 1e9 * abs(@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ide])
+let drain_mc2 = 1e9 * abs(@n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[ide])
+let drain_mc1 = 1e9 * abs(@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[ide])
+let drain_mf = 1e9 * abs(@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ide])
 let drain_mhead = 1e9 * abs(@n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ide])
-let drain_ma1 = 1e9 * abs(@n.xdut.xlinearizer.xma1.nsg13_lv_nmos[ide])
-let drain_ma2 = 1e9 * abs(@n.xdut.xlinearizer.xma2.nsg13_lv_nmos[ide])
+let drain_ma1 = 1e9 * abs(@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ide])
+let drain_ma2 = 1e9 * abs(@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ide])
 let drain_msw1 = 1e9 * abs(@n.xdut.xbias.xmsw1.nsg13_lv_pmos[ide])
 let drain_mpass = 1e9 * abs(@n.xdut.xpowerdown.xmpass.nsg13_lv_pmos[ide])
 let paths_ua = 1e-3 * (drain_mc2 + drain_mc1 + drain_mhead + drain_ma1 + drain_ma2 + drain_msw1 + drain_mpass)
