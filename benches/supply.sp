@@ -34,135 +34,36 @@ Xmixer outp outn lo 0 mixer
 
 .control
 set num_threads=1
-save vdd vref iref outp outn xdut.tail vdd#branch vpad#branch vref#branch vpin#branch
+* Only nets and devices outside rfcore are probed, because rfcore may be an extracted,
+* renumbered netlist here. Its device currents and margins are in the operating bench.
+save vdd vref iref outp outn xdut.tail xdut.fbd vdd#branch vpad#branch vref#branch vpin#branch
 save @n.xreference.xout.nsg13_lv_pmos[vds] @n.xreference.xout.nsg13_lv_pmos[vdss]
-save @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss]
-save @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss]
-save @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss]
-save @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss]
-save @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss]
-save @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss]
-save @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ids] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmmr.nsg13_lv_nmos[vds] @n.xdut.xbias.xmmr.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmcr.nsg13_lv_nmos[vds] @n.xdut.xbias.xmcr.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmt1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmt1.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmt2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmt2.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmxc.nsg13_lv_nmos[vds] @n.xdut.xbias.xmxc.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmpf.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpf.nsg13_lv_pmos[vdss]
-save @n.xdut.xbias.xmsh.nsg13_lv_pmos[vds] @n.xdut.xbias.xmsh.nsg13_lv_pmos[vdss]
-save @n.xdut.xbias.xmps.nsg13_lv_pmos[vds] @n.xdut.xbias.xmps.nsg13_lv_pmos[vdss]
-save @n.xdut.xbias.xmar.nsg13_lv_nmos[vds] @n.xdut.xbias.xmar.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmpc.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpc.nsg13_lv_pmos[vdss]
-save @n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss]
-save @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[ide] @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[ide] @n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ide] @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ide] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ide] @n.xdut.xbias.xmsw1.nsg13_lv_pmos[ide] @n.xdut.xpowerdown.xmpass.nsg13_lv_pmos[ide] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ide] @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ide] @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ide]
+save @n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ide] @n.xdut.xbias.xmsw1.nsg13_lv_pmos[ide] @n.xdut.xpowerdown.xmpass.nsg13_lv_pmos[ide]
 tran 10n 50u 0 100n
 
 * ACTIVE STATE
 let power_mw = -1e3 * (v(vdd) * i(vdd) + v(vref) * i(vref))
 let pin_headroom = v(vdd) - v(iref)
-let cg_ma = 1e3 * @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ids]
-let cs_ma = 1e3 * @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ids]
-let mf_ma = 1e3 * @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ids]
-let pair_ua = 1e6 * (@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ids] + @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ids])
 let tail_mv = 1e3 * v(xdut.tail)
 let reference_margin = 1e3 * (abs(@n.xreference.xout.nsg13_lv_pmos[vds]) - abs(@n.xreference.xout.nsg13_lv_pmos[vdss]))
 meas tran active_mw find power_mw at=190n
 meas tran iref_headroom_v find pin_headroom at=190n
-meas tran cg_current_ma find cg_ma at=190n
-meas tran cs_current_ma find cs_ma at=190n
-meas tran mf_current_ma find mf_ma at=190n
-meas tran pair_current_ua find pair_ua at=190n
 meas tran footer_drop_mv find tail_mv at=190n
 meas tran reference_margin_mv find reference_margin at=190n
 meas tran outp_dc_v find v(outp) at=190n
 meas tran outn_dc_v find v(outn) at=190n
 
-* SATURATION MARGINS
-* switches and diode-connected devices are left out
-let margin_mcg = 1e3 * (@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss])
-let margin_mcs = 1e3 * (@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss])
-let margin_mc1 = 1e3 * (@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss])
-let margin_mc2 = 1e3 * (@n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss])
-let margin_mf = 1e3 * (@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss])
-let margin_ma1 = 1e3 * (@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss])
-let margin_ma2 = 1e3 * (@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss])
-let margin_mmr = 1e3 * (@n.xdut.xbias.xmmr.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmmr.nsg13_lv_nmos[vdss])
-let margin_mcr = 1e3 * (@n.xdut.xbias.xmcr.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmcr.nsg13_lv_nmos[vdss])
-let margin_mt1 = 1e3 * (@n.xdut.xbias.xmt1.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmt1.nsg13_lv_nmos[vdss])
-let margin_mt2 = 1e3 * (@n.xdut.xbias.xmt2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmt2.nsg13_lv_nmos[vdss])
-let margin_mxc = 1e3 * (@n.xdut.xbias.xmxc.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmxc.nsg13_lv_nmos[vdss])
-let margin_mpf = 1e3 * (abs(@n.xdut.xbias.xmpf.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpf.nsg13_lv_pmos[vdss]))
-let margin_msh = 1e3 * (abs(@n.xdut.xbias.xmsh.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmsh.nsg13_lv_pmos[vdss]))
-let margin_mps = 1e3 * (abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[vdss]))
-let margin_mar = 1e3 * (@n.xdut.xbias.xmar.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmar.nsg13_lv_nmos[vdss])
-let margin_mpc = 1e3 * (abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[vdss]))
-let margin_mn2 = 1e3 * (@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss])
-meas tran margin_mcg_mv find margin_mcg at=190n
-meas tran margin_mcs_mv find margin_mcs at=190n
-meas tran margin_mc1_mv find margin_mc1 at=190n
-meas tran margin_mc2_mv find margin_mc2 at=190n
-meas tran margin_mf_mv find margin_mf at=190n
-meas tran margin_ma1_mv find margin_ma1 at=190n
-meas tran margin_ma2_mv find margin_ma2 at=190n
-meas tran margin_mmr_mv find margin_mmr at=190n
-meas tran margin_mcr_mv find margin_mcr at=190n
-meas tran margin_mt1_mv find margin_mt1 at=190n
-meas tran margin_mt2_mv find margin_mt2 at=190n
-meas tran margin_mxc_mv find margin_mxc at=190n
-meas tran margin_mpf_mv find margin_mpf at=190n
-meas tran margin_msh_mv find margin_msh at=190n
-meas tran margin_mps_mv find margin_mps at=190n
-meas tran margin_mar_mv find margin_mar at=190n
-meas tran margin_mpc_mv find margin_mpc at=190n
-meas tran margin_mn2_mv find margin_mn2 at=190n
-let margin_min = margin_mcg
-let margin_min = 0.5 * (margin_min + margin_mcs - abs(margin_min - margin_mcs))
-let margin_min = 0.5 * (margin_min + margin_mc1 - abs(margin_min - margin_mc1))
-let margin_min = 0.5 * (margin_min + margin_mc2 - abs(margin_min - margin_mc2))
-let margin_min = 0.5 * (margin_min + margin_mf - abs(margin_min - margin_mf))
-let margin_min = 0.5 * (margin_min + margin_ma1 - abs(margin_min - margin_ma1))
-let margin_min = 0.5 * (margin_min + margin_ma2 - abs(margin_min - margin_ma2))
-let margin_min = 0.5 * (margin_min + margin_mmr - abs(margin_min - margin_mmr))
-let margin_min = 0.5 * (margin_min + margin_mcr - abs(margin_min - margin_mcr))
-let margin_min = 0.5 * (margin_min + margin_mt1 - abs(margin_min - margin_mt1))
-let margin_min = 0.5 * (margin_min + margin_mt2 - abs(margin_min - margin_mt2))
-let margin_min = 0.5 * (margin_min + margin_mxc - abs(margin_min - margin_mxc))
-let margin_min = 0.5 * (margin_min + margin_mpf - abs(margin_min - margin_mpf))
-let margin_min = 0.5 * (margin_min + margin_msh - abs(margin_min - margin_msh))
-let margin_min = 0.5 * (margin_min + margin_mps - abs(margin_min - margin_mps))
-let margin_min = 0.5 * (margin_min + margin_mar - abs(margin_min - margin_mar))
-let margin_min = 0.5 * (margin_min + margin_mpc - abs(margin_min - margin_mpc))
-let margin_min = 0.5 * (margin_min + margin_mn2 - abs(margin_min - margin_mn2))
-meas tran headroom_min_mv find margin_min at=190n
-
 * POWER-DOWN STATE
-* pd_half_ua against pd_ua shows whether every line has settled, and pd_paths_ua sums the
-* current at the top of each path from vdd or the pin, as a check that none is missing
+* pd_half_ua against pd_ua shows whether every line has settled
 let pd_total_ua = 1e6 * (i(vpin) - i(vdd))
 let pad_leak_ua = -1e6 * i(vpad)
-let drain_mcg = 1e9 * abs(@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[ide])
-let drain_mcs = 1e9 * abs(@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[ide])
-let drain_mc2 = 1e9 * abs(@n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[ide])
-let drain_mc1 = 1e9 * abs(@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[ide])
-let drain_mf = 1e9 * abs(@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[ide])
 let drain_mhead = 1e9 * abs(@n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ide])
-let drain_ma1 = 1e9 * abs(@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[ide])
-let drain_ma2 = 1e9 * abs(@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[ide])
 let drain_msw1 = 1e9 * abs(@n.xdut.xbias.xmsw1.nsg13_lv_pmos[ide])
 let drain_mpass = 1e9 * abs(@n.xdut.xpowerdown.xmpass.nsg13_lv_pmos[ide])
-let paths_ua = 1e-3 * (drain_mc2 + drain_mc1 + drain_mhead + drain_ma1 + drain_ma2 + drain_msw1 + drain_mpass)
 meas tran pd_ua find pd_total_ua at=50u
 meas tran pd_half_ua find pd_total_ua at=25u
-meas tran pd_paths_ua find paths_ua at=50u
 meas tran pad_ua find pad_leak_ua at=50u
-meas tran pd_mcg_na find drain_mcg at=50u
-meas tran pd_mcs_na find drain_mcs at=50u
-meas tran pd_mc2_na find drain_mc2 at=50u
-meas tran pd_mc1_na find drain_mc1 at=50u
-meas tran pd_mf_na find drain_mf at=50u
 meas tran pd_mhead_na find drain_mhead at=50u
-meas tran pd_ma1_na find drain_ma1 at=50u
-meas tran pd_ma2_na find drain_ma2 at=50u
 meas tran pd_msw1_na find drain_msw1 at=50u
 meas tran pd_mpass_na find drain_mpass at=50u
 .endc

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "design/crossings.toml"
 REPORT = ROOT / "doc/crossings.md"
 CORNERS = ["slow_bcs_cold", "fast_hot_low"]
-BENCHES = ["bias_block", "ac", "noise", "supply"]
+BENCHES = ["bias_block", "ac", "noise", "supply", "operating"]
 
 
 def main():
