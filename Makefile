@@ -1,7 +1,8 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings
+.PHONY: test typical signoff sweep pairless crossings layout
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -13,6 +14,10 @@ typical:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the klayout module that runs the kit's PCells lives in $(PYTHON_EXE)
+layout:
+	$(LAYOUT_PYTHON) layout/rfcore.py build/gds/rfcore.gds
 
 sweep:
 	$(PYTHON) design/opsweep.py

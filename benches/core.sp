@@ -1,0 +1,42 @@
+rfcore bench: the macro with its drawn core
+
+.include ../cells/divbalun.spice
+.include ../cells/bias.spice
+.include ../cells/powerdown.spice
+.include fixture.spice
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Vlo lo 0 {vdd}
+
+* CONTROL PINS
+Vpd pd_drive 0 0
+Ven en_drive 0 {vdd}
+Rpd pd_drive pd 1k
+Ren en_drive en 1k
+
+* SOURCE PORT
+* a 2 V EMF puts 1 V on a matched input
+Vsource source 0 dc 0 ac 2
+Rsource source rfin 50
+Xchoke rfin 0 choke
+Xpad rfin vdd 0 rfpad
+
+* MACRO, REFERENCE AND LOAD
+Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xreference iref vref reference
+Xmixer outp outn lo 0 mixer
+
+.control
+set num_threads=1
+save rfin outp outn
+ac lin 211 0.4e9 2.5e9
+
+let vod = v(outp) - v(outn)
+let gain = db(vod / v(rfin))
+meas ac gain_min_db min gain from=0.4e9 to=2.5e9
+meas ac gain_hi_db find gain at=2.5e9
+.endc
+
+.end

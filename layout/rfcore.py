@@ -1,0 +1,537 @@
+import os
+import sys
+import tempfile
+from math import pi
+from pathlib import Path
+
+import gdstk
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# DEVICE SIZES
+# um, as in cells/cgcs_core.spice, cells/feedback.spice and cells/linearizer.spice
+LENGTH = 0.13
+MOS = {  # total width, fingers
+    "MCG": (160, 32), "MCS": (200, 40), "MC2": (200, 40), "MC1": (200, 40),
+    "MF": (10, 2), "MD": (10, 2), "Ma1": (10, 2), "Ma2": (10, 2),
+}
+RSIL = {"RL1": (6, 108.6), "RL2": (6, 108.6)}  # width, length
+RPPD = {
+    "Rb": (0.5, 38.6), "Rf": (0.5, 38.6), "Rd": (0.5, 38.6),
+    "Ra1": (0.5, 38.6), "Ra2": (0.5, 38.6), "Rt": (1, 7.7),
+}
+CMIM = {  # width, length
+    "Cc": (45, 45), "Cb1": (36, 36), "Cb2": (36, 36),
+    "Cf": (26, 26), "Cd": (26, 26), "Ca1": (18, 18), "Ca2": (18, 18),
+}
+
+# SPACING
+CENTRE = 3.0  # between the CG and CS devices
+CLEAR = 1.0  # device or wire to a substrate tie
+TIE = 1.0  # substrate tie width
+STRAP_WIDTH = 28.0  # rfin strap
+RAIL = 2.0  # output rail width
+LINE = 1.0  # bias line width
+
+# LAYERS
+POLY = (5, 0)
+M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
+STACK = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
+         TM1: "TopMetal1", TM2: "TopMetal2"}
+ORDER = list(STACK)
+
+library = gdstk.Library("rfcore", unit=1e-6, precision=1e-9)
+top = library.new_cell("rfcore")
+scratch = tempfile.TemporaryDirectory()
+made = {}
+
+
+# PCELLS
+def pcell(kind, **params):
+    """One of the kit's PCells, drawn alone in a layout of its own and read back for placement."""
+    key = (kind, tuple(sorted(params.items())))
+    if key not in made:
+        layout = db.Layout()
+        layout.technology_name = "sg13g2"
+        layout.create_cell(kind, "SG13_dev", params)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        path = Path(scratch.name) / f"{len(made)}.gds"
+        layout.write(str(path), options)
+        cell = gdstk.read_gds(str(path)).top_level()[0]
+        if not cell.polygons:
+            sys.exit(f"{kind} {params} drew nothing")
+        cell.name = f"{kind}_{len(made)}"
+        cell.remove(*cell.labels)  # a label inside a device would name a net
+        library.add(cell)
+        made[key] = cell
+    return made[key]
+
+
+def extent(cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return x0, y0, x1, y1
+
+
+def boxes(cell, layer):
+    found = [p.bounding_box() for p in cell.get_polygons(layer=layer[0], datatype=layer[1], depth=0)]
+    return sorted((x0, y0, x1, y1) for (x0, y0), (x1, y1) in found)
+
+
+# DRAWING
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
+    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def path(layer, width, *points):
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+def place(cell, x, y, rotation=0):
+    top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+
+
+def label(text, layer, x, y):
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=25))
+
+
+def cuts(length, size, space, enclosure):
+    return max(1, int((length - 2 * enclosure + space) / (size + space) + 1e-6))
+
+
+def via(bottom, upper, x0, y0, x1, y1):
+    """A via_stack from bottom to upper with as many cuts as fit the box, centred on it."""
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    turn = (y1 - y0) > (x1 - x0)
+    along, across = (y1 - y0, x1 - x0) if turn else (x1 - x0, y1 - y0)
+    layers = ORDER[ORDER.index(bottom):ORDER.index(upper) + 1]
+    params = {"b_layer": STACK[bottom], "t_layer": STACK[upper]}
+    if any(layer in (POLY, M1, M2, M3, M4) for layer in layers[:-1]):
+        params |= {"vn_columns": cuts(along, 0.19, 0.29, 0.06), "vn_rows": cuts(across, 0.19, 0.29, 0.06)}
+    if M5 in layers[:-1]:
+        params |= {"vt1_columns": cuts(along, 0.42, 0.42, 0.42), "vt1_rows": cuts(across, 0.42, 0.42, 0.42)}
+    if TM2 in layers:
+        params |= {"vt2_columns": cuts(along, 0.9, 1.06, 0.5), "vt2_rows": cuts(across, 0.9, 1.06, 0.5)}
+    place(pcell("via_stack", **params), (x0 + x1) / 2, (y0 + y1) / 2, rotation=pi / 2 if turn else 0)
+
+    # Every metal of the stack fills the box, so that no pad in between is under the minimum area.
+    grow = max(0.0, 0.4 - (x1 - x0)) / 2, max(0.0, 0.4 - (y1 - y0)) / 2
+    if (x1 - x0) * (y1 - y0) >= 0.15:
+        grow = (0.0, 0.0)
+    for layer in layers if bottom != POLY else ():
+        rect(layer, x0 - grow[0], y0 - grow[1], x1 + grow[0], y1 + grow[1])
+
+
+def tie(x0, y0, x1, y1):
+    """A ptap1 filling the box."""
+    cell = pcell("ptap1", w=f"{snap(x1 - x0):.3f}u", l=f"{snap(y1 - y0):.3f}u")
+    place(cell, x0, y0)
+    metal = boxes(cell, M1)
+    return (x0 + min(b[0] for b in metal), y0 + min(b[1] for b in metal),
+            x0 + max(b[2] for b in metal), y0 + max(b[3] for b in metal))
+
+
+# DEVICES
+class Row:
+    """nmos PCells side by side, their strips and gates wired to the nets given from left to right.
+
+    A finger whose gate net is also the net of both its strips is a dummy, tied on the side away
+    from the gate contacts. Each band (bottom to top) holds an M2 bar for each of its nets.
+    """
+
+    def __init__(self, name, segments, bands, gate_side, gap=1.0):
+        width, fingers = MOS[name]
+        self.finger_width, self.segments, self.bands, self.gate_side = width / fingers, segments, bands, gate_side
+        self.devices = [pcell("nmos", model="sg13_lv_nmos", w=f"{self.finger_width * len(gates):.3f}u",
+                              l=f"{LENGTH}u", ng=str(len(gates))) for strips, gates in segments]
+        widths = [extent(device)[2] - extent(device)[0] for device in self.devices]
+        self.offsets = [sum(widths[:n]) + gap * n for n in range(len(widths))]
+        self.width = self.offsets[-1] + widths[-1]
+        self.below = 0.9 if gate_side == "bottom" else 0.5
+        self.above = 0.9 if gate_side == "top" else 0.5
+
+    def place(self, x, y):
+        """Active's lower left at (x, y)."""
+        w, strips, gates, tied = self.finger_width, [], [], []
+        self.x0, self.y0, self.x1, self.y1 = x, y, x + self.width, y + w
+        for device, offset, (strip_nets, gate_nets) in zip(self.devices, self.offsets, self.segments):
+            place(device, x + offset, y)
+            xs = [x + offset + (b[0] + b[2]) / 2 for b in boxes(device, M1)]
+            xg = [x + offset + (b[0] + b[2]) / 2 for b in boxes(device, POLY)]
+            assert len(xs) == len(strip_nets) and len(xg) == len(gate_nets)
+            strips += list(zip(xs, strip_nets))
+            for n, (xc, net) in enumerate(zip(xg, gate_nets)):
+                dummy = net == strip_nets[n] == strip_nets[n + 1]
+                (tied if dummy else gates).append((xc, net, xs[n], xs[n + 1]))
+        self.strips, self.fingers = strips, gates
+
+        # GATE CONTACTS
+        up = 1 if self.gate_side == "top" else -1
+        edge = y + w if up > 0 else y
+        contact = edge + up * 0.33
+        groups = []
+        for xc, net, _, _ in gates:
+            if groups and groups[-1][1] == net and abs(xc - groups[-1][0][-1]) < 0.52:
+                groups[-1][0].append(xc)
+            else:
+                groups.append(([xc], net))
+        self.gates = {}
+        for xcs, net in groups:
+            for xc in xcs:
+                via(POLY, M1, xc - 0.15, contact - 0.15, xc + 0.15, contact + 0.15)
+            rect(POLY, xcs[0] - 0.15, edge + up * 0.15, xcs[-1] + 0.15, edge + up * 0.48)
+            box = (xcs[0] - 0.13, min(edge + up * 0.20, edge + up * 0.90), xcs[-1] + 0.13, max(edge + up * 0.20, edge + up * 0.90))
+            rect(M1, *box)
+            self.gates.setdefault(net, []).append(box)
+
+        # DUMMY TIES
+        edge, down = (y, -1) if up > 0 else (y + w, 1)
+        contact = edge + down * 0.33
+        for xc, net, left, right in tied:
+            via(POLY, M1, xc - 0.15, contact - 0.15, xc + 0.15, contact + 0.15)
+            rect(POLY, xc - 0.15, edge + down * 0.15, xc + 0.15, edge + down * 0.48)
+            rect(M1, left - 0.08, edge + down * 0.46, right + 0.08, edge - down * 0.10)
+
+        # SOURCE AND DRAIN BARS
+        count = len(self.bands)
+        height = snap((w - 0.6 - 0.6 * (count - 1)) / count - 0.0025)
+        self.bars = {}
+        for n, nets in enumerate(self.bands):
+            y0 = y + 0.3 + n * (height + 0.6)
+            for net in nets:
+                mine = [xc for xc, name in strips if name == net]
+                for xc in mine:
+                    via(M1, M2, xc - 0.105, y0, xc + 0.105, y0 + height)
+                box = (mine[0] - 0.105, y0, mine[-1] + 0.105, y0 + height)
+                rect(M2, *box)
+                self.bars[net] = box
+        return self
+
+
+def alternate(name, source, drain, gate, dummies=0):
+    fingers = MOS[name][1]
+    assert fingers % 2 == 0, f"{name} needs an even finger count, so that both ends are its source"
+    strips = [source] * dummies + [source if n % 2 == 0 else drain for n in range(fingers + 1)] + [source] * dummies
+    return strips, [source] * dummies + [gate] * fingers + [source] * dummies
+
+
+class Part:
+    """A resistor or capacitor PCell, lower left of its body at the given point."""
+
+    def __init__(self, kind, width, length):
+        self.cell = pcell(kind, w=f"{width}u", l=f"{length}u")
+        self.width, self.length = width, length
+        self.box = extent(self.cell)
+
+    def place(self, x, y):
+        place(self.cell, x, y)
+        self.x, self.y = x, y
+        shift = lambda b: (b[0] + x, b[1] + y, b[2] + x, b[3] + y)  # noqa: E731
+        if self.cell.name.startswith("cmim"):
+            self.plate = shift(boxes(self.cell, TM1)[0])  # top plate
+            self.bottom = shift(boxes(self.cell, M5)[0])
+        else:
+            pads = sorted(boxes(self.cell, M1), key=lambda b: b[1])
+            self.low, self.high = shift(pads[0]), shift(pads[-1])
+        return self
+
+
+def build():
+    half = CENTRE / 2
+
+    # DEVICES
+    mcg = Row("MCG", [alternate("MCG", "rfin", "ncg", "vb1", dummies=1)], [["rfin"], ["ncg"]], "bottom")
+    mcs = Row("MCS", [alternate("MCS", "vss", "ncs", "gcs", dummies=1)], [["vss"], ["ncs"]], "bottom")
+    mc2 = Row("MC2", [alternate("MC2", "ncg", "outp", "vb2")], [["ncg"], ["outp"]], "top")
+    mc1 = Row("MC1", [alternate("MC1", "ncs", "outn", "vb2")], [["ncs"], ["outn"]], "top")
+    mf = Row("MF", [alternate("MF", "rfin", "fbd", "gate")], [["rfin"], ["fbd"]], "top")
+    md = Row("MD", [(["vss"] * (MOS["MD"][1] + 1), ["dummy"] * MOS["MD"][1])], [["vss"]], "top")
+    # ABBA over two diffusions, a dummy finger at each diffusion end, so two on each output
+    assert MOS["Ma1"] == MOS["Ma2"] and MOS["Ma1"][1] == 2, "the pair pattern holds one finger of each device per diffusion"
+    pair = Row("Ma1", [(["outp", "outp", "src", "outn", "outn"], ["outp", "gate1", "gate2", "outn"]),
+                       (["outn", "outn", "src", "outp", "outp"], ["outn", "gate2", "gate1", "outp"])],
+               [["src"], ["outp"], ["outn"]], "top")
+    rl = {name: Part("rsil", *RSIL[name]) for name in ("RL2", "RL1")}
+    dummy_rl = [Part("rsil", *RSIL["RL1"]) for _ in range(2)]
+    res = {name: Part("rppd", *size) for name, size in RPPD.items()}
+    cap = {name: Part("cmim", *size) for name, size in CMIM.items()}
+    column = half + max(mcg.width, mc2.width, mf.width, mcs.width, mc1.width, md.width) + CLEAR
+    bars = []
+
+    # CS COUPLING CAPACITOR UNDER THE RFIN STRAP
+    cc = cap["Cc"].place(-CMIM["Cc"][0] / 2, -cap["Cc"].box[1])
+    y_link = (cc.bottom[3] + CLEAR, cc.bottom[3] + CLEAR + 2.2)
+
+    # ROWS, BOTTOM TO TOP
+    y_mf = y_link[1] + CLEAR + mf.below
+    mf.place(-half - mf.width, y_mf)
+    md.place(half, y_mf)
+    y = y_mf + max(mf.finger_width, md.finger_width) + mf.above + CLEAR
+    bars.append(tie(-column, y, column, y + TIE))
+    y += TIE + CLEAR
+    y_main = y + mcg.below
+    mcg.place(-half - mcg.width, y_main)
+    mcs.place(half, y_main)
+    y = y_main + max(mcg.finger_width, mcs.finger_width) + mcg.above + CLEAR
+    bars.append(tie(-column, y, column, y + TIE))
+    y += TIE + CLEAR
+    y_casc = y + mc2.below
+    mc2.place(-half - mc2.width, y_casc)
+    mc1.place(half, y_casc)
+    y = y_casc + max(mc2.finger_width, mc1.finger_width) + mc2.above + CLEAR
+    bars.append(tie(-column, y, column, y + TIE))
+    y += TIE + CLEAR
+    rt = res["Rt"].place(-RPPD["Rt"][0] / 2, y - res["Rt"].box[1] + 0.5)
+    y = rt.y + rt.box[3] + 1.2
+    y_pair = y + pair.below
+    pair.place(-pair.width / 2, y_pair)
+    y = y_pair + pair.finger_width + pair.above + 2.5
+    bars.append(tie(-column, y, column, y + TIE))
+    y += TIE + CLEAR
+    pitch = RSIL["RL1"][0] + 1.0
+    y_rl = y - rl["RL1"].box[1] + 0.5
+    for part, centre in ((rl["RL2"], -pitch / 2), (rl["RL1"], pitch / 2), (dummy_rl[0], -3 * pitch / 2), (dummy_rl[1], 3 * pitch / 2)):
+        part.place(centre - RSIL["RL1"][0] / 2, y_rl)
+    y_vdd = rl["RL1"].high[3] + 0.6
+    y_vb3 = y_vdd + 1.0 + 1.5
+    y_vb4 = y_vb3 + LINE + 1.5
+    y_top = y_vb4 + LINE + 1.5
+
+    # OUTPUT RAILS
+    rails = {}
+    for net, resistor, side in (("outp", rl["RL2"], -1), ("outn", rl["RL1"], 1)):
+        x_rail = resistor.low[0] if side < 0 else resistor.low[2]
+        rails[net] = sorted((x_rail, x_rail - side * RAIL))
+
+    # CAPACITORS BESIDE THE COLUMN
+    # Cf and Cd level with the cascodes, so that each output reaches its top plate from the
+    # cascode drain and the MF gate reaches its bottom plate in a few um. They sit 2 um above
+    # the vb1 TopMetal1 run at the MCG gate.
+    y_run = (mcg.gates["vb1"][0][1] + mcg.gates["vb1"][0][3]) / 2
+    y_cf = y_run + 1.0 + 2.0 - boxes(cap["Cf"].cell, TM1)[0][1]
+    cap["Cf"].place(-column - 4.0 - cap["Cf"].box[2], y_cf)
+    cap["Cd"].place(column + 4.0 - cap["Cd"].box[0], y_cf)
+    y_ca = rt.low[3] + 2.0 - cap["Ca1"].box[1]
+    cap["Ca1"].place(rails["outp"][0] - 1.0 - cap["Ca1"].box[2], y_ca)
+    cap["Ca2"].place(rails["outn"][1] + 1.0 - cap["Ca2"].box[0], y_ca)
+    cap["Cb1"].place(cc.bottom[0] - 2.0 - cap["Cb1"].box[2], -cap["Cb1"].box[1])
+    rb = res["Rb"].place(cc.bottom[2] + 2.0, 0.9)
+    cap["Cb2"].place(rb.x + RPPD["Rb"][0] + 2.5 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
+    cf, cd, ca1, ca2 = cap["Cf"], cap["Cd"], cap["Ca1"], cap["Ca2"]
+    y_r = cf.bottom[3] + 1.0 + 0.43
+    res["Rf"].place(cf.bottom[0] + 1.0, y_r)
+    res["Rd"].place(cd.bottom[2] - 1.0 - RPPD["Rd"][0], y_r)
+    res["Ra1"].place(cf.bottom[2] - 1.5 - RPPD["Ra1"][0], y_r)
+    res["Ra2"].place(cd.bottom[0] + 1.5, y_r)
+    ring_left = min(cap["Cb1"].bottom[0], cf.bottom[0]) - 4.0
+    ring_right = max(cap["Cb2"].bottom[2], cd.bottom[2]) + 4.0
+
+    # RFIN
+    # a TopMetal2 strap over the Cc top plate, the MCG sources and the MF source
+    # TopMetal2 wider than 30 um needs slits, so the strap stays narrower
+    x_link = (mcg.x0 + 0.5, mf.x1 + 0.5)
+    x_strap = (x_link[0] - 0.5, x_link[0] - 0.5 + STRAP_WIDTH)
+    rect(TM2, x_strap[0], 0, x_strap[1], y_link[1])
+    via(TM1, TM2, x_strap[0] + 1.0, cc.plate[1] + 1.0, x_strap[1] - 1.0, cc.plate[3] - 1.0)
+    rect(M2, x_link[0], y_link[0], x_link[1], y_link[1])
+    via(M2, TM2, x_link[0], y_link[0], x_link[1], y_link[1])
+    rect(M2, x_link[0], y_link[1], mf.x0 - 2.5, mcg.bars["rfin"][3])
+    rect(M2, mf.bars["rfin"][0], y_link[1], mf.bars["rfin"][2], mf.bars["rfin"][3])
+    label("rfin", TM2, (x_strap[0] + x_strap[1]) / 2, 1.0)
+
+    # CASCODE SOURCES
+    for low, high, net, side, coupling in ((mcg, mc2, "ncg", -1, ca1), (mcs, mc1, "ncs", 1, ca2)):
+        x0, x1 = max(low.bars[net][0], high.bars[net][0]), min(low.bars[net][2], high.bars[net][2])
+        rect(M2, x0, low.bars[net][1], x1, high.bars[net][3])
+        y_net = (low.y1 + high.y0) / 2
+        x_stack = x0 + 2.0 if side < 0 else x1 - 3.0
+        via(M2, TM1, x_stack - 1.1, y_net - 1.1, x_stack + 1.1, y_net + 1.1)
+        path(TM1, 2.0, (x_stack, y_net), (x_stack, (coupling.plate[1] + coupling.plate[3]) / 2))
+
+    # OUTPUTS
+    for device, net, resistor, coupling, side in ((mc2, "outp", rl["RL2"], cf, -1), (mc1, "outn", rl["RL1"], cd, 1)):
+        x0, x1 = rails[net]
+        bar = device.bars[net]
+        rect(M2, x0, bar[1], x1, resistor.low[3])
+        via(M1, M2, *resistor.low)
+        wide = pair.bars[net]
+        rect(M2, min(wide[0], x1), wide[1], max(wide[2], x0), wide[3])
+        y_stack = bars[3][1]
+        via(M2, TM2, x0, y_stack, x1, y_stack + 2.0)
+        rect(TM2, x0, y_stack, x1, y_top)
+        label(net, TM2, (x0 + x1) / 2, y_top - 0.5)
+        # short TopMetal1 stub from the cascode drain to the Cf or Cd top plate
+        x_stack = device.x0 - 1.3 if side < 0 else device.x1 + 1.3
+        y_c = (bar[1] + bar[3]) / 2
+        rect(M2, min(bar[0], x_stack), bar[1], max(bar[2], x_stack), bar[3])
+        via(M2, TM1, x_stack - 1.1, y_c - 1.1, x_stack + 1.1, y_c + 1.1)
+        x_plate = coupling.plate[2] - 1.5 if side < 0 else coupling.plate[0] + 1.5
+        path(TM1, 2.0, (x_stack, y_c), (x_plate, y_c))
+
+    # GATES OF THE MAIN DEVICES
+    y_vb1 = -2.0
+    box = mcg.gates["vb1"][0]
+    y_g = (box[1] + box[3]) / 2
+    # vb1 climbs to TopMetal1 at the MCG gate, so that Cb1 holds the gate through a fraction of an ohm
+    x_vb1 = cf.bottom[0] - 2.5
+    x_up = mcg.x0 - 1.5
+    rect(M1, x_up - 1.1, box[1], box[2], box[3])
+    via(M1, TM1, x_up - 1.1, y_g - 1.1, x_up + 1.1, y_g + 1.1)
+    path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, cap["Cb1"].plate[3] - 1.5))
+    via(M4, TM1, x_vb1 - 1.1, y_g - 1.1, x_vb1 + 1.1, y_g + 1.1)
+    path(M4, LINE, (x_vb1, y_g), (x_vb1, y_vb1))
+    via(M3, M4, x_vb1 - 0.5, y_vb1 - 0.5, x_vb1 + 0.5, y_vb1 + 0.5)
+    x_rb = (rb.low[0] + rb.low[2]) / 2
+    path(M3, LINE, (ring_left, y_vb1), (x_rb, y_vb1))
+    via(M1, M3, rb.low[0] - 0.2, rb.low[1] - 0.1, rb.low[2] + 0.2, rb.low[3] + 0.1)
+    path(M3, LINE, (x_rb, (rb.low[1] + rb.low[3]) / 2), (x_rb, y_vb1))
+    label("vb1", M3, ring_left + 0.5, y_vb1)
+
+    box = mcs.gates["gcs"][0]
+    x_gcs = column + 0.5
+    rect(M1, box[0], box[1], x_gcs + 0.6, box[3])
+    # down on Metal4, under the MD gate line, and onto the Cc bottom plate
+    via(M1, M4, x_gcs - 0.6, box[1], x_gcs + 0.6, box[3])
+    y_plate = cc.bottom[3] - 1.0
+    path(M4, LINE, (x_gcs, (box[1] + box[3]) / 2), (x_gcs, y_plate), (cc.bottom[2] - 1.0, y_plate))
+    via(M4, M5, cc.bottom[2] - 1.5, y_plate - 0.5, cc.bottom[2] - 0.5, y_plate + 0.5)
+    via(M1, M5, rb.high[0] - 0.2, rb.high[1] - 0.1, rb.high[2] + 0.2, rb.high[3] + 0.1)
+    y_rb = (rb.high[1] + rb.high[3]) / 2
+    path(M5, LINE, ((rb.high[0] + rb.high[2]) / 2, y_rb), (cc.bottom[2] - 0.5, y_rb))
+
+    left_gate, right_gate = mc2.gates["vb2"][0], mc1.gates["vb2"][0]
+    rect(M1, left_gate[2], left_gate[1], right_gate[0], left_gate[3])
+    y_g = (right_gate[1] + right_gate[3]) / 2
+    x_vb2 = cd.bottom[2] + 2.5
+    rect(M1, right_gate[2], right_gate[1], x_vb2 + 1.1, right_gate[3])
+    rect(M1, mc1.x1 + 0.5, right_gate[1] - 0.5, x_vb2 + 1.1, right_gate[3] + 0.3)
+    via(M1, TM1, x_vb2 - 1.1, y_g - 1.1, x_vb2 + 1.1, y_g + 1.1)
+    path(TM1, 2.0, (x_vb2, y_g), (x_vb2, cap["Cb2"].plate[3] - 1.5))
+    label("vb2", TM1, x_vb2, cap["Cb2"].plate[3] - 1.5)
+
+    # FEEDBACK DEVICE, ITS DUMMY AND THEIR BIAS RESISTORS
+    for device, net, side, coupling, resistor in ((mf, "gate", -1, cf, res["Rf"]), (md, "dummy", 1, cd, res["Rd"])):
+        box = device.gates[net][0]
+        y_g = (box[1] + box[3]) / 2
+        x_up = device.x0 - 1.2 if side < 0 else device.x1 + 1.2
+        x_line = coupling.bottom[2] - 1.0 if side < 0 else coupling.bottom[0] + 1.0
+        rect(M1, min(box[0], x_up - 0.6), box[1], max(box[2], x_up + 0.6), box[3])
+        via(M1, M5, x_up - 0.6, box[1], x_up + 0.6, box[3])
+        path(M5, 1.5, (x_up, y_g), (x_line, y_g), (x_line, coupling.bottom[1] + 1.0))
+        low, high = resistor.low, resistor.high
+        x_r = (low[0] + low[2]) / 2
+        via(M1, M5, low[0] - 0.2, low[1] - 0.1, low[2] + 0.2, low[3] + 0.1)
+        path(M5, LINE, (x_r, (low[1] + low[3]) / 2), (x_r, coupling.bottom[3] - 0.5))
+        via(M1, M3, high[0] - 0.2, high[1] - 0.1, high[2] + 0.2, high[3] + 0.1)
+        path(M3, LINE, (x_r, (high[1] + high[3]) / 2), (x_r, y_vb3))
+    path(M3, LINE, (ring_left, y_vb3), ((res["Rd"].high[0] + res["Rd"].high[2]) / 2, y_vb3))
+    label("vb3", M3, ring_left + 0.5, y_vb3)
+
+    box = mf.bars["fbd"]
+    y_f = (box[1] + box[3]) / 2
+    via(M2, M3, box[0], box[1], box[2], box[3])
+    path(M3, LINE, (box[2], y_f), (ring_left, y_f))
+    label("fbd", M3, ring_left + 0.5, y_f)
+
+    for device in (mcs, md):
+        box = device.bars["vss"]
+        tap = bars[0]
+        rect(M2, box[0], min(box[1], tap[1]), box[2], max(box[3], tap[3]))
+        via(M1, M2, box[0], tap[1], box[2], tap[3])
+
+    # SUPPLY
+    for resistor in rl.values():
+        via(M1, M2, *resistor.high)
+    rect(M2, rl["RL2"].high[0], rl["RL2"].high[1], rl["RL1"].high[2], y_vdd + 1.0)
+    label("vdd", M2, 0, y_vdd + 0.5)
+
+    # PAIR
+    gate1 = pair.gates["gate1"]
+    for box in gate1:
+        rect(M1, box[0], box[1], box[2], box[3] + 0.5)
+        via(M1, M2, box[0] + 0.025, box[3] + 0.05, box[2] - 0.025, box[3] + 0.45)
+    y_g1 = gate1[0][3] + 0.25
+    x_stack = pair.x0 - 1.0
+    rect(M2, x_stack - 0.4, y_g1 - 0.2, gate1[-1][2], y_g1 + 0.2)
+    via(M2, M4, x_stack - 0.4, y_g1 - 0.2, x_stack + 0.4, y_g1 + 0.2)
+
+    gate2 = pair.gates["gate2"]
+    rect(M1, gate2[0][0], gate2[0][1], gate2[-1][2], gate2[0][1] + 0.26)
+    x_mid = (gate2[0][0] + gate2[-1][2]) / 2
+    y_pad = gate2[0][1] + 0.13
+    via(M1, M3, x_mid - 0.3, y_pad - 0.13, x_mid + 0.3, y_pad + 0.13)
+    y_g2 = y_g1 + 0.8
+    path(M3, 0.4, (x_mid, y_pad), (x_mid, y_g2))
+
+    for coupling, resistor, layer, x_from, y_from, side in ((ca1, res["Ra1"], M4, x_stack, y_g1, -1), (ca2, res["Ra2"], M3, x_mid, y_g2, 1)):
+        x_plate = coupling.bottom[2] - 0.6 if side < 0 else coupling.bottom[0] + 0.6
+        low = resistor.low
+        x_r = (low[0] + low[2]) / 2
+        y_r = (low[1] + low[3]) / 2
+        x_in = coupling.bottom[0] + 0.6 if side < 0 else coupling.bottom[2] - 0.6
+        path(layer, LINE, (x_from, y_from), (x_plate, y_from))
+        via(layer, M5, x_plate - 0.5, y_from - 0.5, x_plate + 0.5, y_from + 0.5)
+        path(M5, LINE, (x_in, (coupling.bottom[1] + coupling.bottom[3]) / 2), (x_in - side * 2.0, (coupling.bottom[1] + coupling.bottom[3]) / 2),
+             (x_in - side * 2.0, y_r), (x_r, y_r))
+        via(M1, M5, low[0] - 0.2, low[1] - 0.1, low[2] + 0.2, low[3] + 0.1)
+        high = resistor.high
+        via(M1, M4, high[0] - 0.2, high[1] - 0.1, high[2] + 0.2, high[3] + 0.1)
+        path(M4, LINE, (x_r, (high[1] + high[3]) / 2), (x_r, y_vb4))
+    path(M4, LINE, (ring_left, y_vb4), ((res["Ra2"].high[0] + res["Ra2"].high[2]) / 2, y_vb4))
+    label("vb4", M4, ring_left + 0.5, y_vb4)
+
+    src = pair.bars["src"]
+    x_break = (src[0] + src[2]) / 2
+    rect(M2, x_break - 0.3, rt.high[1], x_break + 0.3, src[3])
+    via(M1, M2, *rt.high)
+    via(M1, M3, *rt.low)
+    y_tail = (rt.low[1] + rt.low[3]) / 2
+
+    # DUMMY LOAD STRIPS
+    for strip in dummy_rl:
+        rect(M1, strip.low[0], bars[3][1], strip.low[2], strip.low[3])
+
+    # SUBSTRATE RING
+    y_ring = y_vb1 - LINE / 2 - 1.5 - TIE
+    ring = [tie(ring_left - TIE, y_ring, ring_right + TIE, y_ring + TIE),
+            tie(ring_left - TIE, y_top, ring_right + TIE, y_top + TIE),
+            tie(ring_left - TIE, y_ring + TIE + 0.6, ring_left, y_top - 0.6),
+            tie(ring_right, y_ring + TIE + 0.6, ring_right + TIE, y_top - 0.6)]
+    rect(M1, ring[2][0], ring[0][1], ring[2][2], ring[1][3])
+    rect(M1, ring[3][0], ring[0][1], ring[3][2], ring[1][3])
+    label("vss", M1, (ring_left + ring_right) / 2, (ring[0][1] + ring[0][3]) / 2)
+    for strip in dummy_rl:
+        rect(M1, strip.high[0], strip.high[1], strip.high[2], ring[1][3])
+    for bar in bars:
+        rect(M1, ring[2][0], bar[1], bar[0] + 0.5, bar[3])
+        rect(M1, bar[2] - 0.5, bar[1], ring[3][2], bar[3])
+    for plate in (cap["Cb1"].bottom, cap["Cb2"].bottom):
+        edge = plate[0] if plate[0] < 0 else plate[2] - 1.2
+        via(M1, M5, edge + 0.1, plate[1] + 1.0, edge + 1.1, plate[1] + 3.0)
+        outer = ring[2][0] if plate[0] < 0 else ring[3][2]
+        rect(M1, outer, plate[1] + 1.0, edge + (1.1 if plate[0] < 0 else 0.1), plate[1] + 3.0)
+
+    path(M3, LINE, ((rt.low[0] + rt.low[2]) / 2, y_tail), (ring_right, y_tail))
+    label("tail", M3, ring_right - 0.5, y_tail)
+
+    return locals()
+
+
+def main(target):
+    build()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(target))
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]))
