@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings layout
+.PHONY: test typical signoff sweep pairless crossings layout plot
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,6 +18,9 @@ signoff:
 # the klayout module that runs the kit's PCells lives in $(PYTHON_EXE)
 layout:
 	$(LAYOUT_PYTHON) layout/rfcore.py build/gds/rfcore.gds
+
+plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/rfcore.gds doc/rfcore_layout.png
 
 sweep:
 	$(PYTHON) design/opsweep.py

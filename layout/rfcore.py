@@ -149,16 +149,17 @@ class Row:
     from the gate contacts. Each band (bottom to top) holds an M2 bar for each of its nets.
     """
 
-    def __init__(self, name, segments, bands, gate_side, gap=1.0):
+    def __init__(self, name, segments, bands, gate_side, gap=1.0, both_ends=False):
         width, fingers = MOS[name]
+        self.both_ends = both_ends
         self.finger_width, self.segments, self.bands, self.gate_side = width / fingers, segments, bands, gate_side
         self.devices = [pcell("nmos", model="sg13_lv_nmos", w=f"{self.finger_width * len(gates):.3f}u",
                               l=f"{LENGTH}u", ng=str(len(gates))) for strips, gates in segments]
         widths = [extent(device)[2] - extent(device)[0] for device in self.devices]
         self.offsets = [sum(widths[:n]) + gap * n for n in range(len(widths))]
         self.width = self.offsets[-1] + widths[-1]
-        self.below = 0.9 if gate_side == "bottom" else 0.5
-        self.above = 0.9 if gate_side == "top" else 0.5
+        self.below = 0.9 if gate_side == "bottom" or both_ends else 0.5
+        self.above = 0.9 if gate_side == "top" or both_ends else 0.5
 
     def place(self, x, y):
         """Active's lower left at (x, y)."""
@@ -201,6 +202,19 @@ class Row:
             via(POLY, M1, xc - 0.15, contact - 0.15, xc + 0.15, contact + 0.15)
             rect(POLY, xc - 0.15, edge + down * 0.15, xc + 0.15, edge + down * 0.48)
             rect(M1, left - 0.08, edge + down * 0.46, right + 0.08, edge - down * 0.10)
+
+        # FAR GATE CONTACTS
+        # A second row on the tie side quarters the poly resistance of each finger once the level
+        # above feeds it. The fingers next to a tie keep only the poly bar, clear of its Metal1.
+        self.far = {}
+        for xcs, net in groups if self.both_ends else ():
+            inner = [xc for xc in xcs if all(abs(xc - xt) > 0.52 for xt, *_ in tied)]
+            for xc in inner:
+                via(POLY, M1, xc - 0.15, contact - 0.15, xc + 0.15, contact + 0.15)
+            rect(POLY, xcs[0] - 0.15, edge + down * 0.15, xcs[-1] + 0.15, edge + down * 0.48)
+            box = (inner[0] - 0.13, min(edge + down * 0.20, edge + down * 0.90), inner[-1] + 0.13, max(edge + down * 0.20, edge + down * 0.90))
+            rect(M1, *box)
+            self.far[net] = box
 
         # SOURCE AND DRAIN BARS
         count = len(self.bands)
@@ -250,8 +264,8 @@ def build():
     half = CENTRE / 2
 
     # DEVICES
-    mcg = Row("MCG", [alternate("MCG", "rfin", "ncg", "vb1", dummies=1)], [["rfin"], ["ncg"]], "bottom")
-    mcs = Row("MCS", [alternate("MCS", "vss", "ncs", "gcs", dummies=1)], [["vss"], ["ncs"]], "bottom")
+    mcg = Row("MCG", [alternate("MCG", "rfin", "ncg", "vb1", dummies=1)], [["rfin"], ["ncg"]], "bottom", both_ends=True)
+    mcs = Row("MCS", [alternate("MCS", "vss", "ncs", "gcs", dummies=1)], [["vss"], ["ncs"]], "bottom", both_ends=True)
     mc2 = Row("MC2", [alternate("MC2", "ncg", "outp", "vb2")], [["ncg"], ["outp"]], "top")
     mc1 = Row("MC1", [alternate("MC1", "ncs", "outn", "vb2")], [["ncs"], ["outn"]], "top")
     mf = Row("MF", [alternate("MF", "rfin", "fbd", "gate")], [["rfin"], ["fbd"]], "top")
@@ -352,6 +366,8 @@ def build():
     # CASCODE SOURCES
     for low, high, net, side, coupling in ((mcg, mc2, "ncg", -1, ca1), (mcs, mc1, "ncs", 1, ca2)):
         x0, x1 = max(low.bars[net][0], high.bars[net][0]), min(low.bars[net][2], high.bars[net][2])
+        # the outer end stays clear for the far gate row's strap
+        x0, x1 = (x0 + 4.0, x1) if side < 0 else (x0, x1 - 4.0)
         rect(M2, x0, low.bars[net][1], x1, high.bars[net][3])
         y_net = (low.y1 + high.y0) / 2
         x_stack = x0 + 2.0 if side < 0 else x1 - 3.0
@@ -383,11 +399,18 @@ def build():
     box = mcg.gates["vb1"][0]
     y_g = (box[1] + box[3]) / 2
     # vb1 climbs to TopMetal1 at the MCG gate, so that Cb1 holds the gate through a fraction of an ohm
+    # Via1 to Via4 are 9 ohm a cut, so every stack on a gate feed holds a full array
     x_vb1 = cf.bottom[0] - 2.5
-    x_up = mcg.x0 - 1.5
-    rect(M1, x_up - 1.1, box[1], box[2], box[3])
-    via(M1, TM1, x_up - 1.1, y_g - 1.1, x_up + 1.1, y_g + 1.1)
+    x_up = mcg.x0 - 2.2
+    rect(M1, x_up - 1.5, box[1], box[2], box[3])
+    via(M1, TM1, x_up - 1.5, box[1] + 0.2, x_up + 1.5, box[1] + 3.2)
     path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, cap["Cb1"].plate[3] - 1.5))
+    far = mcg.far["vb1"]
+    y_far = (far[1] + far[3]) / 2
+    via(M1, M2, far[0], far[1], far[0] + 3.4, far[3])
+    rect(M2, x_up, far[1], far[0] + 3.4, far[3])
+    via(M2, M4, x_up - 1.0, y_far - 1.0, x_up + 1.0, y_far + 1.0)
+    path(M4, 2.0, (x_up, y_far), (x_up, y_g + 1.0))
     via(M4, TM1, x_vb1 - 1.1, y_g - 1.1, x_vb1 + 1.1, y_g + 1.1)
     path(M4, LINE, (x_vb1, y_g), (x_vb1, y_vb1))
     via(M3, M4, x_vb1 - 0.5, y_vb1 - 0.5, x_vb1 + 0.5, y_vb1 + 0.5)
@@ -397,14 +420,20 @@ def build():
     path(M3, LINE, (x_rb, (rb.low[1] + rb.low[3]) / 2), (x_rb, y_vb1))
     label("vb1", M3, ring_left + 0.5, y_vb1)
 
+    # The MCS gate resistance adds to the source noise, so its feed from Cc is held near 1 ohm.
     box = mcs.gates["gcs"][0]
-    x_gcs = column + 0.5
-    rect(M1, box[0], box[1], x_gcs + 0.6, box[3])
-    # down on Metal4, under the MD gate line, and onto the Cc bottom plate
-    via(M1, M4, x_gcs - 0.6, box[1], x_gcs + 0.6, box[3])
-    y_plate = cc.bottom[3] - 1.0
-    path(M4, LINE, (x_gcs, (box[1] + box[3]) / 2), (x_gcs, y_plate), (cc.bottom[2] - 1.0, y_plate))
-    via(M4, M5, cc.bottom[2] - 1.5, y_plate - 0.5, cc.bottom[2] - 0.5, y_plate + 0.5)
+    x_gcs = column + 1.3
+    rect(M1, box[0], box[1], x_gcs + 1.5, box[3])
+    via(M1, M4, x_gcs - 1.5, box[1] + 0.2, x_gcs + 1.5, box[1] + 3.2)
+    y_plate = cc.bottom[3] - 1.6
+    path(M4, 3.0, (x_gcs, (box[1] + box[3]) / 2), (x_gcs, y_plate), (cc.bottom[2] - 3.0, y_plate))
+    via(M4, M5, cc.bottom[2] - 4.5, y_plate - 1.5, cc.bottom[2] - 0.5, y_plate + 1.5)
+    far = mcs.far["gcs"]
+    y_far = (far[1] + far[3]) / 2
+    via(M1, M2, far[2] - 3.4, far[1], far[2], far[3])
+    rect(M2, far[2] - 3.4, far[1], x_gcs, far[3])
+    via(M2, M4, x_gcs - 1.0, y_far - 1.0, x_gcs + 1.0, y_far + 1.0)
+    path(M4, 2.0, (x_gcs, y_far), (x_gcs, (box[1] + box[3]) / 2))
     via(M1, M5, rb.high[0] - 0.2, rb.high[1] - 0.1, rb.high[2] + 0.2, rb.high[3] + 0.1)
     y_rb = (rb.high[1] + rb.high[3]) / 2
     path(M5, LINE, ((rb.high[0] + rb.high[2]) / 2, y_rb), (cc.bottom[2] - 0.5, y_rb))
@@ -426,7 +455,7 @@ def build():
         x_up = device.x0 - 1.2 if side < 0 else device.x1 + 1.2
         x_line = coupling.bottom[2] - 1.0 if side < 0 else coupling.bottom[0] + 1.0
         rect(M1, min(box[0], x_up - 0.6), box[1], max(box[2], x_up + 0.6), box[3])
-        via(M1, M5, x_up - 0.6, box[1], x_up + 0.6, box[3])
+        via(M1, M5, x_up - 0.6, box[1], x_up + 0.6, box[1] + 1.2)
         path(M5, 1.5, (x_up, y_g), (x_line, y_g), (x_line, coupling.bottom[1] + 1.0))
         low, high = resistor.low, resistor.high
         x_r = (low[0] + low[2]) / 2
