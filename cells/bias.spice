@@ -22,8 +22,8 @@ XMpt pt pt vdds vdds sg13_lv_pmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u p
 * Mx runs at a fixed current, so vb2 stays about 0.28 V above vb1 at every corner. Rb2 supplies
 * more than that, and the PMOS shunt Msh takes the rest, steered by the Mxc copy against Mpf.
 XRb2 feed vb2 vss rsil w=0.5u l=80u   ; 1.1 kohm, enough current at slow_hot
-XMx vb2 vb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u   ; 36 uA, vb2 - vb1 near 0.28 V
-XMxc e vb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
+XMx vb2 vb2 vss vss sg13_lv_nmos w=0.26u l=0.13u ng=1 as=0.0988p ad=0.0988p ps=1.28u pd=1.28u   ; 36 uA, narrow for MCS margin at ff and 1.08 V
+XMxc e vb2 vss vss sg13_lv_nmos w=0.26u l=0.13u ng=1 as=0.0988p ad=0.0988p ps=1.28u pd=1.28u
 XMpf e pt vdds vdds sg13_lv_pmos w=48u l=0.5u ng=4 as=13.7p ad=9.12p ps=74.28u pd=49.52u   ; sets the Mx current
 XMsh vss e vb2 vb2 sg13_lv_pmos w=160u l=0.13u ng=16 as=34.2p ad=30.4p ps=186.8u pd=166.1u   ; wide so that e stays above the Mxc VDsat
 XCe e vss cap_cmim w=26u l=26u   ; 1 pF, dominant pole of the shunt loop
@@ -36,7 +36,7 @@ XMkn k vb1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2
 XMkg feed k vdds vdds sg13_lv_pmos w=40u l=0.13u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u   ; switch, 10 mV at slow_hot
 
 * VB3 REPLICA
-XRF vb2 vb3 vss rsil w=0.5u l=480u   ; 6.7 kohm rsil, so the MF current follows 1/RL
+XRF vb2 vb3 vss rppd w=0.5u l=12.5u   ; 6.5 kohm rppd, so the MF current follows 1/RL
 XMFr vb3 vb3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u   ; half of MF
 
 * VB4 REPLICA AND SENSE

@@ -101,3 +101,20 @@ what was done.
 - Cause: with the iref pin open nothing sets the reference line at DC.
 - Fix: `.option rshunt=1e12` in the bench, as in the wake-up bench. slow_cold then converges
   without the fallback (`signoff sim signoff/divbalun.toml floating --corner slow_cold`).
+
+## Gain at fast_cold and headroom at slow_hot pulled on the same resistor
+
+- Seen: gain 14.14 dB at fast_cold and outn 0.52 V at slow_hot in the first cut, and no width or
+  current change moved one without the other (doc/operating_point.md, attempts 1 and 2).
+- Cause: the rsil loads run from 0.68 to 1.34 times nominal over the corners (sheet resistance
+  and 3100 ppm/K) while the mirror holds the current.
+- Fix: rppd loads (0.89 to 1.11 times nominal), sized for the same I RL at slow_hot. The worst
+  gain went to 15.41 dB (fast_hot) with NF 4.53 dB.
+
+## Longer Mx lowered vb2 - vb1
+
+- Seen: Mx and Mxc at 0.15 and 0.18 um length cut the MCS margin at the F1 crossing from 51.6 to
+  37.2 and 30.3 mV, where a larger VGS was expected.
+- Cause: the threshold of sg13_lv falls from 0.13 to 0.18 um (halo implants), so the diode needs
+  less VGS at the same current.
+- Fix: a narrower Mx and Mxc (0.26 um at 0.13 um), which raised the margin to 65.4 mV there.

@@ -2,14 +2,15 @@
 
 The first cut had to settle one tension. Noise wants a large RL, because the outp load noise that
 MF returns to the input costs about RS/RL in noise factor. Headroom wants a small RL, because at
-slow_hot the rsil loads are 1.35 times nominal while the mirror holds the current. We swept RL,
+slow_hot its rsil loads were 1.35 times nominal while the mirror holds the current. We swept RL,
 branch current, MF current, cascode width and main VDS at tt, slow_hot and fast_hot for NF, S11
 and headroom together, then swept the MF width on the whole circuit at every corner. All figures
 here are from the schematic.
 
 ## Runs
 
-- `make sweep` runs design/opsweep.py and writes doc/operating_point_sweep.md. Its first table
+- `make sweep` runs design/opsweep.py and writes doc/operating_point_sweep.md, last run on the
+  first-cut cells with rsil loads. Its first table
   uses the core with a stand-in bias (ideal currents into one-finger replicas), so it shows the
   trends of each knob with the branch currents held. Its second table is the whole circuit,
   through `signoff sim` on the ac and noise benches, with MF and its dummy resized.
@@ -17,26 +18,70 @@ here are from the schematic.
   BENCH --corner CORNER` for each bench and corner, on the cells as committed.
 - `make crossings` runs the short benches at the two crossings (doc/crossings.md).
 
+## Corners with room for the layout
+
+The first cut met every row on the schematic with almost no room left for the drawn core: NF
+4.94 dB at fast_hot and gain 14.14 dB at fast_cold. The drawn core is budgeted 0.3 dB of NF and
+1 dB of gain, so the schematic has to reach NF 4.7 dB and gain 14.5 dB at every corner, with S11
+at most -9 dB and power at most 9.5 mW at tt. Each lever below was run at all five corners before
+it was chosen, because a lever that helps one corner can cost another.
+
+Every row of the table comes from `signoff sim signoff/divbalun.toml BENCH --corner CORNER`
+(ac with `--samples 0`, noise, supply) and `signoff sim signoff/operating.toml operating --corner
+CORNER`, at each corner, on a copy of the cells with the change applied. The worst corner is in
+parentheses. Schematic figures with estimated wire loads.
+
+| attempt | change | gain min | NF max | S11 max | power tt | result |
+|---|---|---|---|---|---|---|
+| first cut | | 14.14 (fast_cold) | 4.94 (fast_hot) | -10.25 (slow_cold) | 8.11 | misses gain and NF |
+| 1 | Cb1 2 to 5 pF, a stiffer MCG gate | 14.33 (fast_cold) | 4.84 (fast_hot) | -9.94 (fast_cold) | 8.11 | misses gain and NF, CMDR -34 dB |
+| 2 | CS branch 1.3 times wider at the same I RL (MCS and MC1 260 um, RL1 / 1.3, Cc 3.8 pF) | 14.26 (fast_cold) | 4.51 (fast_hot) | -9.70 (slow_cold) | 9.30 | misses gain |
+| 2b | 2 with Cb1 5 pF | 14.44 (fast_cold) | 4.40 (fast_hot) | -9.45 (fast_cold) | 9.30 | misses gain |
+| 3 | rppd loads at the slow_hot I RL of the rsil ones (155 ohm), RF rppd | 16.26 (fast_hot) | 4.82 (fast_hot) | -9.86 (slow_cold) | 8.08 | misses NF |
+| 3b | 3 with the CS branch of 2 | 16.42 (fast_hot) | 4.40 (fast_hot) | -9.30 (slow_cold) | 9.26 | meets, 0.3 dB of S11 room |
+| 4 | 3b with MCG 150 um, RL2 163 ohm, MC2 170 um | 16.35 (fast_hot) | 4.32 (fast_hot) | -9.61 (slow_cold) | 9.05 | meets, outn 0.52 V at slow_hot |
+| 5 | 4 with both loads 0.85 times, Mx and Mxc 0.26 um | 15.41 (fast_hot) | 4.53 (fast_hot) | -9.86 (slow_cold) | 9.08 | meets, chosen |
+
+The rsil loads were the root of both misses. Their sheet resistance spreads from 6.02 to 7.98
+ohm/sq over the passive corners and their temperature coefficient is 3100 ppm/K, so RL ran from
+0.68 times nominal at fast_cold to 1.34 times at slow_hot. The mirror holds the current, so the
+gain followed RL down at fast_cold while the headroom had to be set by RL at slow_hot. The rppd
+loads spread only from 0.89 to 1.11 (170 ppm/K), which moved the worst gain by 2 dB at the same
+slow_hot headroom. The CS branch then gets more current at the same I RL, because its own noise
+(29 percent of the total at fast_hot) is the largest share after the source. A narrower MC2 keeps
+the outp pole equal to the outn pole when RL2 is larger than RL1.
+
+Attempt 5 gave up 0.2 dB of NF for 80 mV more outn DC at slow_hot (0.60 V), for the two-tone
+peak. At the F1 crossing (ff devices, worst-case passives, 85 C, 1.08 V) the replica Mmr then
+had 49.5 mV of margin, so Mx and Mxc went from 0.30 to 0.26 um, which raises vb2 - vb1 by about
+17 mV. A longer Mx went the wrong way (doc/failures.md).
+
 ## Choice
 
 | quantity | value | reason |
 |---|---|---|
-| MCS | 200 um / 0.13 um, 3.3 mA | gm/ID near 11, gm near 37 mS within the power budget |
-| MCG | 160 um / 0.13 um, 2.6 mA | equal output swing: with equal widths the CG output was 27 percent larger (gmb, and the Cc divider on the CS gate) |
-| cascodes | 200 um, vb2 about 0.28 V above vb1 | the full main width, with the VDS left to the output at slow_hot |
-| RL | 128 ohm rsil (6 um / 108.6 um) | 105 ohm costs 0.28 dB of NF at fast_hot, where NF is tightest |
-| MF | 10 um / 0.13 um, 0.15 mA, gmF about 1.7 mS | see below |
-| Ma pair | 10 um / 0.13 um each, 24 uA at tt (supply bench), on Rt = 2.1 kohm | degenerated, drains on the same-phase outputs; wider costs NF at fast_hot (doc/failures.md) |
-| active power | 8.11 mW at tt | supply bench |
+| MCS | 260 um / 0.13 um, 4.3 mA at tt | the CS noise is the largest share after the source at fast_hot |
+| MCG | 150 um / 0.13 um, 2.5 mA at tt | sets Re(Yin) with MF; MCG and MCS share vb1, so their currents follow the width ratio |
+| cascodes | MC1 260 um, MC2 170 um, vb2 about 0.30 V above vb1 | MC2 narrower so that the outp and outn poles agree |
+| RL | rppd, RL1 102 ohm (20 um / 7.6 um), RL2 139 ohm (20 um / 10.4 um) | equal I RL on both outputs, spread 1.24 to 1 over corners |
+| Cc | 3.8 pF (50 um square) | about 8 times the MCS gate |
+| MF | 10 um / 0.13 um, 0.15 mA, gmF about 1.7 mS, RF rppd | see below |
+| Ma pair | 10 um / 0.13 um each, 24 uA at tt, on Rt = 2.1 kohm | degenerated, drains on the same-phase outputs; wider costs NF at fast_hot (doc/failures.md) |
+| active power | 9.08 mW at tt | supply bench |
 
-The largest change from the plan is MF. Eq. 1 of "A Linear Wideband CMOS Balun-LNA With Balanced
+The five-corner figures of this point are in the README.
+
+## MF width
+
+The largest change of the first cut from the plan was MF, and these figures are of the first-cut
+loads (rsil, 128 ohm). Eq. 1 of "A Linear Wideband CMOS Balun-LNA With Balanced
 Loads" (Section II-A) gives gmF near 5 mS for a 50 ohm real part with our gm and RL. At that
 gmF the capacitive part of the MF term, gmF (gm RL) (omega RL Cout), reached 7 mS at 2.5 GHz and
 S11 was -7.9 dB at tt. The same device also returned enough outp load noise to put NF at 5.37 dB
 at fast_hot, and it dominated IM3 (IIP3 near -2 dBm at tt). A 10 um MF leaves the real part of
 Yin at 25 to 31 mS, above the 20 mS of a perfect match, but S11 is then at or below -10 dB at
-every corner because the imaginary part falls to 12 to 13 mS. NF at fast_hot drops to 4.94 dB and
-IIP3 at tt rises to +6.97 dBm (with the pair as it is now; `make pairless`).
+every corner because the imaginary part falls to 12 to 13 mS. NF at fast_hot dropped to 4.94 dB and
+IIP3 at tt rose to +6.97 dBm (first-cut loads, with the degenerated pair).
 
 | MF | S11 worst | NF worst | IIP3 at tt |
 |---|---|---|---|
@@ -45,14 +90,12 @@ IIP3 at tt rises to +6.97 dBm (with the pair as it is now; `make pairless`).
 
 The S11 and NF columns come from the feedback width table of doc/operating_point_sweep.md. The
 IIP3 column comes from the twotone bench at tt through `signoff sim`: the 10 um figure on the
-cells as committed (`make pairless`, with pair), the 30 um figure on a copy with MF at 30 um,
+first-cut cells (`make pairless`, with pair), the 30 um figure on a copy with MF at 30 um,
 run before the pair was changed to its degenerated form and not run again.
 
 ## What is left
 
-- outn sits at 0.52 V at slow_hot (supply bench), below the 0.62 V that the plan asked for. The DC margin
-  of MC1 there is 68 mV, and a two-tone peak at -20 dBm per tone takes it out of saturation
-  (row iip3_levels, listed in signoff/pending).
-- NF at fast_hot is 4.94 dB against the 5 dB limit, with about 0.06 dB of margin before the
-  layout adds its wiring. The pair takes part of that margin: with Ma at 15 um each it was 4.99 dB (`signoff sim
-  signoff/divbalun.toml noise --corner fast_hot` on a copy with the wider pair).
+- The two-tone peak at -20 dBm per tone still takes MC1 out of saturation at slow_hot: IIP3 there
+  is +4.19 dBm at -30 dBm per tone and +2.38 dBm at -20 dBm (1.81 dB apart, row iip3_levels,
+  `signoff sim signoff/divbalun.toml twotone --corner slow_hot`). At 17.7 dB of gain the outn swing
+  at the peak is about 0.2 V against the 0.13 V of DC margin of MC1.
