@@ -101,3 +101,21 @@ what was done.
 - Cause: with the iref pin open nothing sets the reference line at DC.
 - Fix: `.option rshunt=1e12` in the bench, as in the wake-up bench. slow_cold then converges
   without the fallback (`signoff sim signoff/divbalun.toml floating --corner slow_cold`).
+
+## Bias-loop gain margin not reached within 10 GHz
+
+- Seen: with the loop-gain sweep ending at 10 GHz, neither the mirror loop nor the vb2 shunt
+  loop reached -180 degrees, so their gain margin was not decided (tt, loops bench).
+- Cause: the mirror loop's phase passes -180 degrees only near 23 GHz, and the shunt loop's phase
+  turns back near 3 GHz at the zero of gm and Cgs of Msh, so it never gets there.
+- Fix: the sweep runs to 100 GHz. Where the phase still does not reach -180 degrees, the gain
+  margin figure is the attenuation at 100 GHz, and the bench prints 1e11 as its frequency.
+
+## Loop-gain bench wrote no vectors and exited 0
+
+- Seen: the first loops bench at tt wrote no raw file for the mirror loop, and ngspice still
+  exited 0.
+- Cause: vb1 and iref_int are ports of the bias cell, so their vectors are xdut.vb1 and
+  xdut.iref_int, not xdut.xbias.vb1. ngspice reports "Error during 'write'" and carries on.
+- Fix: the bench saves the probe node inside the cell (xdut.xbias.loop_NAME), and it fails on
+  any error, failure or transient-start line in the ngspice log and on a missing raw file.
