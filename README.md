@@ -57,8 +57,13 @@ best-case passives). No layout has been extracted yet. The worst column names it
 The pair's own effect at tt, from `make pairless` (the twotone bench on the cells and on a copy
 with the pair removed by design/pairless.patch): IIP3 +1.02 dB (6.97 against 5.95 dBm), IM3
 -2.05 dB, gain -0.17 dB. With en low at every corner (row pair_benefit, `make signoff`) IM3 is 1.07 dB
-(slow_hot) to 3.22 dB (fast_cold) higher than with the pair running. signoff/pending lists every
-row that is not met and every part that is not built yet.
+(slow_hot) to 3.22 dB (fast_cold) higher than with the pair running.
+
+The three loops of the bias block have a phase margin of 96.3 to 103.2 degrees and a gain margin
+of at least 28.5 dB at every corner, against rows of 45 degrees and 10 dB in
+signoff/operating.toml (loops bench, `signoff sim` at each corner, schematic; doc/bias_loops.md).
+
+signoff/pending lists every row that is not met and every part that is not built yet.
 
 ## Pins
 
@@ -86,7 +91,8 @@ The tests of the measurement code:
     make test
 
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
-`make crossings` (doc/crossings.md) and `make pairless`.
+`make crossings` (doc/crossings.md), `make pairless` and `make loops` (the bias-loop margins at tt,
+doc/bias_loops.md).
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
 pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
@@ -100,8 +106,8 @@ signoff/pending.
 |---|---|
 | cells | one SPICE subcircuit for each block, and the top level |
 | benches | the fixture and the ngspice benches |
-| measure | two-tone FFT, wake-up envelope, stability and noise figure from ngspice raw files |
+| measure | two-tone FFT, wake-up envelope, stability, noise figure and loop gain from ngspice raw files |
 | tests | pytest tests of measure, their inputs (cases) and the planted faults |
 | signoff | the configuration, its locked limits and the list of open items |
 | design | the operating-point sweep, the crossing runs and the pair comparison |
-| doc | design review, operating point, failures |
+| doc | design review, operating point, bias loops, failures |
