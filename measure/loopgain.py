@@ -7,12 +7,12 @@ LOOPS = ["mirror", "shunt", "replica"]
 
 # TIAN'S LOOP GAIN
 # The probe is a 0 V source from the driving net (n-) to the moved pins (n+), and a current
-# source into the n+ side. side_* is v(n+) and branch_* is i(source), both complex, from the run
-# with 1 V in the source (voltage) and from the run with 1 A into the node (current).
+# source into the n+ side. side_* is v(n+) and branch_* is i(source), the current from n+ to n-,
+# from the run with 1 V in the source (voltage) and from the run with 1 A into the node (current).
+# The driving net sits 1 V below n+ in the voltage run and at n+ in the current run.
 
 def tian(side_voltage, branch_voltage, side_current, branch_current):
-    driver = side_voltage - 1
-    product = driver * -branch_current - -branch_voltage * side_current
+    product = branch_voltage * side_current - (side_voltage - 1) * branch_current
     return product / (1 - product)
 
 

@@ -40,8 +40,8 @@ bench (outp 0.858 V and outn 0.773 V at tt).
 
 Each loop takes two AC runs from 1 kHz to 100 GHz at 50 points per decade, one with 1 V in the
 source and one with 1 A into the node, while the other probes stay at zero. measure/loopgain.py
-forms X = v1 i2 - i1 v2 from the driving-side voltage v and the probe current i of the voltage
-run (1) and the current run (2), and T = X / (1 - X). This is the return ratio of the break even
+forms X = v1 i2 - i1 v2 from the voltage v of the driving net and the current i from it into
+the moved pins, in the voltage run (1) and the current run (2), and then T = X / (1 - X). This is the return ratio of the break even
 with reverse transmission through it, and 1 + T vanishes exactly at the natural frequencies of
 the closed circuit.
 
