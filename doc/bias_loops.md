@@ -78,7 +78,8 @@ is the gain crossover in MHz.
 | fast_hot | 99.9 | 53.7 | 39.5 | 97.3 | 90.6 (no crossover) | 16.1 | 98.2 | 28.5 | 9.4 |
 
 The rows (45 degrees and 10 dB for each loop) hold at every corner with wide margin, and the
-sizes of the block are left as they are. The phase crossovers lie near 23 GHz for the mirror
+sizes of the block are left as they are. `signoff run signoff/operating.toml` then passed with
+the same worst values (replica GM 28.52 dB at fast_hot, shunt PM 96.33 degrees at tt). The phase crossovers lie near 23 GHz for the mirror
 loop and near 220 MHz for the replica loop. The shunt loop's phase comes closest to -180 degrees
 near 3 GHz (-157 degrees at tt, where |T| is -65 dB, and -160 degrees at fast_hot, where it is
 -60 dB) and then turns back. That is the zero of gm and Cgs of Msh (about 4 GHz by hand), because
