@@ -1,7 +1,7 @@
 # Bias loops
 
 The bias block (cells/bias.spice) closes three local loops. Each one regulates a bias line
-against a replica, and each has its own dominant capacitor.
+against a replica, and each is compensated by a capacitor of its own.
 
 - The mirror input loop sets vb1. The reference current into iref_int is taken by Mcr and Mmr,
   and the Mmr gate is vb1, which sits Rs times the Ms current below iref_int. Cs (2 pF) bypasses
