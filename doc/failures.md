@@ -118,6 +118,7 @@ what was done.
 - Cause: the threshold of sg13_lv falls from 0.13 to 0.18 um (halo implants), so the diode needs
   less VGS at the same current.
 - Fix: a narrower Mx and Mxc (0.26 um at 0.13 um), which raised the margin to 65.4 mV there.
+
 ## Bias-loop gain margin not reached within 10 GHz
 
 - Seen: with the loop-gain sweep ending at 10 GHz, neither the mirror loop nor the vb2 shunt
