@@ -41,6 +41,12 @@ def rollett(s):
 
 def stability(frequency, runs, fmin, fmax):
     frequency = np.asarray(frequency, dtype=float)
+    # a sweep that stops inside the band would judge only part of it
+    if len(frequency) == 0:
+        raise MeasureError("the sweep has no points")
+    if frequency.min() > fmin * (1 + 1e-9) or frequency.max() < fmax * (1 - 1e-9):
+        raise MeasureError(f"the sweep from {frequency.min():g} to {frequency.max():g} Hz "
+                           f"does not cover {fmin:g} to {fmax:g} Hz")
     band = (frequency >= fmin * (1 - 1e-9)) & (frequency <= fmax * (1 + 1e-9))
     if not np.any(band):
         raise MeasureError(f"no frequency point between {fmin:g} and {fmax:g} Hz")

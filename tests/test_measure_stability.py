@@ -13,10 +13,10 @@ from measure.stability import stability  # noqa: E402
 FREQUENCY = np.array([1e6, 1e8, 1e9, 5e9, 30e9])  # the first and last lie outside 10 MHz to 20 GHz
 
 
-def single_ended(s11, s1d, sd1, sdd, scc=0.3, sdc=0.1, scd=-0.05):
+def single_ended(s11, s1d, sd1, sdd, scc=0.3, sdc=0.1, scd=-0.05, points=len(FREQUENCY)):
     """3x3 single-ended S from mixed-mode terms, written out port by port."""
     r = 1 / np.sqrt(2)
-    s = np.zeros((len(FREQUENCY), 3, 3), dtype=complex)
+    s = np.zeros((points, 3, 3), dtype=complex)
     s[:, 0, 0] = s11
     s[:, 0, 1], s[:, 0, 2] = r * s1d, -r * s1d
     s[:, 1, 0], s[:, 2, 0] = r * sd1, -r * sd1
@@ -86,6 +86,22 @@ def test_worst_in_band_whichever_end(sdd):
     assert result["mu_min_freq_hz"] == FREQUENCY[worst]
 
 
+@pytest.mark.parametrize("fmin, fmax", [(10e6, 100e9), (0.5e6, 20e9)])
+def test_sweep_short_of_band_fails(fmin, fmax):
+    s = single_ended(0, constant(0.5), constant(0.5), 0)
+    with pytest.raises(MeasureError, match="does not cover"):
+        stability(FREQUENCY, port_voltages(s), fmin, fmax)
+
+
+def test_band_at_sweep_ends():
+    loss = constant(0.5)
+    loss[-1] = 0.8
+    s = single_ended(0, loss, loss, 0)
+    result = stability(FREQUENCY, port_voltages(s), 1e6, 30e9)
+    assert result["mu_min"] == pytest.approx(1 / 0.64, rel=1e-9)
+    assert result["mu_min_freq_hz"] == FREQUENCY[-1]
+
+
 def test_empty_band_fails():
     s = single_ended(0, constant(0.5), constant(0.5), 0)
     with pytest.raises(MeasureError, match="no frequency"):
@@ -123,6 +139,22 @@ def test_command_line_failures(tmp_path):
     (tmp_path / "stab3.raw").unlink()
     result = run_measure("stability", tmp_path)
     assert result.returncode != 0 and not result.stdout and "stab" in result.stderr
+
+
+def test_command_line_wide_band(tmp_path):
+    write_case(tmp_path, single_ended(0, constant(0.5), constant(0.5), 0))
+    result = run_measure("stability", tmp_path, "--fmin", "10e6", "--fmax", "100e9")
+    assert result.returncode != 0 and not result.stdout and "does not cover" in result.stderr
+
+    wide = np.append(FREQUENCY, 100e9)
+    loss = np.full(len(wide), 0.5, dtype=complex)
+    loss[-1] = 0.9
+    write_case(tmp_path, single_ended(0, loss, loss, 0, points=len(wide)), frequency=wide)
+    result = run_measure("stability", tmp_path, "--fmin", "10e6", "--fmax", "100e9")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert values["mu_min"] == pytest.approx(1 / 0.81, rel=1e-5)
+    assert values["mu_min_freq_hz"] == pytest.approx(100e9)
 
 
 def test_command_line_on_ngspice_balun(tmp_path):
