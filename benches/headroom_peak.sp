@@ -1,0 +1,130 @@
+divbalun headroom bench at the two-tone peak
+
+.include ../cells/divbalun.spice
+.include fixture.spice
+
+* -20 dBm available per tone in 50 ohm, the upper level of the twotone bench
+.param tone_emf=0.063246
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Vlo lo 0 {vdd}
+
+* CONTROL PINS
+Vpd pd_drive 0 0
+Ven en_drive 0 {vdd}
+Rpd pd_drive pd 1k
+Ren en_drive en 1k
+
+* SOURCE PORT
+Vtone1 source tone 0 SIN(0 {tone_emf} 1.00e9)
+Vtone2 tone 0 0 SIN(0 {tone_emf} 1.01e9)
+Rsource source rfin 50
+Xchoke rfin 0 choke
+Xpad rfin vdd 0 rfpad
+
+* MACRO, REFERENCE AND LOAD
+Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xreference iref vref reference
+Xmixer outp outn lo 0 mixer
+
+.control
+set num_threads=1
+save outp outn
+save @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss]
+save @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss]
+
+* RECORD
+* The tones line up every 100 ns (at 0, 100 and 200 ns ...). The record holds the envelope
+* peaks at 200 and 300 ns, after 150 ns for the Rb Cc shift to settle. The PSP vdss is
+* evaluated at every time point in ngspice 45 and equals the DC vdss at the same terminal
+* voltages, so VDS - VDsat is taken from the instance directly.
+tran 10p 350n 0 10p
+
+* MARGINS
+let margin_mcg = 1e3 * (@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss])
+let margin_mcs = 1e3 * (@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss])
+let margin_mc1 = 1e3 * (@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss])
+let margin_mc2 = 1e3 * (@n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss])
+let margin_mf = 1e3 * (@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss])
+let margin_ma1 = 1e3 * (@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss])
+let margin_ma2 = 1e3 * (@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss])
+
+* SMALLEST MARGINS
+* Every result starts from a sentinel, because a failed meas keeps the old value. A min meas
+* whose window lies past the end of the run reads 0 with no message, and one that reaches past
+* it takes the part that exists, so the run must also reach 350 ns. Any failure withholds
+* headroom_peak_mv, so the row fails without a figure.
+let sentinel = 1e9
+let stop_time = time[length(time) - 1]
+let peak_mcg_mv = sentinel
+let peak_mcs_mv = sentinel
+let peak_mc1_mv = sentinel
+let peak_mc2_mv = sentinel
+let peak_mf_mv = sentinel
+let peak_ma1_mv = sentinel
+let peak_ma2_mv = sentinel
+let first_peak_mv = sentinel
+let outp_low_v = sentinel
+let outn_low_v = sentinel
+meas tran peak_mcg_mv min margin_mcg from=150n to=350n
+meas tran peak_mcs_mv min margin_mcs from=150n to=350n
+meas tran peak_mc1_mv min margin_mc1 from=150n to=350n
+meas tran peak_mc2_mv min margin_mc2 from=150n to=350n
+meas tran peak_mf_mv min margin_mf from=150n to=350n
+meas tran peak_ma1_mv min margin_ma1 from=150n to=350n
+meas tran peak_ma2_mv min margin_ma2 from=150n to=350n
+meas tran outp_low_v min v(outp) from=150n to=350n
+meas tran outn_low_v min v(outn) from=150n to=350n
+
+let margins = vector(7)
+let margins[0] = peak_mcg_mv
+let margins[1] = peak_mcs_mv
+let margins[2] = peak_mc1_mv
+let margins[3] = peak_mc2_mv
+let margins[4] = peak_mf_mv
+let margins[5] = peak_ma1_mv
+let margins[6] = peak_ma2_mv
+let failed = (vecmax(margins) ge sentinel) + (outp_low_v ge sentinel) + (outn_low_v ge sentinel)
+let failed = failed + (stop_time lt 349.999n)
+
+* SETTLING CHECK
+* the worst device over the first beat period alone, printed beside the whole record
+let worst = vecmin(margins)
+let worst_margin = margin_mcg
+if peak_mcs_mv eq worst
+  let worst_margin = margin_mcs
+end
+if peak_mc1_mv eq worst
+  let worst_margin = margin_mc1
+end
+if peak_mc2_mv eq worst
+  let worst_margin = margin_mc2
+end
+if peak_mf_mv eq worst
+  let worst_margin = margin_mf
+end
+if peak_ma1_mv eq worst
+  let worst_margin = margin_ma1
+end
+if peak_ma2_mv eq worst
+  let worst_margin = margin_ma2
+end
+meas tran first_peak_mv min worst_margin from=150n to=250n
+let failed = failed + (first_peak_mv ge sentinel)
+
+if failed eq 0
+  let headroom_peak_mv = worst
+  print headroom_peak_mv first_peak_mv outp_low_v outn_low_v
+else
+  echo "headroom_peak: a meas failed, no figure"
+end
+.endc
+
+.end
