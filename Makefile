@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings
+.PHONY: test typical signoff sweep pairless crossings mismatch
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,3 +23,6 @@ pairless:
 crossings:
 	$(PYTHON) design/crossings.py
 
+
+mismatch:
+	$(PYTHON) design/mismatch.py

@@ -60,6 +60,19 @@ with the pair removed by design/pairless.patch): IIP3 +1.02 dB (6.97 against 5.9
 (slow_hot) to 3.22 dB (fast_cold) higher than with the pair running. signoff/pending lists every
 row that is not met and every part that is not built yet.
 
+The project rows below were added after that run. Their figures are from the schematic, by
+`signoff sim` of each bench at each corner of its row, one corner at a time.
+
+| row | limit | tt | worst | bench |
+|---|---|---|---|---|
+| stability mu, 10 MHz to 100 GHz | >= 1 | 1.034 | 1.029 (slow_hot) | stability_wide |
+| gain over 16 mismatch seeds at fast_cold | >= 13 dB | | 13.64 dB (seed 3) | ac |
+| VDS - VDsat at the -20 dBm two-tone peak | >= 0 mV | 2.1 mV | -142.2 mV (slow_hot, MC1) | headroom_peak |
+| pair gm/ID over its own peak | >= 0.85 | 0.70 | 0.58 (slow_cold) | weak_inversion |
+
+The wide stability sweep still has its minimum at its last point (100 GHz) at every corner.
+The last two rows are configured in signoff/operating.toml, and both are on signoff/pending.
+
 ## Pins
 
 | pin | direction | description |
@@ -86,7 +99,7 @@ The tests of the measurement code:
     make test
 
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
-`make crossings` (doc/crossings.md) and `make pairless`.
+`make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md) and `make pairless`.
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
 pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
@@ -103,5 +116,5 @@ signoff/pending.
 | measure | two-tone FFT, wake-up envelope, stability and noise figure from ngspice raw files |
 | tests | pytest tests of measure, their inputs (cases) and the planted faults |
 | signoff | the configuration, its locked limits and the list of open items |
-| design | the operating-point sweep, the crossing runs and the pair comparison |
+| design | the operating-point sweep, the crossing and mismatch runs and the pair comparison |
 | doc | design review, operating point, failures |
