@@ -44,7 +44,8 @@ save @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinear
 * The tones line up every 100 ns (at 0, 100 and 200 ns ...). The record holds the envelope
 * peaks at 200 and 300 ns, after 150 ns for the Rb Cc shift to settle. The PSP vdss is
 * evaluated at every time point in ngspice 45 and equals the DC vdss at the same terminal
-* voltages, so VDS - VDsat is taken from the instance directly.
+* voltages, so VDS - VDsat is taken from the instance directly. The 10 ps step reads within
+* 0.03 mV of a 4 ps one at tt.
 tran 10p 350n 0 10p
 
 * MARGINS
@@ -94,6 +95,12 @@ let margins[6] = peak_ma2_mv
 let failed = (vecmax(margins) ge sentinel) + (outp_low_v ge sentinel) + (outn_low_v ge sentinel)
 let failed = failed + (stop_time lt 349.999n)
 
+* A vdss held at its operating-point value would turn the figure into the DC margin, so the MCS
+* vdss must move with the tones.
+let vdss_mcs = @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss]
+let vdss_swing_mv = 1e3 * (vecmax(vdss_mcs) - vecmin(vdss_mcs))
+let failed = failed + (vdss_swing_mv lt 1)
+
 * SETTLING CHECK
 * the worst device over the first beat period alone, printed beside the whole record
 let worst = vecmin(margins)
@@ -121,7 +128,7 @@ let failed = failed + (first_peak_mv ge sentinel)
 
 if failed eq 0
   let headroom_peak_mv = worst
-  print headroom_peak_mv first_peak_mv outp_low_v outn_low_v
+  print headroom_peak_mv first_peak_mv outp_low_v outn_low_v vdss_swing_mv
 else
   echo "headroom_peak: a meas failed, no figure"
 end
