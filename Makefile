@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings loops
+.PHONY: test typical signoff sweep pairless crossings loops mismatch
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -25,3 +25,6 @@ crossings:
 
 loops:
 	signoff sim signoff/operating.toml loops --corner tt
+
+mismatch:
+	$(PYTHON) design/mismatch.py

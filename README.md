@@ -65,6 +65,19 @@ signoff/operating.toml (loops bench, `signoff sim` at each corner, schematic; do
 
 signoff/pending lists every row that is not met and every part that is not built yet.
 
+The project rows below were added after that run. Their figures are from the schematic, by
+`signoff sim` of each bench at each corner of its row, one corner at a time.
+
+| row | limit | tt | worst | bench |
+|---|---|---|---|---|
+| stability mu, 10 MHz to 100 GHz | >= 1 | 1.034 | 1.029 (slow_hot) | stability_wide |
+| gain over 16 mismatch seeds at fast_cold | >= 13 dB | | 13.64 dB (seed 3) | ac |
+| VDS - VDsat at the -20 dBm two-tone peak | >= 0 mV | 2.1 mV | -142.2 mV (slow_hot, MC1) | headroom_peak |
+| pair gm/ID over its own peak | >= 0.85 | 0.70 | 0.58 (slow_cold) | weak_inversion |
+
+The wide stability sweep still has its minimum at its last point (100 GHz) at every corner.
+The last two rows are configured in signoff/operating.toml, and both are on signoff/pending.
+
 ## Pins
 
 | pin | direction | description |
@@ -91,8 +104,8 @@ The tests of the measurement code:
     make test
 
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
-`make crossings` (doc/crossings.md), `make pairless` and `make loops` (the bias-loop margins at tt,
-doc/bias_loops.md).
+`make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless` and
+`make loops` (the bias-loop margins at tt, doc/bias_loops.md).
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
 pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
@@ -109,5 +122,5 @@ signoff/pending.
 | measure | two-tone FFT, wake-up envelope, stability, noise figure and loop gain from ngspice raw files |
 | tests | pytest tests of measure, their inputs (cases) and the planted faults |
 | signoff | the configuration, its locked limits and the list of open items |
-| design | the operating-point sweep, the crossing runs and the pair comparison |
-| doc | design review, operating point, bias loops, failures |
+| design | the operating-point sweep, the crossing and mismatch runs and the pair comparison |
+| doc | design review, operating point, bias loops, mismatch, failures |
