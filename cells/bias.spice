@@ -14,7 +14,7 @@ XCs iref_int vb1 cap_cmim w=36u l=36u   ; 2 pF
 XMs vb1 vb1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=2.96u pd=2.96u   ; 8 uA for the shift
 
 * TARGET CURRENT
-XMt1 t1 vb1 vss vss sg13_lv_nmos w=1.85u l=0.13u ng=1 as=0.703p ad=0.703p ps=4.46u pd=4.46u   ; 24 uA, sets the Ma current
+XMt1 t1 vb1 vss vss sg13_lv_nmos w=1.85u l=0.13u ng=1 as=0.703p ad=0.703p ps=4.46u pd=4.46u   ; 24 uA target, about 28 uA in each Ma
 XMt2 pt vb2 t1 vss sg13_lv_nmos w=1.85u l=0.13u ng=1 as=0.703p ad=0.703p ps=4.46u pd=4.46u
 XMpt pt pt vdds vdds sg13_lv_pmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u   ; wide for headroom on Mt2
 
@@ -44,8 +44,8 @@ XMFr vb3 vb3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.9p ad=1.9p ps=10.76u pd
 * pair. Its current is copied through Mpc and Mn1 and pulled from vb4 against the Mps target,
 * which closes the loop.
 XMps vb4 pt vdds vdds sg13_lv_pmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
-XMar y vb4 sr vss sg13_lv_nmos w=8u l=0.13u ng=2 as=3.04p ad=1.52p ps=17.56u pd=8.78u   ; trimmed for 24 uA in each Ma
-XRr sr vss vss rppd w=0.5u l=7.85u   ; 4.1 kohm, the Rt drop at the replica current
+XMar y vb4 sr vss sg13_lv_nmos w=48u l=0.13u ng=12 as=10.64p ad=9.12p ps=61.46u pd=52.68u   ; 0.8 of Ma, for 28 uA in each Ma
+XRr sr vss vss rppd w=0.5u l=2.08u   ; 1.2 kohm, the Rt drop at the replica current
 XMpy y y vdds vdds sg13_lv_pmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u   ; puts y near the output DC
 XMpc n1 y vdds vdds sg13_lv_pmos w=40u l=0.5u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
 XMn1 n1 n1 vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.8p ad=1.9p ps=21.52u pd=10.76u   ; long L for matching

@@ -27,7 +27,7 @@ reference.
    rfin -----+----Cc----+ (MCS gate)
              |
        LB (off chip)         Ma1 gate <-Ca- ncg, Ma2 gate <-Ca- ncs, bias vb4 via Ra,
-                             sources on Rt (2.1 kohm), footer (en) to vss
+                             sources on Rt (600 ohm), footer (en) to vss
 
    iref --[pass, pd]-- bias mirror --> vb1 vb2 vb3 vb4    [shunts, pd, on vb1..vb4]
 ```
