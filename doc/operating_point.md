@@ -93,9 +93,51 @@ IIP3 column comes from the twotone bench at tt through `signoff sim`: the 10 um 
 first-cut cells (`make pairless`, with pair), the 30 um figure on a copy with MF at 30 um,
 run before the pair was changed to its degenerated form and not run again.
 
-## What is left
+## Pair in weak inversion
 
-- The two-tone peak at -20 dBm per tone still takes MC1 out of saturation at slow_hot: IIP3 there
-  is +4.19 dBm at -30 dBm per tone and +2.38 dBm at -20 dBm (1.81 dB apart, row iip3_levels,
-  `signoff sim signoff/divbalun.toml twotone --corner slow_hot`). At 17.7 dB of gain the outn swing
-  at the peak is about 0.2 V against the 0.13 V of DC margin of MC1.
+The first-cut pair (10 um each at 24 uA) ran at 0.58 to 0.76 of its own peak gm/ID. At the same
+current a wider pair moves into weak inversion, but its larger gm makes Rt degenerate it more, and
+the IM3 it cancels falls. Rt was therefore lowered with the width. The weak_inversion bench
+(`signoff sim signoff/operating.toml weak_inversion`) gives the ratio, the twotone bench at tt the
+pair's IM3 benefit, and the noise bench the NF at fast_hot.
+
+| pair | Rt | ratio slow_cold | ratio tt | IM3 benefit tt | NF fast_hot |
+|---|---|---|---|---|---|
+| 10 um | 2.1 kohm | 0.58 (first cut) | 0.70 | 1.76 dB | 4.53 dB |
+| 20 um | 2.1 kohm | | 0.82 | 2.31 dB | 4.54 dB |
+| 40 um | 2.1 kohm | 0.82 | 0.90 | 1.63 dB | 4.54 dB |
+| 60 um | 2.1 kohm | 0.87 | 0.93 | 0.87 dB | 4.54 dB |
+| 60 um | 1.4 kohm | 0.87 | 0.93 | 1.34 dB | 4.55 dB |
+| 60 um | 1.0 kohm | 0.87 | 0.93 | 1.66 dB | 4.55 dB |
+| 60 um | 600 ohm | 0.86 | 0.93 | 1.81 dB | 4.56 dB |
+| 60 um | 300 ohm | 0.85 | 0.92 | 0.91 dB | |
+| 80 um | 1.0 kohm | 0.90 | 0.95 | 1.20 dB | 4.55 dB |
+
+We chose 60 um on 600 ohm, with Mar at 48 um and Rr at 1.2 kohm so that the replica follows. The
+pair carries 57 uA at tt (28 uA each), and its ratio is at least 0.86 at every corner. Its IM3
+benefit (row pair_benefit, twotone bench at each corner) is 1.81 dB at tt, 2.31 dB at
+slow_cold, 1.97 dB at slow_hot, 1.31 dB at fast_cold and 2.04 dB at fast_hot.
+
+## Two-tone peak
+
+At -20 dBm per tone the two tones add to a 63 mV peak at rfin, and outn swings by about 0.24 V
+at slow_hot. At 1.08 V the stack of RL, MC1 and MCS leaves MC1 and MCS about 0.22 V of DC
+margin together (126 and 94 mV at slow_hot), so the peak takes MC1 out of saturation. Lowering
+vb2 only moves the shortage to MCS, and smaller loads cost gain and NF at the fast corners. The
+rows are headroom_peak (headroom_peak bench, smallest VDS - VDsat over two beat periods) and
+iip3_levels (twotone bench, IIP3 at -30 and -20 dBm per tone). Each attempt was run at slow_hot
+on a copy of the cells; the first three rows have the first-cut pair.
+
+| attempt | headroom_peak slow_hot | iip3 spread slow_hot | cost |
+|---|---|---|---|
+| first cut (rsil, 128 ohm) | -142 mV | 2.01 dB | |
+| loads 0.85 times (attempt 5 above, chosen) | -87 mV | 1.81 dB | NF 4.53 dB at fast_hot |
+| MC1 360 um | -103 mV | 1.99 dB | |
+| loads 0.9 times more | -37 mV | 1.45 dB | NF 4.67 dB, gain 14.78 dB at fast_hot |
+| vb2 17 mV lower (Mx 0.30 um) | -70 mV | 1.67 dB | F1 crossing headroom 49.5 mV |
+
+With the chosen point and the 60 um pair the figures are -86.6 mV at slow_hot and -56.9 mV at
+slow_cold (MC1), +10.1 to +19.5 mV at the other corners (MCS), and an IIP3 spread of 1.94 dB at
+slow_hot and 1.47 dB at slow_cold. Both rows stay unmet in signoff/pending. Reaching zero at
+slow_hot needs about 0.8 times the loads, which puts the worst gain near 13.9 dB and NF near
+4.9 dB before the layout, so we kept the room for the drawn core instead.
