@@ -31,7 +31,8 @@ figures of the schematic, those in S1 from ``make signoff``.
        0.6-width cascode have no room for a two-tone peak.
      - blocks IIP3
      - RL = 128 ohm from the operating-point sweep, cascodes at the full main width, main VDS
-       from the vb1 replica cascode in the bias mirror.
+       from the vb1 replica cascode in the bias mirror. Since replaced by rppd loads at the
+       same slow_hot I RL (row F1 below).
      - row headroom (DC only, see signoff/pending); row iip3_levels (IIP3 at -30 and
        -20 dBm per tone within 1 dB); ``make sweep``
    * - R3
@@ -39,7 +40,8 @@ figures of the schematic, those in S1 from ``make signoff``.
        2.5 GHz, and gmF RL spreads the real part over corners.
      - blocks S11
      - MF cut to 10 um (gmF about 1.7 mS at tt), which halves its capacitive term. The MF
-       replica is fed through an rsil resistor so the MF current follows 1/RL.
+       replica is fed through a resistor of the load's kind (now rppd) so the MF current
+       follows 1/RL.
      - locked row s11; the ac bench prints Yin at 0.4 and 2.5 GHz (yin_re_lo_ms and the
        like) at every corner; ``make sweep`` (feedback width table)
    * - R4
@@ -55,7 +57,8 @@ figures of the schematic, those in S1 from ``make signoff``.
        equal devices leave a 1.1 to 1.4 branch ratio and CMDR near -25 dB.
      - risks CMDR
      - MCG at 160 um against MCS at 200 um, chosen for equal output swing, and Cc = 3 pF,
-       over 20 times the MCS gate.
+       over 20 times the MCS gate. Now MCG 150 um, MCS 260 um, RL2 over RL1 for equal swing,
+       and Cc = 3.8 pF (doc/operating_point.md).
      - row cmdr_nominal (-30 dB without mismatch); locked row cmdr (16 seeds); planted fault
        cc_undersized
    * - R6
@@ -105,3 +108,73 @@ figures of the schematic, those in S1 from ``make signoff``.
      - The final amplitude comes from a second run that starts settled, and the measurement
        fails unless the record ends with ten periods inside 1 dB of it.
      - locked row wakeup; tests/test_measure_wakeup.py (slow tail and dead macro cases)
+
+Review of the first cut
+-----------------------
+
+The first cut was run at cases its own benches leave out, and the plan for the drawn core and the
+model was read by a reviewer who had no part in it. Findings F come from those runs, P from the
+reading. P4 and P6 concern the model and are not in this table yet. ``op BENCH CORNER`` stands
+for ``signoff sim signoff/operating.toml BENCH --corner CORNER``. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - ff devices, worst-case passives, 85 C, 1.08 V: MCS VDS - VDsat 46 mV, under the 50 mV
+       row. At slow_hot the two-tone peak takes MC1 out of saturation.
+     - serious
+     - Mx and Mxc at 0.26 um raise vb2 - vb1 by about 17 mV, and the rppd loads put outn at
+       0.60 V at slow_hot. DC margin is at least 65 mV at every corner and crossing. The peak
+       is not fixed: -87 mV at slow_hot and -57 mV at slow_cold, with the attempts in
+       doc/operating_point.md, listed in signoff/pending.
+     - row headroom in signoff/operating.toml and in design/crossings.toml (``make crossings``,
+       corner fast_wcs_hot_low); rows headroom_peak and iip3_levels (unmet, pending)
+   * - F2
+     - The pair runs in moderate inversion (gm/ID 0.70 of its peak at tt) and removes 21
+       percent of the core's IM3.
+     - serious
+     - Ma1 and Ma2 at 60 um on Rt = 600 ohm: gm/ID at least 0.86 of the peak at every corner,
+       IM3 benefit 1.31 to 2.31 dB.
+     - row pair_weak_inversion (``op weak_inversion``); row pair_benefit (twotone bench)
+   * - F3
+     - NF 4.94 dB at fast_hot leaves no room for the layout.
+     - serious
+     - rppd loads and a CS branch 1.3 times wider at the same I RL: NF 4.53 dB at fast_hot,
+       4.54 dB at the worst crossing.
+     - locked row nf at every corner; ``make crossings``
+   * - F4
+     - Gain at fast_cold falls to 13.60 dB under mismatch, and no row runs gain over seeds.
+     - moderate
+     - The rppd loads raised the fast_cold gain to 16.4 dB without mismatch, so the bias
+       devices were not resized.
+     - row gain_mismatch (16 seeds at fast_cold); ``make mismatch`` (doc/mismatch.md)
+   * - F5
+     - The stability minimum sits at the top of its sweep (20 GHz).
+     - moderate
+     - A second sweep to 100 GHz. Its minimum is still at the top of the sweep, above 1.
+     - row stability_wide (benches/stability_wide.sp)
+   * - P1
+     - A core current that holds I RL does not help NF at fast_hot and costs NF at slow_hot
+       and S11 at fast_cold.
+     - serious
+     - No current law. The load spread itself was cut from 1.97 to 1.24 by rppd.
+     - the attempts table of doc/operating_point.md, each run at all five corners
+   * - P2
+     - Closer branch currents need MCG's own gate bias and cost gm.
+     - moderate
+     - Dropped. The branches keep unequal currents with RL2 over RL1 for equal swing, and MC2
+       narrower than MC1 for equal output poles.
+     - row cmdr_nominal; locked row cmdr (16 seeds)
+   * - P3
+     - Device probes inside rfcore fail on the extracted netlist and void the runs.
+     - serious
+     - The benches of signoff/divbalun.toml probe nets only. Device-level figures and their
+       rows are in signoff/operating.toml on the schematic.
+     - every bench of signoff/divbalun.toml on the extracted rfcore
