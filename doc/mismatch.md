@@ -11,6 +11,6 @@ that gave it and the verdict of signoff over every sample of that row.
 
 | corner | samples | lowest gain | sample | verdict | highest CMDR | sample | verdict |
 |---|---|---|---|---|---|---|---|
-| slow_hot | 16 | 16.22 dB | 3 | met | -35.81 dB | 16 | met |
-| fast_cold | 16 | 13.64 dB | 3 | met | -36.60 dB | 16 | met |
-| tt | 64 | 15.44 dB | 23 | met | -34.94 dB | 26 | met |
+| slow_hot | 16 | 15.68 dB | 3 | met | -34.39 dB | 12 | met |
+| fast_cold | 16 | 15.78 dB | 3 | met | -33.67 dB | 12 | met |
+| tt | 64 | 15.78 dB | 23 | met | -33.76 dB | 12 | met |
