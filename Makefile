@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings layout plot
+.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -31,3 +31,8 @@ pairless:
 crossings:
 	$(PYTHON) design/crossings.py
 
+loops:
+	signoff sim signoff/operating.toml loops --corner tt
+
+mismatch:
+	$(PYTHON) design/mismatch.py

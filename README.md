@@ -27,7 +27,7 @@ reference.
    rfin -----+----Cc----+ (MCS gate)
              |
        LB (off chip)         Ma1 gate <-Ca- ncg, Ma2 gate <-Ca- ncs, bias vb4 via Ra,
-                             sources on Rt (2.1 kohm), footer (en) to vss
+                             sources on Rt (600 ohm), footer (en) to vss
 
    iref --[pass, pd]-- bias mirror --> vb1 vb2 vb3 vb4    [shunts, pd, on vb1..vb4]
 ```
@@ -57,8 +57,26 @@ best-case passives). No layout has been extracted yet. The worst column names it
 The pair's own effect at tt, from `make pairless` (the twotone bench on the cells and on a copy
 with the pair removed by design/pairless.patch): IIP3 +1.02 dB (6.97 against 5.95 dBm), IM3
 -2.05 dB, gain -0.17 dB. With en low at every corner (row pair_benefit, `make signoff`) IM3 is 1.07 dB
-(slow_hot) to 3.22 dB (fast_cold) higher than with the pair running. signoff/pending lists every
-row that is not met and every part that is not built yet.
+(slow_hot) to 3.22 dB (fast_cold) higher than with the pair running.
+
+The three loops of the bias block have a phase margin of 96.3 to 103.2 degrees and a gain margin
+of at least 28.5 dB at every corner, against rows of 45 degrees and 10 dB in
+signoff/operating.toml (loops bench, `signoff sim` at each corner, schematic; doc/bias_loops.md).
+
+signoff/pending lists every row that is not met and every part that is not built yet.
+
+The project rows below were added after that run. Their figures are from the schematic, by
+`signoff sim` of each bench at each corner of its row, one corner at a time.
+
+| row | limit | tt | worst | bench |
+|---|---|---|---|---|
+| stability mu, 10 MHz to 100 GHz | >= 1 | 1.034 | 1.029 (slow_hot) | stability_wide |
+| gain over 16 mismatch seeds at fast_cold | >= 13 dB | | 13.64 dB (seed 3) | ac |
+| VDS - VDsat at the -20 dBm two-tone peak | >= 0 mV | 2.1 mV | -142.2 mV (slow_hot, MC1) | headroom_peak |
+| pair gm/ID over its own peak | >= 0.85 | 0.70 | 0.58 (slow_cold) | weak_inversion |
+
+The wide stability sweep still has its minimum at its last point (100 GHz) at every corner.
+The last two rows are configured in signoff/operating.toml, and both are on signoff/pending.
 
 ## Pins
 
@@ -86,7 +104,8 @@ The tests of the measurement code:
     make test
 
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
-`make crossings` (doc/crossings.md) and `make pairless`.
+`make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless` and
+`make loops` (the bias-loop margins at tt, doc/bias_loops.md).
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
 pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
@@ -100,8 +119,8 @@ signoff/pending.
 |---|---|
 | cells | one SPICE subcircuit for each block, and the top level |
 | benches | the fixture and the ngspice benches |
-| measure | two-tone FFT, wake-up envelope, stability and noise figure from ngspice raw files |
+| measure | two-tone FFT, wake-up envelope, stability, noise figure and loop gain from ngspice raw files |
 | tests | pytest tests of measure, their inputs (cases) and the planted faults |
 | signoff | the configuration, its locked limits and the list of open items |
-| design | the operating-point sweep, the crossing runs and the pair comparison |
-| doc | design review, operating point, failures |
+| design | the operating-point sweep, the crossing and mismatch runs and the pair comparison |
+| doc | design review, operating point, bias loops, mismatch, failures |

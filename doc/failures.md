@@ -101,3 +101,38 @@ what was done.
 - Cause: with the iref pin open nothing sets the reference line at DC.
 - Fix: `.option rshunt=1e12` in the bench, as in the wake-up bench. slow_cold then converges
   without the fallback (`signoff sim signoff/divbalun.toml floating --corner slow_cold`).
+
+## Gain at fast_cold and headroom at slow_hot pulled on the same resistor
+
+- Seen: gain 14.14 dB at fast_cold and outn 0.52 V at slow_hot in the first cut, and no width or
+  current change moved one without the other (doc/operating_point.md, attempts 1 and 2).
+- Cause: the rsil loads run from 0.68 to 1.34 times nominal over the corners (sheet resistance
+  and 3100 ppm/K) while the mirror holds the current.
+- Fix: rppd loads (0.89 to 1.11 times nominal), sized for the same I RL at slow_hot. The worst
+  gain went to 15.41 dB (fast_hot) with NF 4.53 dB.
+
+## Longer Mx lowered vb2 - vb1
+
+- Seen: Mx and Mxc at 0.15 and 0.18 um length cut the MCS margin at the F1 crossing from 51.6 to
+  37.2 and 30.3 mV, where a larger VGS was expected.
+- Cause: the threshold of sg13_lv falls from 0.13 to 0.18 um (halo implants), so the diode needs
+  less VGS at the same current.
+- Fix: a narrower Mx and Mxc (0.26 um at 0.13 um), which raised the margin to 65.4 mV there.
+
+## Bias-loop gain margin not reached within 10 GHz
+
+- Seen: with the loop-gain sweep ending at 10 GHz, neither the mirror loop nor the vb2 shunt
+  loop reached -180 degrees, so their gain margin was not decided (tt, loops bench).
+- Cause: the mirror loop's phase passes -180 degrees only near 23 GHz, and the shunt loop's phase
+  turns back near 3 GHz at the zero of gm and Cgs of Msh, so it never gets there.
+- Fix: the sweep runs to 100 GHz. Where the phase still does not reach -180 degrees, the gain
+  margin figure is the attenuation at 100 GHz, and the bench prints 1e11 as its frequency.
+
+## Loop-gain bench wrote no vectors and exited 0
+
+- Seen: the first loops bench at tt wrote no raw file for the mirror loop, and ngspice still
+  exited 0.
+- Cause: vb1 and iref_int are ports of the bias cell, so their vectors are xdut.vb1 and
+  xdut.iref_int, not xdut.xbias.vb1. ngspice reports "Error during 'write'" and carries on.
+- Fix: the bench saves the probe node inside the cell (xdut.xbias.loop_NAME), and it fails on
+  any error, failure or transient-start line in the ngspice log and on a missing raw file.
