@@ -15,16 +15,17 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 # um, as in cells/cgcs_core.spice, cells/feedback.spice and cells/linearizer.spice
 LENGTH = 0.13
 MOS = {  # total width, fingers
-    "MCG": (160, 32), "MCS": (200, 40), "MC2": (200, 40), "MC1": (200, 40),
-    "MF": (10, 2), "MD": (10, 2), "Ma1": (10, 2), "Ma2": (10, 2),
+    "MCG": (150, 30), "MCS": (260, 52), "MC2": (170, 34), "MC1": (260, 52),
+    "MF": (10, 2), "MD": (10, 2), "Ma1": (60, 12), "Ma2": (60, 12),
 }
-RSIL = {"RL1": (6, 108.6), "RL2": (6, 108.6)}  # width, length
+LOADS = {"RL1": (20, 7.6), "RL2": (20, 10.4)}  # rppd width, length
+DUMMY = 2.0  # width of the dummy strip beside each load
 RPPD = {
     "Rb": (0.5, 38.6), "Rf": (0.5, 38.6), "Rd": (0.5, 38.6),
-    "Ra1": (0.5, 38.6), "Ra2": (0.5, 38.6), "Rt": (1, 7.7),
+    "Ra1": (0.5, 38.6), "Ra2": (0.5, 38.6), "Rt": (1, 2.07),
 }
 CMIM = {  # width, length
-    "Cc": (45, 45), "Cb1": (36, 36), "Cb2": (36, 36),
+    "Cc": (50, 50), "Cb1": (36, 36), "Cb2": (36, 36),
     "Cf": (26, 26), "Cd": (26, 26), "Ca1": (18, 18), "Ca2": (18, 18),
 }
 
@@ -34,6 +35,7 @@ CLEAR = 1.0  # device or wire to a substrate tie
 TIE = 1.0  # substrate tie width
 STRAP_WIDTH = 28.0  # rfin strap
 RAIL = 2.0  # output rail width
+LOAD_SPACE = 1.0  # between the load bodies
 LINE = 1.0  # bias line width
 
 # LAYERS
@@ -270,13 +272,15 @@ def build():
     mc1 = Row("MC1", [alternate("MC1", "ncs", "outn", "vb2")], [["ncs"], ["outn"]], "top")
     mf = Row("MF", [alternate("MF", "rfin", "fbd", "gate")], [["rfin"], ["fbd"]], "top")
     md = Row("MD", [(["vss"] * (MOS["MD"][1] + 1), ["dummy"] * MOS["MD"][1])], [["vss"]], "top")
-    # ABBA over two diffusions, a dummy finger at each diffusion end, so two on each output
-    assert MOS["Ma1"] == MOS["Ma2"] and MOS["Ma1"][1] == 2, "the pair pattern holds one finger of each device per diffusion"
-    pair = Row("Ma1", [(["outp", "outp", "src", "outn", "outn"], ["outp", "gate1", "gate2", "outn"]),
-                       (["outn", "outn", "src", "outp", "outp"], ["outn", "gate2", "gate1", "outp"])],
+    # ABBA repeated over two diffusions, the second with the outputs swapped, and a dummy finger
+    # at each diffusion end, so two on each output
+    assert MOS["Ma1"] == MOS["Ma2"] and MOS["Ma1"][1] % 4 == 0, "each diffusion holds whole ABBA groups"
+    groups = MOS["Ma1"][1] // 4
+    pair = Row("Ma1", [([a] + [a, "src", b, "src"] * groups + [a, a], [a] + [ga, gb, gb, ga] * groups + [a])
+                       for a, b, ga, gb in (("outp", "outn", "gate1", "gate2"), ("outn", "outp", "gate2", "gate1"))],
                [["src"], ["outp"], ["outn"]], "top")
-    rl = {name: Part("rsil", *RSIL[name]) for name in ("RL2", "RL1")}
-    dummy_rl = [Part("rsil", *RSIL["RL1"]) for _ in range(2)]
+    rl = {name: Part("rppd", *LOADS[name]) for name in ("RL2", "RL1")}
+    dummy_rl = [Part("rppd", DUMMY, LOADS[name][1]) for name in ("RL2", "RL1")]
     res = {name: Part("rppd", *size) for name, size in RPPD.items()}
     cap = {name: Part("cmim", *size) for name, size in CMIM.items()}
     column = half + max(mcg.width, mc2.width, mf.width, mcs.width, mc1.width, md.width) + CLEAR
@@ -312,14 +316,10 @@ def build():
     y = y_pair + pair.finger_width + pair.above + 2.5
     bars.append(tie(-column, y, column, y + TIE))
     y += TIE + CLEAR
-    pitch = RSIL["RL1"][0] + 1.0
     y_rl = y - rl["RL1"].box[1] + 0.5
-    for part, centre in ((rl["RL2"], -pitch / 2), (rl["RL1"], pitch / 2), (dummy_rl[0], -3 * pitch / 2), (dummy_rl[1], 3 * pitch / 2)):
-        part.place(centre - RSIL["RL1"][0] / 2, y_rl)
-    y_vdd = rl["RL1"].high[3] + 0.6
-    y_vb3 = y_vdd + 1.0 + 1.5
-    y_vb4 = y_vb3 + LINE + 1.5
-    y_top = y_vb4 + LINE + 1.5
+    x_rl = LOAD_SPACE / 2 + rl["RL1"].width
+    for part, x in ((rl["RL2"], -x_rl), (rl["RL1"], LOAD_SPACE / 2), (dummy_rl[0], -x_rl - LOAD_SPACE - DUMMY), (dummy_rl[1], x_rl + LOAD_SPACE)):
+        part.place(x, y_rl)
 
     # OUTPUT RAILS
     rails = {}
@@ -335,9 +335,9 @@ def build():
     y_cf = y_run + 1.0 + 2.0 - boxes(cap["Cf"].cell, TM1)[0][1]
     cap["Cf"].place(-column - 4.0 - cap["Cf"].box[2], y_cf)
     cap["Cd"].place(column + 4.0 - cap["Cd"].box[0], y_cf)
-    y_ca = rt.low[3] + 2.0 - cap["Ca1"].box[1]
-    cap["Ca1"].place(rails["outp"][0] - 1.0 - cap["Ca1"].box[2], y_ca)
-    cap["Ca2"].place(rails["outn"][1] + 1.0 - cap["Ca2"].box[0], y_ca)
+    y_ca = max(rt.low[3] + 2.0, cap["Cf"].y + cap["Cf"].box[3] + 2.0) - cap["Ca1"].box[1]
+    cap["Ca1"].place(rails["outp"][0] - 2.0 - cap["Ca1"].box[2], y_ca)
+    cap["Ca2"].place(rails["outn"][1] + 2.0 - cap["Ca2"].box[0], y_ca)
     cap["Cb1"].place(cc.bottom[0] - 2.0 - cap["Cb1"].box[2], -cap["Cb1"].box[1])
     rb = res["Rb"].place(cc.bottom[2] + 2.0, 0.9)
     cap["Cb2"].place(rb.x + RPPD["Rb"][0] + 2.5 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
@@ -347,6 +347,12 @@ def build():
     res["Rd"].place(cd.bottom[2] - 1.0 - RPPD["Rd"][0], y_r)
     res["Ra1"].place(cf.bottom[2] - 1.5 - RPPD["Ra1"][0], y_r)
     res["Ra2"].place(cd.bottom[0] + 1.5, y_r)
+
+    # the supply bar and the bias lines run above the loads and the bias resistors
+    y_vdd = max(part.high[3] for part in (*rl.values(), res["Rf"], res["Rd"], res["Ra1"], res["Ra2"])) + 0.6
+    y_vb3 = y_vdd + 1.0 + 1.5
+    y_vb4 = y_vb3 + LINE + 1.5
+    y_top = y_vb4 + LINE + 1.5
     ring_left = min(cap["Cb1"].bottom[0], cf.bottom[0]) - 4.0
     ring_right = max(cap["Cb2"].bottom[2], cd.bottom[2]) + 4.0
 
@@ -370,9 +376,15 @@ def build():
         x0, x1 = (x0 + 4.0, x1) if side < 0 else (x0, x1 - 4.0)
         rect(M2, x0, low.bars[net][1], x1, high.bars[net][3])
         y_net = (low.y1 + high.y0) / 2
-        x_stack = x0 + 2.0 if side < 0 else x1 - 3.0
+        # both stacks sit at the same distance from the centre line, inside the output rails
+        x_stack = max(mcg.bars["ncg"][0], mc2.bars["ncg"][0]) + 6.0
+        x_stack = x_stack if side < 0 else -x_stack
+        assert x0 + 1.1 <= x_stack <= x1 - 1.1
         via(M2, TM1, x_stack - 1.1, y_net - 1.1, x_stack + 1.1, y_net + 1.1)
-        path(TM1, 2.0, (x_stack, y_net), (x_stack, (coupling.plate[1] + coupling.plate[3]) / 2))
+        # up past the output stacks, then onto the top plate of the coupling capacitor
+        y_plate = max(coupling.plate[1] + 1.5, bars[3][1] + 2.0 + 1.64 + 1.0)
+        x_plate = coupling.plate[2] - 1.5 if side < 0 else coupling.plate[0] + 1.5
+        path(TM1, 2.0, (x_stack, y_net), (x_stack, y_plate), (x_plate, y_plate))
 
     # OUTPUTS
     for device, net, resistor, coupling, side in ((mc2, "outp", rl["RL2"], cf, -1), (mc1, "outn", rl["RL1"], cd, 1)):
@@ -400,11 +412,13 @@ def build():
     y_g = (box[1] + box[3]) / 2
     # vb1 climbs to TopMetal1 at the MCG gate, so that Cb1 holds the gate through a fraction of an ohm
     # Via1 to Via4 are 9 ohm a cut, so every stack on a gate feed holds a full array
-    x_vb1 = cf.bottom[0] - 2.5
+    # the line drops outside Cb1 and its substrate tie, then turns onto the top plate
+    x_vb1 = min(cf.bottom[0], cap["Cb1"].bottom[0]) - 2.5
     x_up = mcg.x0 - 2.2
     rect(M1, x_up - 1.5, box[1], box[2], box[3])
     via(M1, TM1, x_up - 1.5, box[1] + 0.2, x_up + 1.5, box[1] + 3.2)
-    path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, cap["Cb1"].plate[3] - 1.5))
+    y_plate = cap["Cb1"].plate[3] - 1.5
+    path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, y_plate), (cap["Cb1"].plate[0] + 1.5, y_plate))
     far = mcg.far["vb1"]
     y_far = (far[1] + far[3]) / 2
     via(M1, M2, far[0], far[1], far[0] + 3.4, far[3])
@@ -481,7 +495,7 @@ def build():
     # SUPPLY
     for resistor in rl.values():
         via(M1, M2, *resistor.high)
-    rect(M2, rl["RL2"].high[0], rl["RL2"].high[1], rl["RL1"].high[2], y_vdd + 1.0)
+    rect(M2, rl["RL2"].high[0], min(rl["RL2"].high[1], rl["RL1"].high[1]), rl["RL1"].high[2], y_vdd + 1.0)
     label("vdd", M2, 0, y_vdd + 0.5)
 
     # PAIR
@@ -494,13 +508,14 @@ def build():
     rect(M2, x_stack - 0.4, y_g1 - 0.2, gate1[-1][2], y_g1 + 0.2)
     via(M2, M4, x_stack - 0.4, y_g1 - 0.2, x_stack + 0.4, y_g1 + 0.2)
 
+    # gate2 climbs past the gate1 bar to a Metal3 bar of its own
     gate2 = pair.gates["gate2"]
-    rect(M1, gate2[0][0], gate2[0][1], gate2[-1][2], gate2[0][1] + 0.26)
-    x_mid = (gate2[0][0] + gate2[-1][2]) / 2
-    y_pad = gate2[0][1] + 0.13
-    via(M1, M3, x_mid - 0.3, y_pad - 0.13, x_mid + 0.3, y_pad + 0.13)
     y_g2 = y_g1 + 0.8
-    path(M3, 0.4, (x_mid, y_pad), (x_mid, y_g2))
+    for box in gate2:
+        rect(M1, box[0], box[1], box[2], y_g2 + 0.25)
+        via(M1, M3, box[0] + 0.025, y_g2 - 0.2, box[2] - 0.025, y_g2 + 0.2)
+    rect(M3, gate2[0][0], y_g2 - 0.2, gate2[-1][2], y_g2 + 0.2)
+    x_mid = (gate2[0][0] + gate2[-1][2]) / 2
 
     for coupling, resistor, layer, x_from, y_from, side in ((ca1, res["Ra1"], M4, x_stack, y_g1, -1), (ca2, res["Ra2"], M3, x_mid, y_g2, 1)):
         x_plate = coupling.bottom[2] - 0.6 if side < 0 else coupling.bottom[0] + 0.6
@@ -508,8 +523,9 @@ def build():
         x_r = (low[0] + low[2]) / 2
         y_r = (low[1] + low[3]) / 2
         x_in = coupling.bottom[0] + 0.6 if side < 0 else coupling.bottom[2] - 0.6
-        path(layer, LINE, (x_from, y_from), (x_plate, y_from))
-        via(layer, M5, x_plate - 0.5, y_from - 0.5, x_plate + 0.5, y_from + 0.5)
+        y_via = max(y_from, coupling.bottom[1] + 1.0)
+        path(layer, LINE, (x_from, y_from), (x_plate, y_from), (x_plate, y_via))
+        via(layer, M5, x_plate - 0.5, y_via - 0.5, x_plate + 0.5, y_via + 0.5)
         path(M5, LINE, (x_in, (coupling.bottom[1] + coupling.bottom[3]) / 2), (x_in - side * 2.0, (coupling.bottom[1] + coupling.bottom[3]) / 2),
              (x_in - side * 2.0, y_r), (x_r, y_r))
         via(M1, M5, low[0] - 0.2, low[1] - 0.1, low[2] + 0.2, low[3] + 0.1)
