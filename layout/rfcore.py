@@ -282,12 +282,17 @@ def build():
     column = half + max(mcg.width, mc2.width, mf.width, mcs.width, mc1.width, md.width) + CLEAR
     bars = []
 
-    # CS COUPLING CAPACITOR UNDER THE RFIN STRAP
+    # BOTTOM BAND
+    # Cc under the rfin strap, the decoupling capacitors and Rb beside it
     cc = cap["Cc"].place(-CMIM["Cc"][0] / 2, -cap["Cc"].box[1])
     y_link = (cc.bottom[3] + CLEAR, cc.bottom[3] + CLEAR + 2.2)
+    cap["Cb1"].place(cc.bottom[0] - 2.0 - cap["Cb1"].box[2], -cap["Cb1"].box[1])
+    rb = res["Rb"].place(cc.bottom[2] + 2.0, 0.9)
+    cap["Cb2"].place(rb.x + RPPD["Rb"][0] + 2.5 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
+    y_band = max(cap["Cb1"].bottom[3], cap["Cb2"].bottom[3], rb.y + rb.box[3], y_link[1])
 
     # ROWS, BOTTOM TO TOP
-    y_mf = y_link[1] + CLEAR + mf.below
+    y_mf = y_band + CLEAR + mf.below
     mf.place(-half - mf.width, y_mf)
     md.place(half, y_mf)
     y = y_mf + max(mf.finger_width, md.finger_width) + mf.above + CLEAR
@@ -338,9 +343,6 @@ def build():
     y_ca = rt.low[3] + 2.0 - cap["Ca1"].box[1]
     cap["Ca1"].place(rails["outp"][0] - 1.0 - cap["Ca1"].box[2], y_ca)
     cap["Ca2"].place(rails["outn"][1] + 1.0 - cap["Ca2"].box[0], y_ca)
-    cap["Cb1"].place(cc.bottom[0] - 2.0 - cap["Cb1"].box[2], -cap["Cb1"].box[1])
-    rb = res["Rb"].place(cc.bottom[2] + 2.0, 0.9)
-    cap["Cb2"].place(rb.x + RPPD["Rb"][0] + 2.5 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
     cf, cd, ca1, ca2 = cap["Cf"], cap["Cd"], cap["Ca1"], cap["Ca2"]
     y_r = cf.bottom[3] + 1.0 + 0.43
     res["Rf"].place(cf.bottom[0] + 1.0, y_r)
@@ -353,12 +355,13 @@ def build():
     # RFIN
     # a TopMetal2 strap over the Cc top plate, the MCG sources and the MF source
     # TopMetal2 wider than 30 um needs slits, so the strap stays narrower
+    # The strap and its via array stay over the Cc top plate, clear of Cb1 and Cb2 beside it.
     x_link = (mcg.x0 + 0.5, mf.x1 + 0.5)
-    x_strap = (x_link[0] - 0.5, x_link[0] - 0.5 + STRAP_WIDTH)
+    x_strap = (max(x_link[0] - 0.5, cc.plate[0]), min(x_link[0] - 0.5 + STRAP_WIDTH, cc.plate[2]))
     rect(TM2, x_strap[0], 0, x_strap[1], y_link[1])
     via(TM1, TM2, x_strap[0] + 1.0, cc.plate[1] + 1.0, x_strap[1] - 1.0, cc.plate[3] - 1.0)
     rect(M2, x_link[0], y_link[0], x_link[1], y_link[1])
-    via(M2, TM2, x_link[0], y_link[0], x_link[1], y_link[1])
+    via(M2, TM2, max(x_link[0], x_strap[0]), y_link[0], min(x_link[1], x_strap[1]), y_link[1])
     rect(M2, x_link[0], y_link[1], mf.x0 - 2.5, mcg.bars["rfin"][3])
     rect(M2, mf.bars["rfin"][0], y_link[1], mf.bars["rfin"][2], mf.bars["rfin"][3])
     label("rfin", TM2, (x_strap[0] + x_strap[1]) / 2, 1.0)
@@ -404,7 +407,9 @@ def build():
     x_up = mcg.x0 - 2.2
     rect(M1, x_up - 1.5, box[1], box[2], box[3])
     via(M1, TM1, x_up - 1.5, box[1] + 0.2, x_up + 1.5, box[1] + 3.2)
-    path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, cap["Cb1"].plate[3] - 1.5))
+    plate = cap["Cb1"].plate
+    x_in = min(max(x_vb1, plate[0] + 1.5), plate[2] - 1.5)
+    path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
     far = mcg.far["vb1"]
     y_far = (far[1] + far[3]) / 2
     via(M1, M2, far[0], far[1], far[0] + 3.4, far[3])
@@ -436,7 +441,8 @@ def build():
     path(M4, 2.0, (x_gcs, y_far), (x_gcs, (box[1] + box[3]) / 2))
     via(M1, M5, rb.high[0] - 0.2, rb.high[1] - 0.1, rb.high[2] + 0.2, rb.high[3] + 0.1)
     y_rb = (rb.high[1] + rb.high[3]) / 2
-    path(M5, LINE, ((rb.high[0] + rb.high[2]) / 2, y_rb), (cc.bottom[2] - 0.5, y_rb))
+    path(M5, LINE, ((rb.high[0] + rb.high[2]) / 2, y_rb), (cc.bottom[2] - 0.5, y_rb),
+         (cc.bottom[2] - 0.5, min(y_rb, cc.bottom[3] - 0.5)))
 
     left_gate, right_gate = mc2.gates["vb2"][0], mc1.gates["vb2"][0]
     rect(M1, left_gate[2], left_gate[1], right_gate[0], left_gate[3])
@@ -445,8 +451,10 @@ def build():
     rect(M1, right_gate[2], right_gate[1], x_vb2 + 1.1, right_gate[3])
     rect(M1, mc1.x1 + 0.5, right_gate[1] - 0.5, x_vb2 + 1.1, right_gate[3] + 0.3)
     via(M1, TM1, x_vb2 - 1.1, y_g - 1.1, x_vb2 + 1.1, y_g + 1.1)
-    path(TM1, 2.0, (x_vb2, y_g), (x_vb2, cap["Cb2"].plate[3] - 1.5))
-    label("vb2", TM1, x_vb2, cap["Cb2"].plate[3] - 1.5)
+    plate = cap["Cb2"].plate
+    x_in = min(max(x_vb2, plate[0] + 1.5), plate[2] - 1.5)
+    path(TM1, 2.0, (x_vb2, y_g), (x_vb2, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
+    label("vb2", TM1, x_in, plate[3] - 1.5)
 
     # FEEDBACK DEVICE, ITS DUMMY AND THEIR BIAS RESISTORS
     for device, net, side, coupling, resistor in ((mf, "gate", -1, cf, res["Rf"]), (md, "dummy", 1, cd, res["Rd"])):

@@ -37,7 +37,9 @@ reference.
 Every figure below is from the schematic with estimated wire loads, made by `signoff run
 signoff/divbalun.toml` (`make signoff`), which runs each bench at each of the five locked corners
 (tt; ss -40 C and 85 C at 1.08 V with worst-case passives; ff -40 C and 85 C at 1.32 V with
-best-case passives). No layout has been extracted yet. The worst column names its corner.
+best-case passives). It was made before rfcore was drawn. signoff/divbalun.toml now simulates
+the extracted rfcore, and doc/layout.md compares every bench at tt on the extracted core with
+the schematic. The worst column names its corner.
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
