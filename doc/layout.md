@@ -6,8 +6,10 @@ PCells (library SG13_dev, made one at a time in the klayout module and read back
 draws the wiring at explicit coordinates. `make layout` writes build/gds/rfcore.gds, which is
 never committed. Every device size sits in one table at the top of the script, copied from the
 cell files. Placement follows the PCell bounding boxes, so a new width, cap size or resistor
-length moves its neighbours without new coordinates. `make plot` renders doc/rfcore_layout.png
-from the GDS.
+length moves its neighbours without new coordinates. We checked this on scratch copies with the
+cells and the table changed together, once with Cc at 14 um and once with MCS at 240 um (48
+fingers), MCG at 150 um (30 fingers), RL at 90 um, Cf and Cd at 30 um and Rf at 30 um. DRC and
+LVS stayed clean in both. `make plot` renders doc/rfcore_layout.png from the GDS.
 
 ![rfcore](rfcore_layout.png)
 
@@ -137,7 +139,10 @@ output nets take 0.29 dB and the Cf and Cd bottom-plate nets 0.16 dB. About 27 f
 ## The whole macro on the extracted core
 
 signoff/divbalun.toml gives rfcore its layout key, so every bench there simulates the extracted
-core. The bias block and the power-down switches stay on the schematic. The table compares each
+core. The bias block and the power-down switches stay on the schematic. The circuit fault
+cc_undersized therefore resizes Cc in the size table of the layout as well as in the cell, and
+rebuilds the layout. On a copy with that patch, the ac bench gives a nominal CMDR of -14.3 to
+-16.0 dB over the five corners, against -37.0 dB at tt without it. The table compares each
 bench at tt with the same bench on the schematic (a copy of the cells without the layout key). All
 runs are `signoff sim signoff/divbalun.toml BENCH --corner tt`, one after another, with ac at its
 default 16 mismatch samples. Times are CPU seconds from /usr/bin/time.
