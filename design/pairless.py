@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Two-tone run at tt with and without the weak-inversion pair."""
+"""Two-tone run at tt with and without the weak-inversion pair, on the schematic of rfcore."""
 import re
 import shutil
 import subprocess
@@ -22,19 +22,28 @@ def twotone(folder):
     return values
 
 
-def main():
-    # copy what git tracks, as a clone would have it
-    if COPY.exists():
-        shutil.rmtree(COPY)
+def copy(folder, patched):
+    # copy what git tracks, as a clone would have it, on the schematic of rfcore
+    if folder.exists():
+        shutil.rmtree(folder)
     files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
     for name in files:
-        target = COPY / name
+        target = folder / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
-    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "design/pairless.patch")], cwd=COPY, check=True)
+    config = folder / "signoff/divbalun.toml"
+    text, count = re.subn(r'\[\[cell\]\]\nname = "rfcore"\nlayout = "[^"]*"\n', "", config.read_text())
+    if count != 1:
+        sys.exit("signoff/divbalun.toml holds no single layout key for rfcore")
+    config.write_text(text)
+    if patched:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "design/pairless.patch")], cwd=folder, check=True)
+    return folder
 
-    with_pair = twotone(ROOT)
-    without_pair = twotone(COPY)
+
+def main():
+    with_pair = twotone(copy(COPY / "with", False))
+    without_pair = twotone(copy(COPY / "without", True))
     print(f"{'figure':14s} {'with pair':>10s} {'without':>10s} {'change':>8s}")
     for name in SHOWN:
         print(f"{name:14s} {with_pair[name]:10.2f} {without_pair[name]:10.2f} {with_pair[name] - without_pair[name]:+8.2f}")
