@@ -35,17 +35,17 @@ set num_threads=1
 save rfin outp outn
 
 * STEP
-* The output grid is 256 points per ns and the time step is held to it, because linearize
+* The output grid is 128 points per ns and the time step is held to it, because linearize
 * between off-grid points leaks interpolation error into the IM3 bins. The 100 ns record
 * starts at 100 ns, because the -20 dBm run still drifts by 0.6 dB in IIP3 over the first
 * 60 ns while the Rb Cc coupling takes up its rectified shift.
-tran 3.90625p 200n 0 3.90625p
+tran 7.8125p 200n 0 7.8125p
 linearize v(outp) v(outn) v(rfin)
 write twotone_lo.raw v(outp) v(outn) v(rfin)
 
 alterparam tone_emf=0.063246
 reset
-tran 3.90625p 200n 0 3.90625p
+tran 7.8125p 200n 0 7.8125p
 linearize v(outp) v(outn) v(rfin)
 write twotone_hi.raw v(outp) v(outn) v(rfin)
 
@@ -54,7 +54,7 @@ write twotone_hi.raw v(outp) v(outn) v(rfin)
 alterparam tone_emf=0.02
 alterparam en_level=0
 reset
-tran 3.90625p 200n 0 3.90625p
+tran 7.8125p 200n 0 7.8125p
 linearize v(outp) v(outn) v(rfin)
 write twotone_pairoff.raw v(outp) v(outn) v(rfin)
 .endc

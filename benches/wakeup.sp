@@ -38,12 +38,12 @@ Xmixer outp outn lo 0 mixer
 set num_threads=1
 save outp outn pd
 
-tran 20p 2.3u 0 20p
+tran 40p 2.3u 0 40p
 write wakeup.raw v(outp) v(outn) v(pd)
 
 alterparam asleep=0
 reset
-tran 20p 300n 0 20p
+tran 40p 300n 0 40p
 write wakeup_ref.raw v(outp) v(outn)
 .endc
 

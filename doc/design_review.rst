@@ -178,3 +178,19 @@ for ``signoff sim signoff/operating.toml BENCH --corner CORNER``. Figures are fr
      - The benches of signoff/divbalun.toml probe nets only. Device-level figures and their
        rows are in signoff/operating.toml on the schematic.
      - every bench of signoff/divbalun.toml on the extracted rfcore
+   * - P5
+     - A core bench with a bench-side stand-in bias under-biases the core by about 16 percent
+       (6.20 against 7.4 mW, 14.66 against 15.85 dB at tt).
+     - serious
+     - The core bench runs the whole macro in its fixture with rfcore extracted and the bias
+       block and power-down switches on the schematic, included by the deck.
+     - locked row core_gain (``signoff run signoff/rfcore.toml``, benches/core.sp)
+   * - P7
+     - An extraction with one device per finger can make the transient benches four to five
+       times longer.
+     - moderate
+     - Timed on the extracted core (twotone 370 s against 89 s, wakeup 333 s against 76 s at
+       tt). The twotone step went from 3.90625 to 7.8125 ps and the wakeup step from 20 to 40
+       ps, each checked against the old step on the extracted core at its worst corner
+       (slow_hot, slow_cold): IIP3 within 0.003 dB and settle time within 0.03 ns.
+     - the wall time that .ci/run prints

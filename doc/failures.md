@@ -85,6 +85,8 @@ what was done.
   linearize between off-grid points leaks interpolation error into the IM3 bins.
 - Fix: the record starts at 100 ns and the step is 3.90625 ps, on the output grid. The result is
   then the same at reltol 1e-4 and 1e-6.
+  With the extracted core the step went to 7.8125 ps, still on the grid, which moved IIP3 by
+  under 0.003 dB at tt and slow_hot and halved the run.
 
 ## Noise source not at 290 K
 
