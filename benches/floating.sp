@@ -4,8 +4,9 @@ divbalun open reference bench
 .include fixture.spice
 
 * With the pin open no DC path sets the reference line, and at slow_cold the operating point
-* then needs ngspice's transient fallback. 1 Tohm from every node gives it a path.
-.option rshunt=1e12
+* then needs ngspice's transient fallback. 1 Tohm from every node gives it a path, and the
+* extracted core also needs more Newton iterations for the operating point and each source step.
+.option rshunt=1e12 itl1=500 itl6=500
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -8,8 +8,9 @@ divbalun wake-up bench
 
 * The power-down operating point fails at slow_cold, where the idle nodes see pA of leakage, and
 * ngspice then falls back to a transient start. 1 Tohm from every node lets it converge. The
-* settle time at slow_cold moves by 0.14 ns with it.
-.option rshunt=1e12
+* settle time at slow_cold moves by 0.14 ns with it. With the extracted core it also needs more
+* Newton iterations for the operating point and each source step.
+.option rshunt=1e12 itl1=500 itl6=500
 .param tone_emf=0.02
 
 * SUPPLIES

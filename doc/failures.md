@@ -138,3 +138,13 @@ what was done.
   xdut.iref_int, not xdut.xbias.vb1. ngspice reports "Error during 'write'" and carries on.
 - Fix: the bench saves the probe node inside the cell (xdut.xbias.loop_NAME), and it fails on
   any error, failure or transient-start line in the ngspice log and on a missing raw file.
+
+## Power-down operating point on the extracted core
+
+- Seen: with rfcore extracted, the wakeup and floating benches at slow_cold fell back to a
+  transient start again, although rshunt was in place (`signoff run signoff/divbalun.toml`).
+- Cause: the extracted netlist adds nets that only capacitors and the idle devices touch, and
+  the default iteration limits ran out in gmin and source stepping.
+- Fix: `itl1=500 itl6=500` beside rshunt in both benches. Both converge at every corner without
+  the fallback, and the open-pin current at slow_cold reads 0.00096 uA against 0.00107 uA on the
+  schematic.
