@@ -71,20 +71,21 @@ is the gain crossover in MHz.
 
 | corner | mirror PM | mirror GM | mirror fc | shunt PM | shunt GM | shunt fc | replica PM | replica GM | replica fc |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 100.1 | 54.1 | 39.8 | 96.3 | 92.4 (no crossover) | 14.2 | 99.7 | 30.4 | 7.9 |
-| slow_cold | 101.6 | 54.4 | 40.0 | 99.6 | 94.4 (no crossover) | 9.2 | 101.4 | 32.2 | 6.8 |
-| slow_hot | 101.8 | 55.1 | 34.8 | 103.2 | 95.3 (no crossover) | 6.2 | 100.0 | 31.1 | 6.2 |
-| fast_cold | 100.5 | 53.1 | 45.0 | 97.6 | 89.6 (no crossover) | 18.8 | 99.5 | 29.6 | 10.3 |
-| fast_hot | 99.9 | 53.7 | 39.5 | 97.3 | 90.6 (no crossover) | 16.1 | 98.2 | 28.5 | 9.4 |
+| tt | 100.3 | 54.2 | 40.2 | 97.2 | 93.2 (no crossover) | 13.0 | 95.0 | 23.0 | 20.1 |
+| slow_cold | 102.0 | 54.8 | 40.3 | 102.7 | 95.2 (no crossover) | 7.5 | 96.0 | 24.1 | 19.4 |
+| slow_hot | 103.2 | 55.2 | 35.5 | 139.6 | 96.3 (no crossover) | 1.6 | 96.3 | 23.7 | 15.9 |
+| fast_cold | 100.6 | 53.4 | 45.4 | 98.3 | 90.3 (no crossover) | 17.8 | 93.4 | 22.0 | 27.1 |
+| fast_hot | 100.1 | 53.7 | 40.0 | 98.1 | 91.4 (no crossover) | 14.9 | 93.8 | 21.7 | 21.9 |
 
 The rows (45 degrees and 10 dB for each loop) hold at every corner with wide margin, and the
 sizes of the block are left as they are. `signoff run signoff/operating.toml` then passed with
-the same worst values (replica GM 28.52 dB at fast_hot, shunt PM 96.33 degrees at tt). The phase crossovers lie near 23 GHz for the mirror
+the same worst values (replica GM 21.68 dB at fast_hot, replica PM 93.44 degrees at fast_cold).
+The replica loop lost about 7 dB of GM when the pair and Mar were widened for weak inversion. The phase crossovers lie near 23 GHz for the mirror
 loop and near 220 MHz for the replica loop. The shunt loop's phase comes closest to -180 degrees
 near 3 GHz (-157 degrees at tt, where |T| is -65 dB, and -160 degrees at fast_hot, where it is
 -60 dB) and then turns back. That is the zero of gm and Cgs of Msh (about 4 GHz by hand), because
-Cgs carries e to vb2 with the same sign as gm. The loop gains at 1 kHz are 19 dB (mirror), 10 to 14 dB
-(shunt) and 19 to 21 dB (replica).
+Cgs carries e to vb2 with the same sign as gm. The loop gains at 1 kHz were 19 dB (mirror), 10 to 14 dB
+(shunt) and 19 to 21 dB (replica) before that change.
 
 ## Checks of the measurement
 

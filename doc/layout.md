@@ -31,8 +31,11 @@ and the CS branch is its mirror image on the right.
   7 um TopMetal1 stub from the cascode drain, and the MF (MD) gate reaches the bottom plate over
   about 30 um of 1.5 um Metal5. With Cf in a top corner the gate line was 160 um long, and its load,
   which each output sees through the 1 pF, cost 0.25 dB of gain at slow_hot.
-- Ca1 and Ca2 sit beside the pair, Cb1 and Cb2 beside Cc, and Rb between Cc and Cb2. Rf, Rd, Ra1
-  and Ra2 stand above Cf and Cd, and vb3 (Metal3) and vb4 (Metal4) cross the cell above the loads.
+- Ca1 and Ca2 sit above Cf and Cd, beside the loads. The cascode sources reach their top plates
+  on TopMetal1 from stacks 12 um either side of the centre line, running above the output stacks.
+  Cb1 and Cb2 sit beside Cc in the bottom band, with Rb between Cc and Cb2. Rf, Rd, Ra1 and Ra2
+  stand above Cf and Cd, and vdd, vb3 (Metal3) and vb4 (Metal4) cross the cell above the loads
+  and these resistors.
 
 | port | metal | place |
 |---|---|---|
@@ -50,60 +53,46 @@ and the CS branch is its mirror image on the right.
 - MCG and MCS are one PCell each, with one dummy finger at each end. The dummy gate is tied to the
   two strips beside it, which are the device's own source (rfin for MCG, vss for MCS). LVS drops
   such shorted dummies, so the schematic holds no extra devices.
-- Ma1 and Ma2 are ABBA over two diffusions of four fingers each, a dummy finger at every diffusion
-  end and one common source strip per diffusion, both on Rt. Each dummy is tied to the drain
-  beside it, so each output carries two dummies.
-- RL2 and RL1 are side by side in one orientation with a dummy rsil strip on each side. Both ends
-  of a dummy strip are on vss, so LVS drops it.
+- Ma1 and Ma2 have 12 fingers each over two diffusions. Each diffusion holds ABBA three times on
+  shared source strips, the second with the outputs swapped, so both devices have their centroid
+  on the centre line. A dummy finger at every diffusion end is tied to the drain beside it, so
+  each output carries two.
+- RL2 and RL1 are rppd, 20 um wide, side by side in one orientation with a 2 um dummy strip on
+  each side. Both ends of a dummy strip are on vss, so LVS drops it. The loads differ in length
+  (10.4 and 7.6 um) because the CG and CS currents differ.
 - MF and MD, Cf and Cd, and Rf and Rd are mirror images, and so are their lines. The extracted
-  gate and dummy nets carry 17.2 and 18.5 fF, and outp and outn 53.4 and 53.5 fF.
+  MF gate and MD dummy nets carry 17.9 and 19.1 fF, and the pair gates 17.5 and 18.4 fF.
+- outp and outn carry 59.6 and 72.3 fF. The difference is the coupling between the drain and
+  source strips of MC1 and MC2 (35.6 and 23.9 fF), which follows their widths.
 
 ## Gate resistance
 
 The sg13_lv_nmos model carries no gate resistance (rshg is zero outside rfmode) and the extraction
-is capacitance only, so no bench sees the resistance below. It is estimated by hand from the
-kit's ITF values: silicided GatPoly 7 ohm/sq, 15 ohm for a poly contact, 9 ohm for each Via1 to
-Via4 cut, 2.2 ohm for a TopVia1 cut, 0.110 ohm/sq Metal1, 0.088 ohm/sq Metal2 to Metal5 and
+is capacitance only, so no sign-off bench sees the resistance below. It is estimated by hand from
+the kit's ITF values: silicided GatPoly 7 ohm/sq, 15 ohm for a poly contact, 9 ohm for each Via1
+to Via4 cut, 2.2 ohm for a TopVia1 cut, 0.110 ohm/sq Metal1, 0.088 ohm/sq Metal2 to Metal5 and
 0.018 ohm/sq TopMetal1. Every finger is 5 um by 0.13 um, so its poly is 38.5 squares. A finger fed
 from one end has 7 x 38.5 / 3 = 90 ohm plus its contact (105 ohm). Fed from both ends it has
 7 x 38.5 / 12 = 22 ohm plus two contacts in parallel (30 ohm).
 
 | device | fingers | fed from | fingers in parallel | gate bars | feed | total |
 |---|---|---|---|---|---|---|
-| MCS | 40 | both ends | 0.75 ohm | 0.5 ohm | 1.4 ohm to the Cc bottom plate | 2.7 ohm |
-| MCG | 32 | both ends | 0.95 ohm | 0.45 ohm | 1.4 ohm to the Cb1 top plate | 2.8 ohm |
-| MC1 | 40 | one end | 2.6 ohm | 1.1 ohm | 5.8 ohm to the Cb2 top plate | 9.5 ohm |
-| MC2 | 40 | one end | 2.6 ohm | 1.1 ohm | 9.5 ohm, through the centre bridge and the whole MC1 bar | 13 ohm |
+| MCS | 52 | both ends | 0.6 ohm | 0.65 ohm | 1.4 ohm to the Cc bottom plate | 2.6 ohm |
+| MCG | 30 | both ends | 1.0 ohm | 0.4 ohm | 1.4 ohm to the Cb1 top plate | 2.8 ohm |
+| MC1 | 52 | one end | 2.0 ohm | 1.4 ohm | 5.8 ohm to the Cb2 top plate | 9.2 ohm |
+| MC2 | 34 | one end | 3.1 ohm | 0.9 ohm | 9.5 ohm, through the centre bridge and the whole MC1 bar | 13.5 ohm |
 | MF, MD | 2 | one end | 52 ohm | | 11 ohm to the Cf (Cd) bottom plate | 63 ohm |
-| Ma1, Ma2 | 2 | one end | 52 ohm | | about 25 ohm to the Ca bottom plate (single-cut vias on the pads) | 77 ohm |
+| Ma1, Ma2 | 12 | one end | 8.8 ohm | | about 25 ohm to the Ca bottom plate (single-cut vias on the pads) | 34 ohm |
 
-The feed of MCS is a 3 by 3 um via stack (36 cuts a level) at the outer end of the near gate bar
-and a 3 um Metal4 line to a 48-cut via onto Cc. The far gate row is strapped back to it around
-the outer end over a seven-cut Via1 row. MCG is fed the same way and climbs to TopMetal1 at once.
-Before both ends were fed and the stacks were filled, MCS had about 6 ohm and MCG about 5 ohm.
-
-Only MCS matters. Its gate resistance adds noise to the source, and MCG's is largely cancelled.
-We put resistors in series with the two gates on the schematic and ran the noise bench (`signoff
-sim signoff/divbalun.toml noise --corner CORNER` on a scratch copy of the cells, not committed):
-
-| series resistance | NF max at tt | NF max at fast_hot |
-|---|---|---|
-| none (schematic) | 4.32 dB | 4.94 dB |
-| MCG 2.8 ohm alone | | 4.95 dB |
-| MCS 1.5 ohm alone | | 5.01 dB |
-| MCS 3.7 ohm alone | | 5.11 dB |
-| MCG 2.8 ohm and MCS 2.7 ohm (as drawn) | 4.45 dB | 5.07 dB |
-
-The drawn core therefore takes about 0.12 dB of NF at fast_hot that the sign-off does not see,
-and with it NF is over the 5 dB limit there. Of the 2.7 ohm, 1.3 ohm is the poly of the fingers
-and the gate bars and 1.4 ohm the feed. Shorter fingers alone do not help, because the longer bar
-takes back what the fingers give (80 fingers of 2.5 um: 0.23 ohm of fingers, 1.07 ohm of bars). A
-second feed at the inner end of both MCS gate bars, next to the centre line, and more cuts on the
-far-row strap would bring the path towards 2 ohm. The rest of the margin has to come from the
-schematic. The cascodes hold their gates through Cb2 (32 ohm at 2.5 GHz) and their noise is
-degenerated by the low impedance of the cascode source. MF and the pair have gates of about 10 fF
-(over 5 kohm at 2.5 GHz) behind Cf and Ca, so their tens of ohms neither divide the signal nor add
-noise that matters. None of these was simulated.
+The MCS gate resistance adds noise in series with the source, and MCG's is largely cancelled. We
+put 2.5 ohm in series with the MCS gate and 2.8 ohm with the MCG gate on a scratch copy of the
+schematic (not committed) and ran the noise bench (`signoff sim signoff/divbalun.toml noise
+--corner CORNER`): NF rose from 3.78 to 3.94 dB at tt and from 4.53 to 4.68 dB at fast_hot. The
+extracted NF at fast_hot is 4.59 dB, so with the gate resistance it would be about 4.74 dB,
+under the 5 dB limit. The cascodes hold their gates through Cb2 and their noise is degenerated by
+the low impedance of the cascode source. MF and the pair have gates of tens of fF behind Cf and
+Ca, so their tens of ohms neither divide the signal nor add noise that matters. These were not
+simulated.
 
 ## Checks
 
@@ -111,88 +100,56 @@ All from `make layout` and then `signoff run signoff/rfcore.toml` on the committ
 
 | check | result |
 |---|---|
-| drc | no violation in the kit's KLayout deck, main and maximal rules (density and antenna rules are not run) |
-| lvs | 23 devices and 11 ports match (Magic and netgen). rfcore.area_um2 = 30924 |
-| pex | rfcore.wiring_fF = 724.5 fF, of which 298.4 fF sits on the floating islands of the resistor bodies; 168 MOS, one for each finger and dummy |
-| core_gain | 13.69 dB at fast_cold, at least 13 dB |
+| drc | no violation in the kit's KLayout deck (density and antenna rules are not run) |
+| lvs | match (Magic and netgen), rfcore.area_um2 = 21252 |
+| pex | rfcore.wiring_fF = 558.0 fF, one MOS for each finger and dummy |
+| core_gain | 14.53 dB at fast_hot, at least 13 dB |
 | faults | pair_drains_crossed is caught by lvs |
 
 The core bench at each corner (`signoff sim signoff/rfcore.toml core --corner CORNER`, with
-`--schematic` for the schematic column) gives the lowest gain from 0.4 to 2.5 GHz, which is at
-2.5 GHz at every corner. The middle column is the same generated deck with the extracted
-capacitors removed and run in ngspice, so it splits the loss between the finger-by-finger device
-models and the wiring.
+`--schematic` for the schematic column) gives the lowest gain from 0.4 to 2.5 GHz, at 2.5 GHz.
 
-| corner | schematic | extracted, no wiring capacitance | extracted | wiring share |
-|---|---|---|---|---|
-| tt | 15.93 dB | 15.62 dB | 15.17 dB | 0.45 dB |
-| slow_cold | 15.75 dB | 15.47 dB | 15.07 dB | 0.40 dB |
-| slow_hot | 16.59 dB | 16.11 dB | 15.53 dB | 0.58 dB |
-| fast_cold | 14.14 dB | 13.99 dB | 13.69 dB | 0.30 dB |
-| fast_hot | 15.62 dB | 15.32 dB | 14.86 dB | 0.46 dB |
+| corner | schematic | extracted | loss |
+|---|---|---|---|
+| tt | 16.28 dB | 15.41 dB | 0.87 dB |
+| slow_cold | 17.16 dB | 16.20 dB | 0.96 dB |
+| slow_hot | 16.08 dB | 15.07 dB | 1.02 dB |
+| fast_cold | 16.27 dB | 15.57 dB | 0.70 dB |
+| fast_hot | 15.28 dB | 14.53 dB | 0.76 dB |
 
-The wiring stays within the 1 dB budget at every corner. The extracted netlist writes one device
-per finger, and those devices alone cost 0.15 to 0.49 dB. On the wiring side at slow_hot, the
-output nets take 0.29 dB and the Cf and Cd bottom-plate nets 0.16 dB. About 27 fF of each output's
-53 fF is the coupling between the drain and source strips of its cascode, which the PCell draws.
+The loss meets the 1 dB budget of the drawn core except at slow_hot, where it is 0.02 dB over.
+Part of it comes from the extraction writing one device per finger, and part from the wiring,
+of which the drain-to-source strip coupling of the cascodes is the largest single term. At 1 GHz
+the loss is 0.25 dB at fast_hot.
 
 ## The whole macro on the extracted core
 
 signoff/divbalun.toml gives rfcore its layout key, so every bench there simulates the extracted
-core. The bias block and the power-down switches stay on the schematic. The circuit fault
-cc_undersized therefore resizes Cc in the size table of the layout as well as in the cell, and
-rebuilds the layout. On a copy with that patch, the ac bench gives a nominal CMDR of -14.3 to
--16.0 dB over the five corners, against -37.0 dB at tt without it. The table compares each
-bench at tt with the same bench on the schematic (a copy of the cells without the layout key). All
-runs are `signoff sim signoff/divbalun.toml BENCH --corner tt`, one after another, with ac at its
-default 16 mismatch samples. Times are CPU seconds from /usr/bin/time.
+core, and the bias block and the power-down switches stay on the schematic. signoff labels these
+rows "on the schematic" because those two cells have no layout, but each run's cells.spice holds
+the extracted rfcore. The circuit fault cc_undersized therefore resizes Cc in the size table of
+the layout as well as in the cell, and rebuilds the layout.
 
-| bench | figure | schematic | extracted core | CPU, schematic | CPU, extracted |
-|---|---|---|---|---|---|
-| ac | gain, lowest 0.4 to 2.5 GHz | 15.93 dB | 15.17 dB | 7.9 s | 13.1 s |
-| | S11, highest | -10.44 dB | -9.64 dB | | |
-| | CMDR, highest, nominal | -41.09 dB | -36.98 dB | | |
-| | CMDR, worst of 16 seeds | -36.26 dB | -35.01 dB | | |
-| | gain at 1 GHz | 17.23 dB | 16.97 dB | | |
-| | Re(Yin), Im(Yin) at 2.5 GHz | 29.1, 12.2 mS | 29.7, 14.0 mS | | |
-| noise | NF, highest | 4.32 dB | 4.34 dB | 2.0 s | 3.4 s |
-| twotone | gain at 1 GHz | 17.23 dB | 16.97 dB | 89 s | 370 s |
-| | IIP3 at -30 dBm per tone | +6.99 dBm | +7.13 dBm | | |
-| | IIP3 levels apart | 0.70 dB | 0.63 dB | | |
-| | IM3 gain of the pair | 2.03 dB | 2.22 dB | | |
-| wakeup | settle time | 0.199 us | 0.203 us | 76 s | 333 s |
-| supply | active power | 8.108 mW | 8.108 mW | 1.8 s | 4.7 s |
-| | power-down current | 0.0056 uA | 0.0055 uA | | |
-| | outp, outn DC | 0.858, 0.773 V | 0.858, 0.773 V | | |
-| floating | supply current, iref open | 0.025 uA | 0.025 uA | 1.6 s | 3.6 s |
-| stability | mu, lowest to 20 GHz | 1.36 | 1.16 | 1.7 s | 3.4 s |
+The extracted figures at every corner are in the README, from `signoff run
+signoff/divbalun.toml`. Against the schematic (the same benches on a copy without the layout
+key), S11 rose by 0.9 to 1.0 dB (worst -8.98 dB at slow_cold against the -8 dB limit), NF by 0.03
+dB at fast_hot (4.59 dB) and 0.17 dB at slow_hot, and mu to 20 GHz fell from 1.29 to 1.11 at
+slow_cold. Im(Yin) at 2.5 GHz rose by about 2 mS, from about 50 fF on
+rfin, 63 fF on the MCS gate behind Cc, and the MF term, which grows with the output capacitance.
 
-Every locked row still holds at tt on the extracted core. Three figures moved enough to note.
+## Run time
 
-- S11 rose by 0.8 dB and Im(Yin) at 2.5 GHz reached 14.0 mS, the edge of the plan's budget. The
-  generated ac deck with the extracted capacitors removed gives -10.10 dB and 12.9 mS, so the
-  finger-by-finger models take 0.3 dB and the wiring 0.5 dB. Removing only the capacitors on rfin
-  (52 fF) takes Im(Yin) back by 0.3 mS. The rest arrives through the MF term, which grows with the
-  output capacitance.
-- mu fell by about 0.2 at 20 GHz. We ran the stability bench at the other corners as well
-  (`signoff sim signoff/divbalun.toml stability --corner CORNER`, extracted and on the
-  schematic): 1.17, 1.12, 1.25 and 1.16 at slow_cold, slow_hot, fast_cold and fast_hot, against
-  1.38, 1.28, 1.53 and 1.36. The row (at least 1) holds, but the plan's 1.2 at tt and 1.05 at the
-  worst corner are nearly used up. The drain-to-source strip coupling of the cascodes (about 27 fF
-  from each output to its cascode source) is the likely path, and it was not isolated further.
-- The transient benches take 4.2 times (twotone) and 4.4 times (wakeup) longer. The extracted
-  netlist holds 168 MOS in place of 8.
+The extracted netlist holds one MOS for each finger, and the transient benches took 4.2 times
+(twotone, 370 s against 89 s at tt) and 4.4 times (wakeup) longer. The twotone step therefore
+went from 3.90625 to 7.8125 ps (128 points a ns, still a whole grid for 1.00 and 1.01 GHz) and the
+wakeup step from 20 to 40 ps. Each was checked against the old step on the extracted core at its
+worst corner, on a scratch copy of the benches:
 
-## Proposed trims of the transient benches
-
-Neither trim is applied. Both were run once at tt on the extracted core, on a scratch copy of the
-benches.
-
-| bench | change | CPU | figures against the committed step |
+| bench | corner | old step | new step |
 |---|---|---|---|
-| twotone | time step and output grid 3.90625 ps to 7.8125 ps (128 points a ns, still a whole grid for 1.00 and 1.01 GHz) | 198 s against 370 s | gain 16.968 against 16.969 dB, IIP3 +7.132 against +7.131 dBm, IIP3 levels apart 0.630 against 0.631 dB, IM3 -74.264 against -74.263 dBc, IM3 gain of the pair 2.219 against 2.222 dB |
-| wakeup | time step 20 ps to 40 ps (50 points a period of the 0.5 GHz tone) | 167 s against 333 s | settle time 0.20303 against 0.20302 us, final amplitude 61.86 against 61.93 mV |
+| twotone | slow_hot | IIP3 +4.3818 dBm, levels 1.5937 dB apart, 455 s | IIP3 +4.3814 dBm, levels 1.5912 dB apart, 235 s |
+| wakeup | slow_cold | settle 0.32386 us, 395 s | settle 0.32389 us, 204 s |
 
 The records stay as they are. The twotone record must hold whole cycles of the 10 MHz tone
-spacing, and the wakeup record must reach past the 2 us limit. The twotone step should also be
-checked at slow_hot, where the two tone levels are 1.98 dB apart, before it is taken.
+spacing, and the wakeup record must reach past the 2 us limit. The whole `signoff run
+signoff/divbalun.toml` then took 7.0 minutes of wall time and 38.8 CPU minutes.
