@@ -5,7 +5,7 @@ microcontroller. It takes one 50 ohm antenna input from 0.4 to 2.5 GHz and drive
 passive mixer with a balanced differential signal. It is built on IHP SG13G2 sg13_lv devices at
 1.2 V (1.08 to 1.32 V, -40 to 85 C), with a power-down pin.
 
-The core is a common-gate/common-source noise-cancelling balun with equal rsil loads, after "A
+The core is a common-gate/common-source noise-cancelling balun with balanced rppd loads, after "A
 Linear Wideband CMOS Balun-LNA With Balanced Loads" (Section II). A positive-feedback device MF
 holds the input match while the CG device keeps the transconductance of the CS device. A
 weak-inversion NMOS pair on the outputs cancels part of the third-order term of the core
@@ -34,58 +34,86 @@ reference.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff run
-signoff/divbalun.toml` (`make signoff`), which runs each bench at each of the five locked corners
-(tt; ss -40 C and 85 C at 1.08 V with worst-case passives; ff -40 C and 85 C at 1.32 V with
-best-case passives). It was made before rfcore was drawn. signoff/divbalun.toml now simulates
-the extracted rfcore, and doc/layout.md compares every bench at tt on the extracted core with
-the schematic. The worst column names its corner.
+The figures come from `signoff run signoff/divbalun.toml` (`make signoff`), which runs each bench
+at each of the five locked corners (tt; ss -40 C and 85 C at 1.08 V with worst-case passives; ff
+-40 C and 85 C at 1.32 V with best-case passives). rfcore is simulated from its extracted layout
+(Magic, capacitance only) and the bias block and power-down switches from the schematic, so the
+source column says extracted. signoff labels such rows "on the schematic" because two of the
+three cells have no layout. The worst column names its corner.
 
-| row | limit | tt | worst | bench |
-|---|---|---|---|---|
-| differential gain, 0.4 to 2.5 GHz | >= 13 dB | 15.85 dB | 14.10 dB (fast_cold) | ac |
-| S11 over band | <= -8 dB | -10.27 dB | -10.10 dB (slow_cold) | ac |
-| NF over band, source at 290 K | <= 5 dB | 4.32 dB | 4.94 dB (fast_hot) | noise |
-| IIP3, 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +6.97 dBm | +1.89 dBm (slow_hot) | twotone |
-| CMDR over band, 16 mismatch seeds at tt | <= -22 dB | -36.34 dB (seed 16) | | ac |
-| wake-up to within 1 dB | <= 2 us | 0.199 us | 0.259 us (slow_cold) | wakeup |
-| active power | <= 10 mW at tt | 8.11 mW | | supply |
-| power-down current (stretch) | <= 1 uA at fast_hot | | 0.339 uA (fast_hot) | supply |
-| stability mu, 10 MHz to 20 GHz | >= 1 | 1.34 | 1.27 (slow_hot) | stability |
-| 1 GHz gain in transient | >= 13 dB | 17.21 dB | 14.80 dB (fast_cold) | twotone |
-| IIP2 from the model (stretch) | >= +25 dBm | not built | | model |
-| model gain against transistors | <= 0.5 dB | not built | | model |
+| row | limit | tt | worst | bench | source |
+|---|---|---|---|---|---|
+| differential gain, 0.4 to 2.5 GHz | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | ac | extracted |
+| S11 over band | <= -8 dB | -9.17 dB | -8.98 dB (slow_cold) | ac | extracted |
+| NF over band, source at 290 K | <= 5 dB | 3.86 dB | 4.59 dB (fast_hot) | noise | extracted |
+| IIP3, 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +5.80 dBm | +4.26 dBm (slow_cold) | twotone | extracted |
+| CMDR over band, 16 mismatch seeds at tt | <= -22 dB | -36.04 dB (seed 3) | | ac | extracted |
+| wake-up to within 1 dB | <= 2 us | 0.251 us | 0.324 us (slow_cold) | wakeup | extracted |
+| active power | <= 10 mW at tt | 9.10 mW | | supply | extracted |
+| power-down current (stretch) | <= 1 uA at fast_hot | | 0.474 uA (fast_hot) | supply | extracted |
+| stability mu, 10 MHz to 20 GHz | >= 1 | 1.135 | 1.112 (slow_cold) | stability | extracted |
+| 1 GHz gain in transient | >= 13 dB | 17.15 dB | 15.97 dB (fast_hot) | twotone | extracted |
+| IIP2 from the model (stretch) | >= +25 dBm | not built | | model | |
+| model gain against transistors | <= 0.5 dB | not built | | model | |
+| drawn core gain (signoff/rfcore.toml) | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | core | extracted |
 
-The pair's own effect at tt, from `make pairless` (the twotone bench on the cells and on a copy
-with the pair removed by design/pairless.patch): IIP3 +1.02 dB (6.97 against 5.95 dBm), IM3
--2.05 dB, gain -0.17 dB. With en low at every corner (row pair_benefit, `make signoff`) IM3 is 1.07 dB
-(slow_hot) to 3.22 dB (fast_cold) higher than with the pair running.
+NF excludes the gate resistance of the drawn devices, which neither the model nor the extraction
+holds. A schematic run with the hand estimate (2.5 ohm on MCS, 2.8 ohm on MCG) adds 0.15 dB at
+fast_hot, which would put the extracted figure near 4.74 dB (doc/layout.md).
 
-The three loops of the bias block have a phase margin of 96.3 to 103.2 degrees and a gain margin
-of at least 28.5 dB at every corner, against rows of 45 degrees and 10 dB in
-signoff/operating.toml (loops bench, `signoff sim` at each corner, schematic; doc/bias_loops.md).
+Project rows of signoff/divbalun.toml, from the same run:
 
-signoff/pending lists every row that is not met and every part that is not built yet.
+| row | limit | worst | source |
+|---|---|---|---|
+| gain over 16 mismatch seeds at fast_cold | >= 13 dB | 15.00 dB (seed 16) | extracted |
+| CMDR without mismatch | <= -30 dB | -33.65 dB (slow_cold) | extracted |
+| stability mu, 10 MHz to 100 GHz | >= 1 | 1.008 (slow_cold, at 100 GHz) | extracted |
+| IIP3 at -30 and -20 dBm per tone within 1 dB | <= 1 dB | 1.59 dB (slow_hot), unmet | extracted |
+| IM3 benefit of the pair (en low against en high) | >= 0 dB | 1.57 dB (fast_cold) | extracted |
+| iref pin compliance | >= 0.25 V | 0.341 V (slow_cold) | extracted |
+| footer drop | <= 1 mV | 0.149 mV (slow_hot) | extracted |
+| supply current with the iref pin open | <= 10 uA | 2.00 uA (fast_hot) | extracted |
 
-The project rows below were added after that run. Their figures are from the schematic, by
-`signoff sim` of each bench at each corner of its row, one corner at a time.
+The pair's IM3 benefit is 1.81 dB at tt, 2.63 dB at slow_cold, 1.77 dB at slow_hot, 1.57 dB at
+fast_cold and 1.89 dB at fast_hot (row pair_benefit). At tt on the schematic, `make pairless`
+gives IIP3 +0.85 dB with the pair (5.72 against 4.88 dBm), IM3 -1.69 dB and gain -0.26 dB.
 
-| row | limit | tt | worst | bench |
-|---|---|---|---|---|
-| stability mu, 10 MHz to 100 GHz | >= 1 | 1.034 | 1.029 (slow_hot) | stability_wide |
-| gain over 16 mismatch seeds at fast_cold | >= 13 dB | | 13.64 dB (seed 3) | ac |
-| VDS - VDsat at the -20 dBm two-tone peak | >= 0 mV | 2.1 mV | -142.2 mV (slow_hot, MC1) | headroom_peak |
-| pair gm/ID over its own peak | >= 0.85 | 0.70 | 0.58 (slow_cold) | weak_inversion |
+Device-level rows inside rfcore are in signoff/operating.toml, on the schematic, from `signoff
+run signoff/operating.toml`:
 
-The wide stability sweep still has its minimum at its last point (100 GHz) at every corner.
-The last two rows are configured in signoff/operating.toml, and both are on signoff/pending.
+| row | limit | worst | source |
+|---|---|---|---|
+| VDS - VDsat at DC, RF and bias devices | >= 50 mV | 66.8 mV (fast_cold) | schematic |
+| VDS - VDsat at the -20 dBm two-tone peak | >= 0 mV | -86.6 mV (slow_hot, MC1), unmet | schematic |
+| pair gm/ID over its own peak | >= 0.85 | 0.862 (slow_cold) | schematic |
+| bias loop phase margin, three loops | >= 45 deg | 93.4 deg (replica, fast_cold) | schematic |
+| bias loop gain margin, three loops | >= 10 dB | 21.7 dB (replica, fast_hot) | schematic |
+| branch and pair currents | within 5 and 20 percent of tt | met | schematic |
+
+The crossing runs (`make crossings`, doc/crossings.md) meet every row at the four crossings, with
+the least headroom 65.4 mV at ff, worst-case passives, 85 C and 1.08 V. The mismatch runs beyond
+CI (`make mismatch`, doc/mismatch.md) are of the schematic. How the operating point was chosen is
+in doc/operating_point.md. signoff/pending lists every row that is not met and every part that
+is not built yet.
+
+## Layout
+
+rfcore (the CG/CS core with its cascodes and loads, MF with its dummy, and the pair with Rt) is
+drawn by layout/rfcore.py, a gdstk script that places the kit's PCells and draws the wiring at
+explicit coordinates. `make layout` writes build/gds/rfcore.gds, and `signoff run
+signoff/rfcore.toml` runs DRC (the kit's KLayout deck), LVS (Magic and netgen), the extraction
+and the core_gain row at every corner. doc/layout.md covers the floorplan, matching, gate
+resistance and the loss against the schematic. The bias block and the power-down switches are
+not drawn.
+
+![rfcore layout](doc/rfcore_layout.png)
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | rfin | input | RF input, 50 ohm. DC is held at ground by the off-chip choke, which is also the CG source return |
-| outp, outn | output | differential output, DC about vdd - I RL (0.85 V and 0.77 V at tt, supply bench). The mixer is AC coupled |
+| outp, outn | output | differential output, DC about vdd - I RL (0.85 V and 0.76 V at tt, operating bench). The mixer is AC coupled |
 | iref | input | 100 uA sunk from the system reference. The pin stays at or below vdd - 0.33 V at every corner |
 | pd | input | power-down, active high, static CMOS level |
 | en | input | enable, active high, the complement of pd, static |
@@ -106,11 +134,12 @@ The tests of the measurement code:
     make test
 
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
-`make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless` and
-`make loops` (the bias-loop margins at tt, doc/bias_loops.md).
+`make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless`,
+`make loops` (the bias-loop margins at tt, doc/bias_loops.md), `make layout` (build/gds/rfcore.gds)
+and `make plot` (doc/rfcore_layout.png).
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
+pytest, gdstk and the klayout module for the layout, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
 simulates every bench at every corner and judges it against the locked rows. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending.
@@ -125,4 +154,5 @@ signoff/pending.
 | tests | pytest tests of measure, their inputs (cases) and the planted faults |
 | signoff | the configuration, its locked limits and the list of open items |
 | design | the operating-point sweep, the crossing and mismatch runs and the pair comparison |
-| doc | design review, operating point, bias loops, mismatch, failures |
+| layout | the gdstk script of rfcore and its plot |
+| doc | design review, operating point, layout, bias loops, mismatch, crossings, failures |
