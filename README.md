@@ -92,7 +92,8 @@ run signoff/operating.toml`:
 
 The crossing runs (`make crossings`, doc/crossings.md) meet every row at the four crossings, with
 the least headroom 65.4 mV at ff, worst-case passives, 85 C and 1.08 V. The mismatch runs beyond
-CI (`make mismatch`, doc/mismatch.md) are of the schematic. How the operating point was chosen is
+CI (`make mismatch`, doc/mismatch.md, extracted) give a lowest gain of 14.61 dB (slow_hot, 16
+seeds) and a highest CMDR of -35.86 dB (slow_hot), with 64 seeds at tt. How the operating point was chosen is
 in doc/operating_point.md. signoff/pending lists every row that is not met and every part that
 is not built yet.
 
