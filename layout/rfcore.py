@@ -296,24 +296,15 @@ def build():
     y_band = max(cap["Cb1"].bottom[3], cap["Cb2"].bottom[3], rb.y + rb.box[3], y_link[1])
 
     # ROWS, BOTTOM TO TOP
-    y_mf = y_band + CLEAR + mf.below
-    mf.place(-half - mf.width, y_mf)
-    md.place(half, y_mf)
-    y = y_mf + max(mf.finger_width, md.finger_width) + mf.above + CLEAR
-    bars.append(tie(-column, y, column, y + TIE))
-    y += TIE + CLEAR
-    y_main = y + mcg.below
-    mcg.place(-half - mcg.width, y_main)
-    mcs.place(half, y_main)
-    y = y_main + max(mcg.finger_width, mcs.finger_width) + mcg.above + CLEAR
-    bars.append(tie(-column, y, column, y + TIE))
-    y += TIE + CLEAR
-    y_casc = y + mc2.below
-    mc2.place(-half - mc2.width, y_casc)
-    mc1.place(half, y_casc)
-    y = y_casc + max(mc2.finger_width, mc1.finger_width) + mc2.above + CLEAR
-    bars.append(tie(-column, y, column, y + TIE))
-    y += TIE + CLEAR
+    # each row pair is mirrored about the centre line and followed by a substrate tie bar
+    y = y_band + CLEAR
+    for left, right in ((mf, md), (mcg, mcs), (mc2, mc1)):
+        y_row = y + left.below
+        left.place(-half - left.width, y_row)
+        right.place(half, y_row)
+        y = y_row + max(left.finger_width, right.finger_width) + left.above + CLEAR
+        bars.append(tie(-column, y, column, y + TIE))
+        y += TIE + CLEAR
     rt = res["Rt"].place(-RPPD["Rt"][0] / 2, y - res["Rt"].box[1] + 0.5)
     y = rt.y + rt.box[3] + 1.2
     y_pair = y + pair.below
