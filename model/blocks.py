@@ -1,0 +1,350 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import netlist
+from .parameters import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 1e9               # small-signal characterisation and the gain comparison
+SWEEP_STEP = 0.002            # DC sweeps about the bias, for g2 and g3
+SWEEP_SPAN = 0.04
+SWEEP_ORDER = 5
+
+# terminal swept for each device's polynomial: where the signal enters the device
+SWEPT = {"mcg": "s", "mc2": "s", "mcs": "g", "mc1": "s", "mf": "g", "ma1": "g", "ma2": "g"}
+
+# nets the bench holds at AC ground, with the reason in doc/model.md
+AC_GROUND = ("vss", "vdd", "vb3", "vb4", "fbd", "tail")
+
+FIXTURE = """\
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Vlo lo 0 {vdd}
+
+* CONTROL PINS
+Vpd pd_drive 0 0
+Ven en_drive 0 {vdd}
+Rpd pd_drive pd 1k
+Ren en_drive en 1k
+"""
+
+MACRO = """\
+divbalun model macro run
+.include {header}
+.include {netlist}
+.include {root}/cells/divbalun.spice
+.include {fixture}
+
+{supplies}
+* SOURCE PORT
+Vsource source 0 dc 0 ac 2
+Rsource source rfin 50
+Xchoke rfin 0 choke
+Xpad rfin vdd 0 rfpad
+
+* MACRO, REFERENCE AND LOAD
+Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xreference iref vref reference
+Xmixer outp outn lo 0 mixer
+
+.control
+set num_threads=1
+op
+{prints}
+ac lin 1 {frequency} {frequency}
+let gain_p = v(outp) / v(rfin)
+let gain_n = v(outn) / v(rfin)
+print real(gain_p) imag(gain_p) real(gain_n) imag(gain_n)
+.endc
+.end
+"""
+
+LINES = """\
+divbalun model port and line admittances
+.include {header}
+.include {netlist}
+.include {fixture}
+
+{supplies}
+* RFIN PORT
+Vport rfport 0 dc 0 ac 0
+Xchoke rfport 0 choke
+Xpad rfport vdd 0 rfpad
+
+* MIXER
+Vmixp mixp 0 dc {outp} ac 0
+Vmixn mixn 0 dc {outn} ac 0
+Xmixer mixp mixn lo 0 mixer
+
+* BIAS LINES WITHOUT RFCORE
+Xbias iref_int vb1 vb2 vb3 vb4 pd vdd 0 bias
+Xpowerdown iref iref_int vb1 vb2 vb3 vb4 tail fbd pd en vdd 0 powerdown
+Xreference iref vref reference
+Ivb1 0 vb1 dc 0 ac 0
+Ivb2 0 vb2 dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+alter @vport[acmag] = 1
+alter @vmixp[acmag] = 1
+alter @ivb1[acmag] = 1
+ac dec 20 1e6 10e9
+wrdata lines_first.txt i(vport) i(vmixp) i(vmixn) v(vb1) v(vb2)
+alter @vport[acmag] = 0
+alter @vmixp[acmag] = 0
+alter @ivb1[acmag] = 0
+alter @vmixn[acmag] = 1
+alter @ivb2[acmag] = 1
+ac dec 20 1e6 10e9
+wrdata lines_second.txt i(vmixp) i(vmixn) v(vb1) v(vb2)
+.endc
+.end
+"""
+
+
+# RUNNING NGSPICE
+
+def run_deck(folder, name, text):
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not (folder / ".spiceinit").exists():
+        shutil.copy(init, folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=1200)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    failed = re.search(r"^(Error|.*no simulations run|.*simulation\(s\) aborted|"
+                       r".*Timestep too small|.*singular matrix)", result.stdout + result.stderr,
+                       re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or failed:
+        raise ModelError(f"ngspice failed on {deck} (see {name}.log): "
+                         f"{failed.group(0) if failed else result.returncode}")
+    return result.stdout
+
+
+def printed(output, names):
+    values = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*(\S+)\s+=\s+([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", line, re.IGNORECASE)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise ModelError(f"ngspice printed no value for {', '.join(missing[:5])}")
+    return {name: values[name.lower()] for name in names}
+
+
+def table(path):
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    if rows.size == 0:
+        raise ModelError(f"{path} holds no data")
+    return rows
+
+
+# MACRO
+
+def probe(net):
+    if net in netlist.PORT_PROBES:
+        return netlist.PORT_PROBES[net]
+    return f"xdut.xrfcore.{netlist.inverse_net(net)}"
+
+
+def macro_run(folder, header, cells, fixture, nets, name="macro"):
+    """Node voltages of the macro at its own operating point, and its branch gains at 1 GHz."""
+    probes = {net: probe(net) for net in nets}
+    prints = "\n".join(f"print v({path})" for path in probes.values())
+    text = MACRO.format(header=header, netlist=cells, root=ROOT, fixture=fixture,
+                        supplies=FIXTURE, prints=prints, frequency=FREQUENCY)
+    output = run_deck(folder, name, text)
+    values = printed(output, [f"v({path})" for path in probes.values()]
+                     + ["real(gain_p)", "imag(gain_p)", "real(gain_n)", "imag(gain_n)"])
+    voltages = {net: values[f"v({path})"] for net, path in probes.items()}
+    gain_p = complex(values["real(gain_p)"], values["imag(gain_p)"])
+    gain_n = complex(values["real(gain_n)"], values["imag(gain_n)"])
+    return voltages, gain_p, gain_n
+
+
+# ELEMENT BENCHES
+
+def node(group, net):
+    return "0" if net == netlist.GROUND else f"{group}_{net}"
+
+
+def group_lines(group, voltages, sweep_net=None, sweep_gain=0.0):
+    lines = [f"* {group.name.upper()}"]
+    for net in group.terminals:
+        gain = sweep_gain if net == sweep_net else 0.0
+        lines.append(f"V{group.name}_{net} {node(group.name, net)} {node(group.name, net)}_base "
+                     f"dc {voltages[net]:.9g} ac 0")
+        lines.append(f"E{group.name}_{net} {node(group.name, net)}_base 0 sweep 0 {gain:g}")
+    for index, element in enumerate(group.members):
+        nets = [node(group.name, net) if net in group.terminals else "0" for net in element.nets]
+        extra = " mm_ok=0" if element.model in netlist.MISMATCHED_MODELS and "mm_ok" not in element.parameters else ""
+        lines.append(f"X{group.name}_{index} {' '.join(nets)} {element.model} "
+                     f"{element.parameters}{extra}")
+    return lines
+
+
+def safe(name):
+    return re.sub(r"[^a-z0-9]", "_", name.lower())
+
+
+def element_benches(folder, header, groups, voltages):
+    """Admittance matrices at 1 GHz, operating values and DC sweeps of every element group."""
+    groups = {safe(name): group for name, group in groups.items()}
+    for name, group in groups.items():
+        group.name = name
+    devices = {name: group for name, group in groups.items() if name in netlist.DEVICES}
+
+    lines = ["divbalun model element benches", f".include {header}", "Vsweep sweep 0 dc 0",
+             "Vcommon common 0 dc 0", ""]
+    for name, group in groups.items():
+        swept = None
+        if name in SWEPT:
+            drain, gate, source = netlist.DEVICES[name]
+            swept = {"d": drain, "g": gate, "s": source}[SWEPT[name]]
+        lines += group_lines(group, voltages, swept, 1.0)
+        lines.append("")
+
+    # the pair on its own, driven differentially for its odd terms
+    pair = netlist.Group("pair", "pair", ["outp", "gate1", "outn", "gate2", "src", "tail"])
+    pair.members = devices["ma1"].members + devices["ma2"].members + [
+        element for group in groups.values() if group.model == "rppd"
+        and set(group.terminals) == {"src", "tail"} for element in group.members]
+    lines.append("* PAIR")
+    for net in pair.terminals:
+        if net == "src":
+            continue
+        differential = {"gate1": 0.5, "gate2": -0.5}.get(net, 0.0)
+        common = 1.0 if net in ("gate1", "gate2") else 0.0
+        lines.append(f"Vpair_{net} pair_{net} pair_{net}_base dc {voltages[net]:.9g}")
+        lines.append(f"Bpair_{net} pair_{net}_base 0 v = {differential:g} * v(sweep) "
+                     f"+ {common:g} * v(common)")
+    for index, element in enumerate(pair.members):
+        nets = [f"pair_{net}" if net != netlist.GROUND else "0" for net in element.nets]
+        extra = " mm_ok=0" if element.model in netlist.MISMATCHED_MODELS and "mm_ok" not in element.parameters else ""
+        lines.append(f"Xpair_{index} {' '.join(nets)} {element.model} {element.parameters}{extra}")
+    lines.append("")
+
+    sources = [f"v{name}_{net}" for name, group in groups.items() for net in group.terminals]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    variables = ("ids", "gm", "gmb", "gds", "sid")
+    names = []
+    for name, group in devices.items():
+        for index, element in enumerate(group.members):
+            for variable in variables:
+                vector = f"@n.x{name}_{index}.n{element.model}[{variable}]"
+                names.append(vector)
+                lines.append(f"print {vector}")
+    for position in range(3):
+        for name, group in groups.items():
+            for index, net in enumerate(group.terminals):
+                lines.append(f"alter @v{name}_{net}[acmag] = {1 if index == position else 0}")
+        lines.append(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
+        lines.append(f"wrdata elements_{position}.txt " + " ".join(f"i({source})" for source in sources))
+    drains = [f"i(v{name}_{netlist.DEVICES[name][0]})" for name in devices
+              if netlist.DEVICES[name][0] != netlist.GROUND]
+    lines.append(f"dc Vsweep {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}")
+    lines.append("wrdata sweeps.txt " + " ".join(drains + ["i(vpair_outp)", "i(vpair_outn)"]))
+    lines.append(f"dc Vcommon {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}")
+    lines.append("wrdata common.txt i(vpair_outp) i(vpair_outn)")
+    lines += [".endc", ".end", ""]
+    output = run_deck(folder, "elements", "\n".join(lines))
+    values = printed(output, names)
+
+    # admittance matrices, Y = -I of each terminal source (ngspice counts current into its + node)
+    columns = [table(Path(folder) / f"elements_{position}.txt") for position in range(3)]
+    omega = 2 * np.pi * FREQUENCY
+    result = {}
+    offset = 0
+    for name, group in groups.items():
+        size = len(group.terminals)
+        matrix = np.zeros((size, size), dtype=complex)
+        for position in range(size):
+            row = columns[position][0]
+            for index in range(size):
+                column = 1 + 2 * (offset + index)
+                matrix[index, position] = -complex(row[column], row[column + 1])
+        offset += size
+        result[name] = {"model": group.model, "terminals": group.terminals,
+                        "conductance": matrix.real.tolist(),
+                        "capacitance": (matrix.imag / omega).tolist()}
+
+    # operating values, summed over the fingers
+    operating = {}
+    for name, group in devices.items():
+        operating[name] = {variable: sum(values[f"@n.x{name}_{index}.n{element.model}[{variable}]"]
+                                         for index, element in enumerate(group.members))
+                           for variable in variables}
+
+    # polynomials about the bias, in the change of VGS; ngspice's drain current sign is flipped
+    sweeps = table(Path(folder) / "sweeps.txt")
+    sweep = sweeps[:, 0]
+    column = 1
+    for name in devices:
+        if netlist.DEVICES[name][0] == netlist.GROUND:
+            continue
+        current = -sweeps[:, column]
+        column += 1
+        change = -sweep if SWEPT[name] == "s" else sweep
+        operating[name]["polynomial"] = taylor(change, current)
+    differential = -(sweeps[:, column] - sweeps[:, column + 1])
+    common = table(Path(folder) / "common.txt")
+    pair = {"differential": taylor(sweep, differential),
+            "common": taylor(common[:, 0], -(common[:, 1] + common[:, 2]))}
+    return result, operating, pair
+
+
+def taylor(change, current):
+    """Coefficients c0..c3 of the current's Taylor series about the bias, from a least-squares fit."""
+    order = np.argsort(change)
+    coefficients = np.polynomial.polynomial.polyfit(np.asarray(change)[order],
+                                                    np.asarray(current)[order], SWEEP_ORDER)
+    return [float(value) for value in coefficients[:4]]
+
+
+# PORTS AND LINES
+
+def port_benches(folder, header, cells, fixture, voltages):
+    text = LINES.format(header=header, netlist=cells, fixture=fixture, supplies=FIXTURE,
+                        outp=voltages["outp"], outn=voltages["outn"])
+    run_deck(folder, "lines", text)
+    first = table(Path(folder) / "lines_first.txt")
+    second = table(Path(folder) / "lines_second.txt")
+    frequency = first[:, 0]
+
+    def complex_column(rows, index):
+        return rows[:, 1 + 2 * index] + 1j * rows[:, 2 + 2 * index]
+
+    rfin = -complex_column(first, 0)
+    mixer = np.zeros((len(frequency), 2, 2), dtype=complex)
+    mixer[:, 0, 0] = -complex_column(first, 1)
+    mixer[:, 1, 0] = -complex_column(first, 2)
+    mixer[:, 0, 1] = -complex_column(second, 0)
+    mixer[:, 1, 1] = -complex_column(second, 1)
+    impedance = np.zeros((len(frequency), 2, 2), dtype=complex)
+    impedance[:, 0, 0] = complex_column(first, 3)
+    impedance[:, 1, 0] = complex_column(first, 4)
+    impedance[:, 0, 1] = complex_column(second, 2)
+    impedance[:, 1, 1] = complex_column(second, 3)
+    lines = np.linalg.inv(impedance)
+
+    def port(terminals, matrices):
+        matrices = np.asarray(matrices).reshape(len(frequency), len(terminals), len(terminals))
+        return {"terminals": terminals, "frequency_hz": frequency.tolist(),
+                "real": matrices.real.tolist(), "imag": matrices.imag.tolist()}
+
+    return {"rfin_fixture": port(["rfin"], rfin),
+            "mixer": port(["outp", "outn"], mixer),
+            "bias_lines": port(["vb1", "vb2"], lines)}
