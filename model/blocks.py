@@ -11,12 +11,23 @@ from .parameters import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 1e9               # small-signal characterisation and the gain comparison
-SWEEP_STEP = 0.002            # DC sweeps about the bias, for g2 and g3
-SWEEP_SPAN = 0.04
+SWEEP_SPAN = 0.04             # DC sweeps about the bias, for the second and third orders
+SWEEP_STEP = 0.002            # one-dimensional sweeps of the pair
+GRID_STEP = 0.01              # two-dimensional sweeps of the devices
 SWEEP_ORDER = 5
+GRID_ORDER = 4
 
-# terminal swept for each device's polynomial: where the signal enters the device
-SWEPT = {"mcg": "s", "mc2": "s", "mcs": "g", "mc1": "s", "mf": "g", "ma1": "g", "ma2": "g"}
+# Each device's current is a series in two terminal voltages, each taken against a third
+# terminal: where the signal enters the device, and its drain (MF's source, since its drain is
+# held). A source-driven device is swept at its source and drain, so that a moving gate counts
+# as the same move of both against the gate; only VBS is then approximate.
+VARIABLES = {
+    "mcg": ("s", "d", "g"),
+    "mc2": ("s", "d", "g"),
+    "mcs": ("g", "d", "s"),
+    "mc1": ("s", "d", "g"),
+    "mf": ("g", "s", "d"),
+}
 
 # nets the bench holds at AC ground, with the reason in doc/model.md
 AC_GROUND = ("vss", "vdd", "vb3", "vb4", "fbd", "tail")
@@ -181,13 +192,17 @@ def node(group, net):
     return "0" if net == netlist.GROUND else f"{group}_{net}"
 
 
-def group_lines(group, voltages, sweep_net=None, sweep_gain=0.0):
+def group_lines(group, voltages, swept=None):
+    """One element group on its own terminal sources; swept maps a net to its sweep source."""
+    swept = swept or {}
     lines = [f"* {group.name.upper()}"]
     for net in group.terminals:
-        gain = sweep_gain if net == sweep_net else 0.0
-        lines.append(f"V{group.name}_{net} {node(group.name, net)} {node(group.name, net)}_base "
+        control = swept.get(net)
+        base = f"{node(group.name, net)}_base" if control else "0"
+        lines.append(f"V{group.name}_{net} {node(group.name, net)} {base} "
                      f"dc {voltages[net]:.9g} ac 0")
-        lines.append(f"E{group.name}_{net} {node(group.name, net)}_base 0 sweep 0 {gain:g}")
+        if control:
+            lines.append(f"E{group.name}_{net} {base} 0 {control} 0 1")
     for index, element in enumerate(group.members):
         nets = [node(group.name, net) if net in group.terminals else "0" for net in element.nets]
         extra = " mm_ok=0" if element.model in netlist.MISMATCHED_MODELS and "mm_ok" not in element.parameters else ""
@@ -208,13 +223,14 @@ def element_benches(folder, header, groups, voltages):
     devices = {name: group for name, group in groups.items() if name in netlist.DEVICES}
 
     lines = ["divbalun model element benches", f".include {header}", "Vsweep sweep 0 dc 0",
-             "Vcommon common 0 dc 0", ""]
+             "Vsecond second 0 dc 0", "Vcommon common 0 dc 0", ""]
     for name, group in groups.items():
-        swept = None
-        if name in SWEPT:
-            drain, gate, source = netlist.DEVICES[name]
-            swept = {"d": drain, "g": gate, "s": source}[SWEPT[name]]
-        lines += group_lines(group, voltages, swept, 1.0)
+        swept = {}
+        if name in VARIABLES:
+            nets = dict(zip("dgs", netlist.DEVICES[name]))
+            first, second, _ = VARIABLES[name]
+            swept = {nets[first]: "sweep", nets[second]: "second"}
+        lines += group_lines(group, voltages, swept)
         lines.append("")
 
     # the pair on its own, driven differentially for its odd terms
@@ -253,10 +269,12 @@ def element_benches(folder, header, groups, voltages):
                 lines.append(f"alter @v{name}_{net}[acmag] = {1 if index == position else 0}")
         lines.append(f"ac lin 1 {FREQUENCY} {FREQUENCY}")
         lines.append(f"wrdata elements_{position}.txt " + " ".join(f"i({source})" for source in sources))
-    drains = [f"i(v{name}_{netlist.DEVICES[name][0]})" for name in devices
-              if netlist.DEVICES[name][0] != netlist.GROUND]
+    drains = [f"i(v{name}_{netlist.DEVICES[name][0]})" for name in VARIABLES]
+    lines.append(f"dc Vsweep {-SWEEP_SPAN} {SWEEP_SPAN} {GRID_STEP} "
+                 f"Vsecond {-SWEEP_SPAN} {SWEEP_SPAN} {GRID_STEP}")
+    lines.append("wrdata grid.txt v(second) " + " ".join(drains))
     lines.append(f"dc Vsweep {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}")
-    lines.append("wrdata sweeps.txt " + " ".join(drains + ["i(vpair_outp)", "i(vpair_outn)"]))
+    lines.append("wrdata sweeps.txt i(vpair_outp) i(vpair_outn)")
     lines.append(f"dc Vcommon {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}")
     lines.append("wrdata common.txt i(vpair_outp) i(vpair_outn)")
     lines += [".endc", ".end", ""]
@@ -288,30 +306,41 @@ def element_benches(folder, header, groups, voltages):
                                          for index, element in enumerate(group.members))
                            for variable in variables}
 
-    # polynomials about the bias, in the change of VGS; ngspice's drain current sign is flipped
+    # series about the bias; ngspice counts the drain current into the source's + node
+    grid = table(Path(folder) / "grid.txt")
+    first, second = grid[:, 0], grid[:, 1]
+    for column, name in enumerate(VARIABLES):
+        nets = dict(zip("dgs", netlist.DEVICES[name]))
+        terminal_1, terminal_2, reference = (nets[key] for key in VARIABLES[name])
+        operating[name]["series"] = {
+            "variables": [[[terminal_1, 1.0], [reference, -1.0]],
+                          [[terminal_2, 1.0], [reference, -1.0]]],
+            "coefficients": taylor_2d(first, second, -grid[:, 2 + column]),
+        }
     sweeps = table(Path(folder) / "sweeps.txt")
-    sweep = sweeps[:, 0]
-    column = 1
-    for name in devices:
-        if netlist.DEVICES[name][0] == netlist.GROUND:
-            continue
-        current = -sweeps[:, column]
-        column += 1
-        change = -sweep if SWEPT[name] == "s" else sweep
-        operating[name]["polynomial"] = taylor(change, current)
-    differential = -(sweeps[:, column] - sweeps[:, column + 1])
     common = table(Path(folder) / "common.txt")
-    pair = {"differential": taylor(sweep, differential),
-            "common": taylor(common[:, 0], -(common[:, 1] + common[:, 2]))}
+    pair = {
+        "differential": {"variables": [[["gate1", 1.0], ["gate2", -1.0]]],
+                         "coefficients": taylor(sweeps[:, 0], -(sweeps[:, 1] - sweeps[:, 2]))},
+        "common": {"variables": [[["gate1", 0.5], ["gate2", 0.5]]],
+                   "coefficients": taylor(common[:, 0], -(common[:, 1] + common[:, 2]))},
+    }
     return result, operating, pair
 
 
 def taylor(change, current):
-    """Coefficients c0..c3 of the current's Taylor series about the bias, from a least-squares fit."""
-    order = np.argsort(change)
-    coefficients = np.polynomial.polynomial.polyfit(np.asarray(change)[order],
-                                                    np.asarray(current)[order], SWEEP_ORDER)
-    return [float(value) for value in coefficients[:4]]
+    """Second- and third-order coefficients of the current about the bias, by least squares."""
+    coefficients = np.polynomial.polynomial.polyfit(change, current, SWEEP_ORDER)
+    return {"1": float(coefficients[1]), "2": float(coefficients[2]), "3": float(coefficients[3])}
+
+
+def taylor_2d(first, second, current):
+    """Coefficients of first^i second^j up to the third order, from a fit of GRID_ORDER."""
+    powers = [(i, j) for i in range(GRID_ORDER + 1) for j in range(GRID_ORDER + 1 - i)]
+    basis = np.column_stack([first ** i * second ** j for i, j in powers])
+    coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    return {f"{i},{j}": float(value) for (i, j), value in zip(powers, coefficients)
+            if 1 <= i + j <= 3}
 
 
 # PORTS AND LINES

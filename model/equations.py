@@ -1,3 +1,4 @@
+import itertools
 import math
 
 import numpy as np
@@ -174,7 +175,7 @@ def input_admittance(parameters, frequency):
 def s11_db(parameters, frequency):
     admittance = input_admittance(parameters, frequency)
     reflection = (1.0 - admittance * SOURCE_RESISTANCE) / (1.0 + admittance * SOURCE_RESISTANCE)
-    return 20.0 * math.log10(abs(reflection))
+    return 20.0 * math.log10(abs(reflection)) if reflection != 0 else -math.inf
 
 
 # NOISE FACTOR, EQ. (4) EXTENDED
@@ -244,27 +245,46 @@ def noise_figure_db(parameters, frequency):
 
 
 # INTERMODULATION, EQS. (5) TO (9) EXTENDED
-# Each device's drain current is its Taylor series in its own VGS about the bias (g2, g3 from the
-# DC sweeps); the pair's differential current is an odd series in its differential gate voltage.
-# The second- and third-order currents are injected into the same linear network, which carries
-# the frequency dependence and the cascode node swing that eqs. (7) and (8) write out.
+# Each device's drain current is a series about the bias in two terminal voltages (the input
+# terminal and the drain, from two-dimensional DC sweeps), so the drain swing's share of the
+# distortion is held as well as g2 and g3. The pair's currents are series in its differential and
+# common gate voltages. The second- and third-order currents are injected into the same linear
+# network, which carries the frequency dependence and the cascode node swing that eqs. (7) and (8)
+# write out.
 
-NONLINEAR_DEVICES = ("mcg", "mc2", "mcs", "mc1", "mf")
+def nonlinear_elements(parameters):
+    elements = {name: device["series"] for name, device in parameters["devices"].items()
+                if "series" in device}
+    elements["pair_differential"] = parameters["pair"]["differential"]
+    elements["pair_common"] = parameters["pair"]["common"]
+    return elements
+
+
+def series_forms(series):
+    """The symmetric quadratic and cubic forms of a series' second- and third-order terms."""
+    count = len(series["variables"])
+    quadratic = np.zeros((count, count))
+    cubic = np.zeros((count, count, count))
+    for key, value in series["coefficients"].items():
+        powers = [int(power) for power in key.split(",")]
+        indices = tuple(index for index, power in enumerate(powers) for _ in range(power))
+        if len(indices) not in (2, 3):
+            continue
+        arrangements = set(itertools.permutations(indices))
+        target = quadratic if len(indices) == 2 else cubic
+        for arrangement in arrangements:
+            target[arrangement] += value / len(arrangements)
+    return quadratic, cubic
 
 
 def controlling_voltages(parameters, voltages):
-    result = {}
-    for name in NONLINEAR_DEVICES:
-        drain, gate, source = parameters["devices"][name]["nets"]
-        result[name] = voltage_of(voltages, gate) - voltage_of(voltages, source)
-    gate1, gate2 = voltage_of(voltages, "gate1"), voltage_of(voltages, "gate2")
-    result["pair_differential"] = gate1 - gate2
-    result["pair_common"] = (gate1 + gate2) / 2
-    return result
+    return {name: np.array([sum(weight * voltage_of(voltages, net) for net, weight in variable)
+                            for variable in series["variables"]])
+            for name, series in nonlinear_elements(parameters).items()}
 
 
 def nonlinear_injections(parameters, currents):
-    """Currents of the devices' higher-order terms, as (from, to, amount) through each device."""
+    """Currents of the higher-order terms, as (from, to, amount) through each element."""
     injections = []
     for name, amount in currents.items():
         # The pair's series already hold the src node's own response, so its common current
@@ -272,60 +292,71 @@ def nonlinear_injections(parameters, currents):
         if name == "pair_differential":
             injections.append(("outp", "src", amount / 2))
             injections.append(("outn", "src", -amount / 2))
-            continue
-        if name == "pair_common":
+        elif name == "pair_common":
             injections.append(("outp", "ground", amount / 2))
             injections.append(("outn", "ground", amount / 2))
-            continue
-        drain, _, source = parameters["devices"][name]["nets"]
-        injections.append((drain, source, amount))
+        else:
+            drain, _, source = parameters["devices"][name]["nets"]
+            injections.append((drain, source, amount))
     return injections
 
 
-def coefficient(parameters, name, order):
-    if name.startswith("pair_"):
-        return parameters["pair"][name[len("pair_"):]][order]
-    return parameters["devices"][name]["polynomial"][order]
+def difference_phasors(parameters, network, forms, first, second, fa, fb):
+    """Node voltages of the second-order product at fa - fb, for either order of the tones.
+
+    A phasor at a negative frequency is the conjugate of the one at the positive frequency."""
+    if fa > fb:
+        currents = {name: first[name] @ quadratic @ np.conj(second[name])
+                    for name, (quadratic, _) in forms.items()}
+        return network.solve(fa - fb, nonlinear_injections(parameters, currents))
+    currents = {name: second[name] @ quadratic @ np.conj(first[name])
+                for name, (quadratic, _) in forms.items()}
+    voltages = network.solve(fb - fa, nonlinear_injections(parameters, currents))
+    return {name: np.conj(value) for name, value in voltages.items()}
 
 
-def second_order_products(parameters, f1, f2):
-    """Output and controlling voltages at f2 - f1 and 2 f1, per EMF squared."""
-    network = Network(parameters)
-    first = controlling_voltages(parameters, network.driven(f1))
-    second = controlling_voltages(parameters, network.driven(f2))
-    difference_currents = {name: coefficient(parameters, name, 2) * second[name] * np.conj(first[name])
-                           for name in first}
-    sum_currents = {name: coefficient(parameters, name, 2) * first[name] ** 2 / 2 for name in first}
-    difference = network.solve(f2 - f1, nonlinear_injections(parameters, difference_currents))
-    double = network.solve(2 * f1, nonlinear_injections(parameters, sum_currents))
-    return first, second, difference, double
-
-
-def intermodulation(parameters, f1, f2, imbalance=(1.0, 1.0)):
-    """IIP3 and IIP2 (dBm of available power per tone) and the IM3 currents of each device.
-
-    imbalance scales the outp and outn branches: a mismatch sample's branch gains over the
-    nominal ones, applied to the fundamental and to the second-order output alike."""
-    network = Network(parameters)
-    fundamental = network.driven(f1)
-    first, second, difference, double = second_order_products(parameters, f1, f2)
+def third_order_product(parameters, network, forms, fa, fb):
+    """Node voltages at 2 fa - fb per EMF cubed, and the products at fa - fb per EMF squared."""
+    first = controlling_voltages(parameters, network.driven(fa))
+    second = controlling_voltages(parameters, network.driven(fb))
+    difference = difference_phasors(parameters, network, forms, first, second, fa, fb)
+    double_currents = {name: 0.5 * first[name] @ quadratic @ first[name]
+                       for name, (quadratic, _) in forms.items()}
+    double = network.solve(2 * fa, nonlinear_injections(parameters, double_currents))
     difference_control = controlling_voltages(parameters, difference)
     double_control = controlling_voltages(parameters, double)
 
-    third_currents = {}
-    for name in first:
-        g2 = coefficient(parameters, name, 2)
-        g3 = coefficient(parameters, name, 3)
-        third_currents[name] = (0.75 * g3 * first[name] ** 2 * np.conj(second[name])
-                                + g2 * (first[name] * np.conj(difference_control[name])
-                                        + double_control[name] * np.conj(second[name])))
-    third = network.solve(2 * f1 - f2, nonlinear_injections(parameters, third_currents))
+    currents = {}
+    for name, (quadratic, cubic) in forms.items():
+        xa, xb = first[name], second[name]
+        currents[name] = (xa @ quadratic @ difference_control[name]
+                          + double_control[name] @ quadratic @ np.conj(xb)
+                          + 0.75 * np.einsum("ijk,i,j,k", cubic, xa, xa, np.conj(xb)))
+    return network.solve(2 * fa - fb, nonlinear_injections(parameters, currents)), difference, currents
+
+
+def intermodulation(parameters, f1, f2, imbalance=(1.0, 1.0)):
+    """IIP3 and IIP2 (dBm of available power per tone) and the IM3 currents of each element.
+
+    IIP3 is that of the larger of the two IM3 products, as the two-tone bench reads it.
+    imbalance scales the outp and outn branches: a mismatch sample's branch gains over the
+    nominal ones, applied to the fundamental and to the second-order output alike."""
+    network = Network(parameters)
+    forms = {name: series_forms(series) for name, series in nonlinear_elements(parameters).items()}
+    fundamental = network.driven(f1)
+    lower, difference, currents = third_order_product(parameters, network, forms, f1, f2)
+    upper, _, _ = third_order_product(parameters, network, forms, f2, f1)
 
     scale_p, scale_n = imbalance
-    output_1 = scale_p * fundamental["outp"] - scale_n * fundamental["outn"]
-    output_2 = scale_p * difference["outp"] - scale_n * difference["outn"]
-    output_3 = scale_p * third["outp"] - scale_n * third["outn"]
-    iip3 = available_dbm(math.sqrt(abs(output_1) / abs(output_3)))
-    iip2 = available_dbm(abs(output_1) / abs(output_2)) if abs(output_2) > 0 else math.inf
-    shares = {name: abs(current) for name, current in third_currents.items()}
-    return {"iip3_dbm": iip3, "iip2_dbm": iip2, "im3_currents": shares}
+
+    def output(voltages):
+        return abs(scale_p * voltages["outp"] - scale_n * voltages["outn"])
+
+    third = max(output(lower), output(upper))
+    iip3 = available_dbm(math.sqrt(output(fundamental) / third))
+    iip2 = (available_dbm(output(fundamental) / output(difference)) if output(difference) > 0
+            else math.inf)
+    return {"iip3_dbm": iip3, "iip2_dbm": iip2,
+            "iip3_lower_dbm": available_dbm(math.sqrt(output(fundamental) / output(lower))),
+            "iip3_upper_dbm": available_dbm(math.sqrt(output(fundamental) / output(upper))),
+            "im3_currents": {name: abs(current) for name, current in currents.items()}}

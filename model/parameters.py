@@ -7,7 +7,7 @@ class ModelError(Exception):
     pass
 
 
-DEVICE_KEYS = ("ids", "gm", "gmb", "gds", "sid", "polynomial")
+DEVICE_KEYS = ("ids", "gm", "gmb", "gds", "sid")
 REQUIRED = ("corner", "temp_c", "vdd", "frequency_hz", "groups", "devices", "pair", "wiring",
             "ports", "ground")
 
@@ -52,18 +52,38 @@ def check(parameters, origin="parameters"):
         nets = device.get("nets")
         if not isinstance(nets, list) or len(nets) != 3 or not all(isinstance(net, str) for net in nets):
             raise ModelError(f"{origin}: device {name} needs its drain, gate and source nets")
-        if len(device["polynomial"]) < 4:
-            raise ModelError(f"{origin}: device {name} polynomial needs terms up to the cube")
+        if "series" in device:
+            check_series(device["series"], f"{origin}: device {name} series")
     for key in ("differential", "common"):
-        series = parameters["pair"].get(key)
-        if not isinstance(series, list) or len(series) < 4:
-            raise ModelError(f"{origin}: pair has no {key} series up to the cube")
-        finite(series, f"{origin}: pair {key}")
+        if key not in parameters["pair"]:
+            raise ModelError(f"{origin}: pair has no {key} series")
+        check_series(parameters["pair"][key], f"{origin}: pair {key} series")
     for port in parameters["ports"].values():
         frequency = port.get("frequency_hz")
         if not frequency or len(port.get("real", [])) != len(frequency):
             raise ModelError(f"{origin}: port table {port.get('terminals')} is incomplete")
     return parameters
+
+
+def check_series(series, label):
+    """A current series: its variables (weighted sums of nets) and coefficients by powers."""
+    variables = series.get("variables") if isinstance(series, dict) else None
+    coefficients = series.get("coefficients") if isinstance(series, dict) else None
+    if not variables or not isinstance(coefficients, dict):
+        raise ModelError(f"{label}: needs variables and coefficients")
+    for variable in variables:
+        if not variable or any(not isinstance(term, list) or len(term) != 2
+                               or not isinstance(term[0], str) for term in variable):
+            raise ModelError(f"{label}: a variable is not a list of [net, weight]")
+        finite([term[1] for term in variable], label)
+    for key, value in coefficients.items():
+        powers = key.split(",")
+        if len(powers) != len(variables) or not all(power.isdigit() for power in powers):
+            raise ModelError(f"{label}: coefficient {key!r} does not name a power of each variable")
+        finite(value, label)
+    orders = {sum(int(power) for power in key.split(",")) for key in coefficients}
+    if not {2, 3} <= orders:
+        raise ModelError(f"{label}: needs second- and third-order terms")
 
 
 def finite(values, label):
