@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot
+.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +21,10 @@ layout:
 
 plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/rfcore.gds doc/rfcore_layout.png
+
+# reads build/signoff/divbalun, or the signoff sim runs with RUNS='build/signoff/divbalun.sim.{bench}'
+curves:
+	$(PYTHON) doc/plot_curves.py $(if $(RUNS),--root '$(RUNS)')
 
 sweep:
 	$(PYTHON) design/opsweep.py

@@ -30,6 +30,7 @@ Xmixer outp outn lo 0 mixer
 set num_threads=1
 save rfin outp outn
 ac lin 211 0.4e9 2.5e9
+write ac.raw v(rfin) v(outp) v(outn)
 
 let vod = v(outp) - v(outn)
 let gain = db(vod / v(rfin))
