@@ -178,6 +178,16 @@ for ``signoff sim signoff/operating.toml BENCH --corner CORNER``. Figures are fr
      - The benches of signoff/divbalun.toml probe nets only. Device-level figures and their
        rows are in signoff/operating.toml on the schematic.
      - every bench of signoff/divbalun.toml on the extracted rfcore
+   * - P4
+     - The model plan leaves out the MCG gate held by Cb1 and the cascodes' input resistance,
+       each near 0.5 dB of gain (13 percent of v(rfin) on the gate; MC1 at 42 against 23 ohm at
+       slow_hot).
+     - serious
+     - The model holds every element of the extracted core at its admittance at the macro's
+       own operating point, with the vb1 and vb2 lines as tables from the bias block. At tt the
+       MCG gate follows 8.1 percent of v(rfin) (0.31 dB) and the cascodes cost 0.88 dB, both in
+       the model (doc/model.md).
+     - row model_gain at every corner (command bench model, model/bench.py); tests/test_model.py
    * - P5
      - A core bench with a bench-side stand-in bias under-biases the core by about 16 percent
        (6.20 against 7.4 mW, 14.66 against 15.85 dB at tt).
@@ -185,6 +195,16 @@ for ``signoff sim signoff/operating.toml BENCH --corner CORNER``. Figures are fr
      - The core bench runs the whole macro in its fixture with rfcore extracted and the bias
        block and power-down switches on the schematic, included by the deck.
      - locked row core_gain (``signoff run signoff/rfcore.toml``, benches/core.sp)
+   * - P6
+     - The branches' second-order terms differ by about 23 percent before mismatch (width ratio
+       0.8 and body effect 1.19 enter squared), so IIP2 starts near +20 to +25 dBm.
+     - moderate
+     - The model carries the built-in imbalance. At tt the CG branch's product is 1.36 times the
+       CS branch's, which puts IIP2 at +15.5 dBm without mismatch. Balancing it needs about 25
+       percent more g2 over gm on one side at the same gm, which was not done, so the stretch row
+       stays unmet (doc/model.md).
+     - stretch row iip2 (16 mismatch samples at tt); ``make model-records`` (64 samples,
+       doc/model_records.md)
    * - P7
      - An extraction with one device per finger can make the transient benches four to five
        times longer.

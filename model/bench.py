@@ -82,12 +82,17 @@ def main():
     model = characterise(folder, header, cells, fixture, voltages, corner, temp_c, vdd)
     model_gain = equations.gain_db(model, blocks.FREQUENCY)
     linearity = equations.intermodulation(model, *TONES, imbalance=imbalance)
+    reference = equations.reference_estimates(model)
     figures = {
+        "reference_gain_db": reference["gain_db"],
+        "reference_nf_db": reference["nf_db"],
+        "reference_match_ohm": reference["match_ohm"],
         "transistor_gain_db": transistor_gain,
         "model_gain_db": model_gain,
         "model_s11_db": equations.s11_db(model, blocks.FREQUENCY),
         "model_nf_db": equations.noise_figure_db(model, blocks.FREQUENCY),
         "model_iip3_dbm": linearity["iip3_dbm"],
+        "model_iip3_lower_dbm": linearity["iip3_lower_dbm"],
         "iip2_dbm": linearity["iip2_dbm"],
         "branch_imbalance_db": 20 * math.log10(abs(imbalance[0] / imbalance[1])),
     }

@@ -41,6 +41,34 @@ def available_dbm(emf_amplitude, rs=SOURCE_RESISTANCE):
     return 10.0 * math.log10(emf_amplitude ** 2 / (8.0 * rs) / 1e-3)
 
 
+def load_resistance(parameters, output):
+    """The load from an output to vdd, from its group's conductance at 1 GHz."""
+    for group in parameters["groups"].values():
+        if group["model"] == "rppd" and sorted(group["terminals"]) == sorted([output, "vdd"]):
+            row = group["terminals"].index(output)
+            return 1.0 / group["conductance"][row][row]
+    raise ModelError(f"no load resistor between {output} and vdd")
+
+
+def reference_estimates(parameters):
+    """Eqs. (1), (3) and (4) evaluated with the devices' own values, for comparison.
+
+    The branches are unequal here, so eq. (3) is taken per branch, with v(rfin) as the input
+    and the pair's term negative, and eq. (4) with the mean load and gamma from MCS's own noise."""
+    devices = parameters["devices"]
+    kelvin = parameters["temp_c"] + 273.15
+    rl_p, rl_n = load_resistance(parameters, "outp"), load_resistance(parameters, "outn")
+    gm_cg = devices["mcg"]["gm"] + devices["mcg"]["gmb"]
+    gm_cs = devices["mcs"]["gm"]
+    gm_f = devices["mf"]["gm"]
+    gain = (gm_cg * rl_p * (1 - devices["ma1"]["gm"] / devices["mc2"]["gm"])
+            + gm_cs * rl_n * (1 - devices["ma2"]["gm"] / devices["mc1"]["gm"]))
+    gamma = devices["mcs"]["sid"] / (4 * BOLTZMANN * kelvin * gm_cs)
+    factor = reference_noise_factor(gm_cs, gm_f, (rl_p + rl_n) / 2, SOURCE_RESISTANCE, gamma)
+    return {"gain_db": 20 * math.log10(gain), "nf_db": 10 * math.log10(factor),
+            "match_ohm": matched_source_resistance(gm_cg, gm_f, rl_p)}
+
+
 def worst(values, sense):
     """The lowest ("min") or highest ("max") figure and its key, whatever the order."""
     if not values:
