@@ -1,4 +1,6 @@
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 from math import pi
@@ -8,6 +10,12 @@ import gdstk
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python/pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes and deletes its preprocessed modules in the temp folder under
+# fixed names, so two layout builds at once (the planted faults) remove each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="rfcore-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
