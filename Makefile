@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot
+.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot model-records
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -36,3 +36,7 @@ loops:
 
 mismatch:
 	$(PYTHON) design/mismatch.py
+
+# the model bench simulates the extracted core, so the layout comes first
+model-records: layout
+	$(PYTHON) -m model.records

@@ -136,8 +136,9 @@ The tests of the measurement code:
 
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
 `make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless`,
-`make loops` (the bias-loop margins at tt, doc/bias_loops.md), `make layout` (build/gds/rfcore.gds)
-and `make plot` (doc/rfcore_layout.png).
+`make loops` (the bias-loop margins at tt, doc/bias_loops.md), `make model-records` (NF, IIP3 and
+IIP2 from the model over the band, temperature and mismatch, doc/model_records.md), `make layout`
+(build/gds/rfcore.gds) and `make plot` (doc/rfcore_layout.png).
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
 pytest, gdstk and the klayout module for the layout, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
