@@ -34,7 +34,8 @@ reference.
 
 ## Results
 
-The figures come from `signoff run signoff/divbalun.toml` (`make signoff`), which runs each bench
+The datasheet, doc/datasheet.md, gives the results with the pins, operating conditions, curves,
+the model's agreement and what is not met. The figures come from `signoff run signoff/divbalun.toml` (`make signoff`), which runs each bench
 at each of the five locked corners (tt; ss -40 C and 85 C at 1.08 V with worst-case passives; ff
 -40 C and 85 C at 1.32 V with best-case passives). rfcore is simulated from its extracted layout
 (Magic, capacitance only) and the bias block and power-down switches from the schematic, so the
@@ -53,8 +54,8 @@ three cells have no layout. The worst column names its corner.
 | power-down current (stretch) | <= 1 uA at fast_hot | | 0.474 uA (fast_hot) | supply | extracted |
 | stability mu, 10 MHz to 20 GHz | >= 1 | 1.135 | 1.112 (slow_cold) | stability | extracted |
 | 1 GHz gain in transient | >= 13 dB | 17.15 dB | 15.97 dB (fast_hot) | twotone | extracted |
-| IIP2 from the model (stretch) | >= +25 dBm | not built | | model | |
-| model gain against transistors | <= 0.5 dB | not built | | model | |
+| IIP2 from the model, 16 mismatch samples (stretch) | >= +25 dBm | +15.48 dBm (no mismatch) | +15.02 dBm (sample 2), unmet | model | model |
+| model gain at 1 GHz against transistors | <= 0.5 dB | 0.008 dB | 0.009 dB (slow_cold) | model | model |
 | drawn core gain (signoff/rfcore.toml) | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | core | extracted |
 
 NF excludes the gate resistance of the drawn devices, which neither the model nor the extraction
@@ -109,6 +110,22 @@ not drawn.
 
 ![rfcore layout](doc/rfcore_layout.png)
 
+## Model
+
+model/ holds a Python model of the drawn core that extends the reference's eqs. 1, 3, 4 and 5 to
+9: every element of the extracted rfcore at its admittance at the macro's own operating point,
+the bias lines, choke and mixer as tables, each device's drain noise, and each device's current
+as a series about the bias for IM3 and IIP2. The command bench model (model/bench.py) runs the
+macro and the block benches at each corner and prints gain_error_db, the model's gain at 1 GHz
+less the transistors' (row model_gain, at most 0.01 dB at every corner), and under mismatch
+iip2_dbm (stretch row iip2). doc/model.md describes it and its agreement, and doc/model_records.md
+holds its records over the band, temperature and 64 mismatch samples.
+
+The planted faults are cc_undersized (Cc drawn 14 um square) and rl1_copied_from_rl2 (RL1 drawn
+on RL2's length, which the model turns into branch imbalance), both caught by cmdr_nominal in
+signoff/divbalun.toml, and pair_drains_crossed in the layout, caught by LVS in
+signoff/rfcore.toml.
+
 ## Pins
 
 | pin | direction | description |
@@ -138,10 +155,11 @@ Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operat
 `make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless`,
 `make loops` (the bias-loop margins at tt, doc/bias_loops.md), `make model-records` (NF, IIP3 and
 IIP2 from the model over the band, temperature and mismatch, doc/model_records.md), `make layout`
-(build/gds/rfcore.gds) and `make plot` (doc/rfcore_layout.png).
+(build/gds/rfcore.gds), `make plot` (doc/rfcore_layout.png) and `make curves` (the datasheet's
+plots in doc/curves, from the sign-off run).
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
-pytest, gdstk and the klayout module for the layout, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
+pytest, gdstk and the klayout module for the layout, matplotlib for `make curves`, and `signoff`, the sign-off command of this machine. `signoff run signoff/divbalun.toml`
 simulates every bench at every corner and judges it against the locked rows. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 signoff/pending.
@@ -153,8 +171,9 @@ signoff/pending.
 | cells | one SPICE subcircuit for each block, and the top level |
 | benches | the fixture and the ngspice benches |
 | measure | two-tone FFT, wake-up envelope, stability, noise figure and loop gain from ngspice raw files |
-| tests | pytest tests of measure, their inputs (cases) and the planted faults |
+| model | the Python model of gain, match, noise, IM3 and IIP2, its block benches and records |
+| tests | pytest tests of measure and the model, their inputs (cases) and the planted faults |
 | signoff | the configuration, its locked limits and the list of open items |
 | design | the operating-point sweep, the crossing and mismatch runs and the pair comparison |
 | layout | the gdstk script of rfcore and its plot |
-| doc | design review, operating point, layout, bias loops, mismatch, crossings, failures |
+| doc | datasheet and its curves, model, design review, operating point, layout, bias loops, mismatch, crossings, failures |

@@ -88,10 +88,11 @@ IIP3 from the twotone bench of the sign-off run.
 | tt | 17.15 dB | 17.14 dB | 0.008 dB | 19.16 dB | 3.47 dB | +6.23 dBm | +5.80 dBm |
 | slow_cold | 18.26 dB | 18.26 dB | 0.009 dB | | 2.73 dB | +4.78 dBm | +4.26 dBm |
 | slow_hot | 17.24 dB | 17.23 dB | 0.008 dB | | 3.82 dB | +4.52 dBm | +4.38 dBm |
-| fast_cold | 16.92 dB | 16.92 dB | 0.007 dB | | 3.01 dB | +6.55 dBm | |
-| fast_hot | 15.97 dB | 15.96 dB | 0.007 dB | | 4.16 dB | +8.07 dBm | |
+| fast_cold | 16.92 dB | 16.92 dB | 0.007 dB | | 3.01 dB | +6.55 dBm | +5.82 dBm |
+| fast_hot | 15.97 dB | 15.96 dB | 0.007 dB | | 4.16 dB | +8.07 dBm | +7.55 dBm |
 
-The gain agrees to 0.01 dB because the model holds every element at its measured admittance. The
+The model's IIP3 reads 0.14 to 0.73 dB above the transistors' at every corner, so its records
+over the band are optimistic by about that much. The gain agrees to 0.01 dB because the model holds every element at its measured admittance. The
 comparison therefore checks that the block benches and the network account for every element,
 wire and port of the macro, and it fails when one is lost. At tt the model's NF is 3.72, 3.47
 and 3.84 dB at 0.4, 1.0 and 2.5 GHz against 3.77, 3.43 and 3.80 dB from the noise bench, and its

@@ -26,11 +26,11 @@ The specification asks for NF at most 5 dB and IIP3 at least -9 dBm over the ban
 
 | corner | process, supply, passives | temperature | highest NF | at | lowest IIP3 | at | model gain error |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.2 V | 27 C | 3.84 dB | 2.50 GHz | +5.60 dBm | 0.50 GHz | 0.008 dB |
-| slow_cold | ss, 1.08 V, worst-case passives | -40 C | 3.07 dB | 2.50 GHz | +3.67 dBm | 0.45 GHz | 0.009 dB |
-| slow_hot | ss, 1.08 V, worst-case passives | 85 C | 4.28 dB | 2.50 GHz | +7.38 dBm | 0.40 GHz | 0.008 dB |
-| fast_cold | ff, 1.32 V, best-case passives | -40 C | 3.29 dB | 2.50 GHz | +4.64 dBm | 0.50 GHz | 0.007 dB |
-| fast_hot | ff, 1.32 V, best-case passives | 85 C | 4.55 dB | 2.50 GHz | +7.22 dBm | 0.60 GHz | 0.007 dB |
+| tt | tt, 1.2 V | 27 C | 3.84 dB | 2.50 GHz | +6.21 dBm | 1.10 GHz | 0.008 dB |
+| slow_cold | ss, 1.08 V, worst-case passives | -40 C | 3.07 dB | 2.50 GHz | +4.76 dBm | 0.90 GHz | 0.009 dB |
+| slow_hot | ss, 1.08 V, worst-case passives | 85 C | 4.28 dB | 2.50 GHz | +4.52 dBm | 1.05 GHz | 0.008 dB |
+| fast_cold | ff, 1.32 V, best-case passives | -40 C | 3.29 dB | 2.50 GHz | +6.52 dBm | 0.85 GHz | 0.007 dB |
+| fast_hot | ff, 1.32 V, best-case passives | 85 C | 4.55 dB | 2.50 GHz | +8.00 dBm | 1.25 GHz | 0.007 dB |
 
 NF at a few frequencies, in dB:
 
@@ -46,11 +46,11 @@ IIP3 at a few frequencies, in dBm:
 
 | frequency | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| 0.40 GHz | +5.65 | +3.67 | +7.38 | +4.73 | +7.42 |
-| 1.00 GHz | +6.30 | +4.85 | +8.41 | +5.16 | +7.50 |
-| 1.50 GHz | +7.01 | +5.81 | +8.66 | +5.92 | +7.91 |
-| 2.00 GHz | +7.33 | +6.07 | +8.36 | +6.50 | +8.13 |
-| 2.50 GHz | +7.40 | +6.04 | +8.05 | +6.89 | +8.24 |
+| 0.40 GHz | +7.68 | +5.71 | +5.86 | +6.99 | +9.50 |
+| 1.00 GHz | +6.23 | +4.78 | +4.52 | +6.55 | +8.07 |
+| 1.50 GHz | +6.41 | +5.32 | +4.83 | +6.93 | +8.05 |
+| 2.00 GHz | +6.94 | +6.15 | +5.54 | +7.50 | +8.33 |
+| 2.50 GHz | +7.52 | +6.97 | +6.36 | +8.08 | +8.64 |
 
 ## NF over temperature
 
@@ -75,16 +75,16 @@ specification asks for at least +25 dBm.
 
 | samples | lowest | sample | median | highest | below the limit | largest branch imbalance |
 |---|---|---|---|---|---|---|
-| 64 | +16.85 dBm | 56 | +17.49 dBm | +17.88 dBm | 64 | 0.182 dB |
+| 64 | +15.02 dBm | 56 | +15.50 dBm | +15.82 dBm | 64 | 0.182 dB |
 
-With both branch factors at one, the model gives +17.45 dBm at tt, and no sample lies more than
-0.60 dB from it. The figure misses the limit without mismatch as well, so the second-order
+With both branch factors at one, the model gives +15.48 dBm at tt, and no sample lies more than
+0.46 dB from it. The figure misses the limit without mismatch as well, so the second-order
 products of the CG and CS branches do not cancel at the nominal operating point.
 
 ## Misses
 
 These figures miss the specification:
 
-- IIP2 below +25 dBm in 64 of 64 mismatch samples at tt, lowest +16.85 dBm and median +17.49 dBm (row iip2, a stretch row)
+- IIP2 below +25 dBm in 64 of 64 mismatch samples at tt, lowest +15.02 dBm and median +15.50 dBm (row iip2, a stretch row)
 
 NF and IIP3 meet the specification at every corner and temperature above.

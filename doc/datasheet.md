@@ -1,0 +1,187 @@
+# divbalun datasheet
+
+divbalun is a wideband inductorless balun-LNA hard macro for the radio of a wireless
+microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It takes one single-ended 50 ohm antenna
+input from 0.4 to 2.5 GHz and drives the on-chip passive mixer with a balanced differential
+signal, with 14.5 dB of gain or more and NF of 4.6 dB or less over corners. The core is a
+common-gate/common-source noise-cancelling balun: the CG device matches the input and its noise
+cancels at the differential output, the CS device sets the noise, a small positive-feedback
+device (MF) holds the match while both branches keep a large gm, and a weak-inversion NMOS pair
+on the outputs cancels part of the core's third-order term. A cascode mirror biases everything
+from a 100 uA reference, and a power-down pin turns the macro off and back on within 0.33 us.
+
+## Figures and their sources
+
+Every figure below names its run. Unless marked otherwise it comes from `signoff run
+signoff/divbalun.toml` (`make signoff`), which runs each bench at the five locked corners with
+rfcore (the RF core, drawn) simulated from its extracted layout (Magic, capacitance only) and the
+bias block and power-down switches from the schematic. That is the source called extracted here.
+The corners are:
+
+| corner | process | vdd | temperature | passives |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | -40 C | worst case |
+| slow_hot | ss | 1.08 V | 85 C | worst case |
+| fast_cold | ff | 1.32 V | -40 C | best case |
+| fast_hot | ff | 1.32 V | 85 C | best case |
+
+Gain is the differential output voltage over the voltage at the matched input. IIP3 and IIP2 are
+referred to available source power per tone. NF is referred to a 50 ohm source at 290 K and
+leaves out the gate resistance of the drawn devices, which neither the model nor the extraction
+holds. A hand estimate adds about 0.15 dB at fast_hot (doc/layout.md).
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| rfin | input | RF input, 50 ohm. DC is held at ground by the off-chip choke, which is also the CG source return |
+| outp, outn | output | differential output, DC about vdd - I RL (0.85 V and 0.76 V at tt). The mixer must be AC coupled |
+| iref | input | 100 uA sunk from the system reference. The pin stays at or below vdd - 0.34 V at every corner |
+| pd | input | power-down, active high, static CMOS level |
+| en | input | enable, active high, the complement of pd, static. Low turns the pair's footer off |
+| vdd | supply | 1.2 V, 1.08 to 1.32 V |
+| vss | ground | substrate and return |
+
+The macro runs for (pd, en) = (0, 1). With pd high every bias line is held at vss, the supply
+switch and the reference pass device open, and MF's header opens.
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| reference current | 100 uA into iref, from a PMOS mirror on vdd (the bench's reference) |
+| source | 50 ohm, 0.4 to 2.5 GHz |
+| RF choke (off chip) | 33 nH, Q = 40 at 1 GHz, self-resonance 3.5 GHz (0402 wire-wound) |
+| load | an sg13_lv passive switch quad, AC coupled (about 1 pF each side), held in one phase |
+| pad | the kit's ESD diodes and 100 fF on rfin |
+
+## Results
+
+| row | condition | limit | tt | worst (corner) | run | source |
+|---|---|---|---|---|---|---|
+| differential gain | lowest, 0.4 to 2.5 GHz | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | ac | extracted |
+| S11 | highest, 0.4 to 2.5 GHz | <= -8 dB | -9.17 dB | -8.98 dB (slow_cold) | ac | extracted |
+| NF | highest, 0.4 to 2.5 GHz | <= 5 dB | 3.86 dB | 4.59 dB (fast_hot) | noise | extracted |
+| IIP3 | 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +5.80 dBm | +4.26 dBm (slow_cold) | twotone | extracted |
+| CMDR | highest over band, 16 mismatch seeds at tt | <= -22 dB | -36.04 dB (worst seed) | | ac | extracted |
+| wake-up | within 1 dB of final amplitude after pd falls | <= 2 us | 0.251 us | 0.324 us (slow_cold) | wakeup | extracted |
+| active power | with the bench reference | <= 10 mW at tt | 9.10 mW | | supply | extracted |
+| power-down current (stretch) | supply and iref pin | <= 1 uA at fast_hot | | 0.474 uA (fast_hot) | supply | extracted |
+| IIP2 (stretch) | 1.00 and 1.01 GHz, 16 mismatch samples at tt | >= +25 dBm | +15.48 dBm (no mismatch) | +15.02 dBm (sample 2), unmet | model | model |
+| 1 GHz gain in transient | whole circuit, bias from iref | >= 13 dB | 17.15 dB | 15.97 dB (fast_hot) | twotone | extracted |
+| stability mu | 10 MHz to 20 GHz | >= 1 | 1.135 | 1.112 (slow_cold) | stability | extracted |
+| model against transistors | gain at 1 GHz | <= 0.5 dB | 0.008 dB | 0.009 dB (slow_cold) | model | model and extracted |
+| drawn core gain | signoff/rfcore.toml, core bench | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | core | extracted |
+
+Project rows of the same run:
+
+| row | limit | worst (corner) | source |
+|---|---|---|---|
+| gain over 16 mismatch seeds at fast_cold | >= 13 dB | 15.00 dB (seed 16) | extracted |
+| CMDR without mismatch | <= -30 dB | -33.65 dB (slow_cold) | extracted |
+| stability mu, 10 MHz to 100 GHz | >= 1 | 1.008 (slow_cold) | extracted |
+| IIP3 at -30 and -20 dBm per tone within 1 dB | <= 1 dB | 1.59 dB (slow_hot), unmet | extracted |
+| IM3 benefit of the pair | >= 0 dB | 1.57 dB (fast_cold) | extracted |
+| iref pin compliance | >= 0.25 V | 0.341 V (slow_cold) | extracted |
+| footer drop | <= 1 mV | 0.149 mV (slow_hot) | extracted |
+| supply current with iref open | <= 10 uA | 2.00 uA (fast_hot) | extracted |
+
+From `signoff run signoff/operating.toml` (schematic): VDS - VDsat at least 66.8 mV for every RF
+and bias device at DC (fast_cold), the pair at 0.862 of its own peak gm/ID or more (slow_cold),
+and the three bias loops with 93.4 deg of phase margin and 21.7 dB of gain margin or more. From
+`signoff run signoff/rfcore.toml`: DRC clean, LVS match, 558 fF of extracted wiring and an area of
+21252 um2 for rfcore. The bias block and the power-down switches are not drawn.
+
+## Curves
+
+From the same sign-off run (doc/plot_curves.py, `make curves`):
+
+![gain](curves/gain.png)
+
+![S11](curves/s11.png)
+
+![NF](curves/nf.png)
+
+![two-tone spectrum at tt](curves/twotone.png)
+
+![wake-up](curves/wakeup.png)
+
+![rfcore layout](rfcore_layout.png)
+
+The upper IM3 product (2 f2 - f1) lies 15 dB above the lower one at tt. The model shows the same
+asymmetry: the second-order terms at f2 - f1 and at 2 f1 add in one product and partly cancel in
+the other (doc/model.md).
+
+## Model
+
+The Python model (model/, doc/model.md) evaluates the reference's eqs. 1, 3, 4 and 5 to 9 on the
+drawn core, with each element's admittance and current series taken from block benches at the
+macro's own operating point. Its agreement per corner, from the model bench of the sign-off run
+(gain) and `signoff sim signoff/divbalun.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+--samples 0` (the other model figures):
+
+| corner | transistor gain at 1 GHz | model gain | error | model IIP3 | transistor IIP3 | model NF at 1 GHz |
+|---|---|---|---|---|---|---|
+| tt | 17.15 dB | 17.14 dB | 0.008 dB | +6.23 dBm | +5.80 dBm | 3.47 dB |
+| slow_cold | 18.26 dB | 18.26 dB | 0.009 dB | +4.78 dBm | +4.26 dBm | 2.73 dB |
+| slow_hot | 17.24 dB | 17.23 dB | 0.008 dB | +4.52 dBm | +4.38 dBm | 3.82 dB |
+| fast_cold | 16.92 dB | 16.92 dB | 0.007 dB | +6.55 dBm | +5.82 dBm | 3.01 dB |
+| fast_hot | 15.97 dB | 15.96 dB | 0.007 dB | +8.07 dBm | +7.55 dBm | 4.16 dB |
+
+The model's IIP3 is 0.14 to 0.73 dB above the transistors'. Its records over the band, over
+temperature and over 64 mismatch samples (`make model-records`, doc/model_records.md) give:
+
+| corner | highest NF over the band | lowest IIP3 over the band |
+|---|---|---|
+| tt | 3.84 dB (2.50 GHz) | +6.21 dBm (1.10 GHz) |
+| slow_cold | 3.07 dB (2.50 GHz) | +4.76 dBm (0.90 GHz) |
+| slow_hot | 4.28 dB (2.50 GHz) | +4.52 dBm (1.05 GHz) |
+| fast_cold | 3.29 dB (2.50 GHz) | +6.52 dBm (0.85 GHz) |
+| fast_hot | 4.55 dB (2.50 GHz) | +8.00 dBm (1.25 GHz) |
+
+NF at 2.5 GHz rises from 3.17 dB at -40 C to 4.41 dB at 85 C at the tt process and supply. IIP2
+over 64 mismatch samples at tt lies between +15.02 and +15.82 dBm (median +15.50 dBm), below the
++25 dBm stretch row in every sample. These are model figures, with the model's IIP3 about 0.5 dB
+optimistic as above.
+
+## The pair
+
+The weak-inversion pair lowers IM3 at -30 dBm per tone by 1.81 dB at tt, 2.63 dB at slow_cold,
+1.77 dB at slow_hot, 1.57 dB at fast_cold and 1.89 dB at fast_hot (row pair_benefit, twotone
+bench, IM3 with en low less IM3 with the pair running, extracted). It draws about 57 uA in all and
+costs 0.22 dB of gain at tt. With en low the footer opens and the pair is off, which the bench
+uses for the comparison. Its bias tracks process and temperature through the replica Mar in the
+bias block.
+
+## Power-down and wake-up
+
+With pd high the macro draws 0.474 uA from the supply and the reference pin at fast_hot, 85 C
+(stretch row, supply bench). After pd falls the differential output is within 1 dB of its final
+amplitude after 0.251 us at tt and 0.324 us at slow_cold, the slowest corner (wakeup bench, a
+0.5 GHz tone, final amplitude from a settled run at the same corner). With the iref pin left
+open and the macro enabled, it stays off and draws 2.00 uA at most (fast_hot).
+
+## Not met
+
+- IIP2 from the model is +15.0 to +15.8 dBm over 16 mismatch samples at tt (stretch row, +25 dBm).
+  The CG branch's second-order product is 1.36 times the CS branch's, so they do not cancel in
+  the differential output even without mismatch. Balancing them needs about 25 percent more g2
+  over gm on one side at the same gm (doc/model.md).
+- IIP3 at -30 and -20 dBm per tone differ by 1.59 dB at slow_hot and 1.34 dB at slow_cold (project
+  row iip3_levels, limit 1 dB). At 1.08 V the -20 dBm two-tone peak swings outn by about 0.24 V and
+  takes MC1 out of saturation (operating row headroom_peak, -86.6 mV at slow_hot on the schematic).
+  Three recorded attempts on the schematic missed, each costing NF or gain that the drawn core
+  needs (doc/operating_point.md). The locked IIP3 row, at -30 dBm, has 13 dB of margin.
+- S11 on the extracted core is -8.98 dB at slow_cold. It meets the -8 dB limit but not the -9 dB
+  that the schematic aimed for to leave room for the layout.
+
+## Integration
+
+- rfin needs the off-chip choke to ground for the CG device's DC current (2.5 mA at tt). Its
+  series resistance and self-resonance enter the match at the band edges.
+- outp and outn sit at about 0.76 to 0.85 V and must be AC coupled to the mixer.
+- The reference must sink 100 uA with at least 0.25 V of compliance below vdd.
+- pd and en are static. There is no logic in the macro.
