@@ -122,7 +122,7 @@ iip2_dbm (stretch row iip2). doc/model.md describes it and its agreement, and do
 holds its records over the band, temperature and 64 mismatch samples.
 
 The planted faults are cc_undersized (Cc drawn 14 um square) and rl1_copied_from_rl2 (RL1 drawn
-on RL2's length, which the model turns into branch imbalance), both caught by cmdr_nominal in
+on RL2's length, which moves the model's IIP3 from +6.2 to +4.3 dBm at tt), both caught by cmdr_nominal in
 signoff/divbalun.toml, and pair_drains_crossed in the layout, caught by LVS in
 signoff/rfcore.toml.
 
