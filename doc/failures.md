@@ -148,3 +148,26 @@ what was done.
 - Fix: `itl1=500 itl6=500` beside rshunt in both benches. Both converge at every corner without
   the fallback, and the open-pin current at slow_cold reads 0.00096 uA against 0.00107 uA on the
   schematic.
+
+## Model IM3 with series in the input voltage alone
+
+- Seen: the first model read IIP3 +6.3 dBm at tt, close to the twotone bench's +5.80 dBm, but
+  with the pair's terms removed it rose to +8.7 dBm, where the transistors fall to +4.90 dBm with
+  the pair off. The model had the pair's effect with the wrong sign.
+- Cause: each device's current was a series in its input voltage only. The cascode nodes and the
+  outputs swing about as much as the inputs, and the drain terms of MCS, MC1 and MC2 change the
+  sign of the third-order sum. The model also read only the lower IM3 product, while the bench
+  reads the larger one, which is the upper at tt.
+- Fix: two-dimensional DC sweeps of each device (input terminal and drain), both products, and the
+  pair swept as a block with Rt. The model now reads +6.23 and +5.02 dBm with and without the
+  pair's terms (doc/model.md).
+
+## Fault builds removed each other's PCell files
+
+- Seen: with two planted faults that both rebuild the layout, `signoff run
+  signoff/divbalun.toml` failed cc_undersized because its build stopped in the kit's PCell
+  library (FileNotFoundError on via_stack_code_pre.py in /tmp).
+- Cause: the library writes and deletes its preprocessed modules in the temp folder under fixed
+  names, and signoff builds the two faults at once.
+- Fix: layout/rfcore.py gives the library a temp folder of its own before importing it. The GDS
+  is the same geometry as before (KLayout layout comparison).
