@@ -1,19 +1,22 @@
 .subckt cgcs_core rfin outp outn ncg ncs vb1 vb2 vdd vss
 
 * CG BRANCH
-XMCG ncg vb1 rfin vss sg13_lv_nmos w=150u l=0.13u ng=30 as=29.9p ad=28.5p ps=172.1u pd=161.4u   ; 2.5 mA, sets Re(Yin) with MF
-XMC2 outp vb2 ncg vss sg13_lv_nmos w=170u l=0.13u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u   ; narrower than MC1, so the outp pole matches outn
-XRL2 vdd outp vss rppd w=20u l=10.4u   ; 139 ohm rppd, which spreads 1.24 to 1 over corners against 1.97 for rsil
+* MCG sits in the isolated p-well with its body on its source, so gmb leaves both orders of the
+* CG branch and its second-order product comes within about 12 percent of the CS branch's.
+XMCG ncg vb1 rfin rfin sg13_lv_nmos w=150u l=0.13u ng=30 as=29.9p ad=28.5p ps=172.1u pd=161.4u   ; 2.4 mA, sets Re(Yin) with MF
+XISO rfin vdd vss isolbox w=20u l=10u   ; the well's junctions, outer box of nBuLay and ring
+XMC2 outp vb2 ncg vss sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u   ; narrow, so the outp pole on the larger RL2 follows outn
+XRL2 vdd outp vss rppd w=20u l=13u   ; 172 ohm, CG gain equal to CS gain without gmb
 
 * CS BRANCH
-XMCS ncs gcs vss vss sg13_lv_nmos w=260u l=0.13u ng=52 as=50.9p ad=49.4p ps=290.4u pd=279.8u   ; 4.3 mA, the CS noise sets NF at fast_hot
-XMC1 outn vb2 ncs vss sg13_lv_nmos w=260u l=0.13u ng=52 as=50.9p ad=49.4p ps=290.4u pd=279.8u
-XRL1 vdd outn vss rppd w=20u l=7.6u   ; 102 ohm, the same I RL as RL2
-XCc rfin gcs cap_cmim w=50u l=50u   ; 3.8 pF, about 8 times the MCS gate
-XRb gcs vb1 vss rppd w=0.5u l=38.6u   ; 20 kohm, Rb Cc = 60 ns
+XMCS ncs gcs vss vss sg13_lv_nmos w=260u l=0.13u ng=52 as=50.9p ad=49.4p ps=290.4u pd=279.8u   ; 4.4 mA, the CS noise sets NF at fast_hot
+XMC1 outn vb2 ncs vss sg13_lv_nmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u   ; wider than MCS, its drain load matches the outp pole
+XRL1 vdd outn vss rppd w=20u l=7.6u   ; 102 ohm
+XCc gcs rfin cap_cmim w=84u l=84u   ; 10.6 pF, 20 times the MCS gate, bottom plate on rfin
+XRb gcs vb1 vss rppd w=0.5u l=21u   ; 10.8 kohm, Rb (Cc + Cg) under 150 ns at slow_cold
 
 * GATE DECOUPLING
-XCb1 vb1 vss cap_cmim w=36u l=36u   ; 2 pF
+XCb1 vb1 vss cap_cmim w=30u l=30u   ; 1.35 pF, lets the MCG gate follow part of rfin
 XCb2 vb2 vss cap_cmim w=36u l=36u
 
 .ends cgcs_core
