@@ -2,12 +2,13 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves model-records
+.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves model-records gdstk balance
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-typical:
+# the benches simulate the extracted core, so its layout is built first
+typical: build/gds/rfcore.gds
 	signoff sim $(CONFIG) ac --corner tt --samples 0
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) twotone --corner tt
@@ -15,9 +16,16 @@ typical:
 signoff:
 	signoff run $(CONFIG)
 
-# the klayout module that runs the kit's PCells lives in $(PYTHON_EXE)
-layout:
+# the klayout module that runs the kit's PCells lives in $(PYTHON_EXE), which may lack gdstk
+gdstk:
+	$(LAYOUT_PYTHON) -c "import gdstk" 2>/dev/null || \
+		$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore gdstk
+
+layout: gdstk
 	$(LAYOUT_PYTHON) layout/rfcore.py build/gds/rfcore.gds
+
+build/gds/rfcore.gds: layout/rfcore.py
+	$(MAKE) layout
 
 plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/rfcore.gds doc/rfcore_layout.png
@@ -37,6 +45,9 @@ crossings:
 
 loops:
 	signoff sim signoff/operating.toml loops --corner tt
+
+balance:
+	$(PYTHON) design/balance.py
 
 mismatch:
 	$(PYTHON) design/mismatch.py
