@@ -1,7 +1,10 @@
 .subckt cgcs_core rfin outp outn ncg ncs vb1 vb2 vdd vss
 
 * CG BRANCH
-XMCG ncg vb1 rfin vss sg13_lv_nmos w=150u l=0.13u ng=30 as=29.9p ad=28.5p ps=172.1u pd=161.4u   ; 2.5 mA, sets Re(Yin) with MF
+* MCG sits in an isolated p-well with its body on rfin. The well's junction with its n-well ring
+* (103.5 um2, about 86 fF at 1.2 V) loads rfin against vdd but has no line here, because Magic
+* extracts no isolbox and LVS would find one unmatched, so no simulation holds it.
+XMCG ncg vb1 rfin rfin sg13_lv_nmos w=150u l=0.13u ng=30 as=29.9p ad=28.5p ps=172.1u pd=161.4u   ; 2.5 mA, sets Re(Yin) with MF
 XMC2 outp vb2 ncg vss sg13_lv_nmos w=170u l=0.13u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u   ; narrower than MC1, so the outp pole matches outn
 XRL2 vdd outp vss rppd w=20u l=10.4u   ; 139 ohm rppd, which spreads 1.24 to 1 over corners against 1.97 for rsil
 

@@ -45,9 +45,15 @@ STRAP_WIDTH = 28.0  # rfin strap
 RAIL = 2.0  # output rail width
 LOAD_SPACE = 1.0  # between the load bodies
 LINE = 1.0  # bias line width
+WELL = 0.39  # active to the inner edge of the n-well ring (nmosi.c)
+RING = 1.05  # n-well ring width, as in the kit's isolbox
+RING_SPACE = 0.5  # nBuLay to a substrate tie (NBL.f)
+RING_TO_ACTIVE = 1.0  # nBuLay to n+ active outside it (NBL.e)
+BODY = 0.3  # body tie inside the well
+BODY_SPACE = 0.21  # body tie to the device
 
 # LAYERS
-POLY = (5, 0)
+ACTIV, POLY, NWELL, NBULAY = (1, 0), (5, 0), (31, 0), (32, 0)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 STACK = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
          TM1: "TopMetal1", TM2: "TopMetal2"}
@@ -140,6 +146,13 @@ def via(bottom, upper, x0, y0, x1, y1):
         grow = (0.0, 0.0)
     for layer in layers if bottom != POLY else ():
         rect(layer, x0 - grow[0], y0 - grow[1], x1 + grow[0], y1 + grow[1])
+
+
+def well_contact(x0, y0, x1, y1):
+    """Contacts on the n+ active of a well ring, with Metal1 over the box."""
+    rows = cuts(y1 - y0, 0.16, 0.18, 0.07)
+    place(pcell("via_stack", b_layer="Activ", t_layer="Metal1", vn_columns=1, vn_rows=rows), (x0 + x1) / 2, (y0 + y1) / 2)
+    rect(M1, x0, y0, x1, y1)
 
 
 def tie(x0, y0, x1, y1):
@@ -275,6 +288,9 @@ def build():
 
     # DEVICES
     mcg = Row("MCG", [alternate("MCG", "rfin", "ncg", "vb1", dummies=1)], [["rfin"], ["ncg"]], "bottom", both_ends=True)
+    # MCG sits in the isolated p-well, whose ring must clear the tie bars above and below it
+    mcg.below = mcg.above = max(mcg.below, WELL + RING + RING_SPACE - CLEAR)
+    assert WELL + RING + RING_TO_ACTIVE <= CENTRE, "the well ring of MCG crowds MCS"
     mcs = Row("MCS", [alternate("MCS", "vss", "ncs", "gcs", dummies=1)], [["vss"], ["ncs"]], "bottom", both_ends=True)
     mc2 = Row("MC2", [alternate("MC2", "ncg", "outp", "vb2")], [["ncg"], ["outp"]], "top")
     mc1 = Row("MC1", [alternate("MC1", "ncs", "outn", "vb2")], [["ncs"], ["outn"]], "top")
@@ -324,6 +340,24 @@ def build():
     x_rl = LOAD_SPACE / 2 + rl["RL1"].width
     for part, x in ((rl["RL2"], -x_rl), (rl["RL1"], LOAD_SPACE / 2), (dummy_rl[0], -x_rl - LOAD_SPACE - DUMMY), (dummy_rl[1], x_rl + LOAD_SPACE)):
         part.place(x, y_rl)
+
+    # ISOLATED P-WELL
+    # nBuLay under MCG and an n-well ring on vdd around it. The nBuLay reaches the outer edge of the
+    # ring, so the hole, whose junction loads rfin, needs no more than the 0.39 um of nmosi.c around
+    # its active. The ring has no n+ ring of its own, which would need contacts every 12 um (LU.d)
+    # where the gate bars of MCG cross it, and is tied on its left side only.
+    hole = (snap(mcg.x0 - BODY_SPACE - BODY - WELL), snap(mcg.y0 - WELL), snap(mcg.x1 + WELL), snap(mcg.y1 + WELL))
+    outer = (hole[0] - RING, hole[1] - RING, hole[2] + RING, hole[3] + RING)
+    rect(NBULAY, *outer)
+    for box in ((outer[0], outer[1], outer[2], hole[1]), (outer[0], hole[3], outer[2], outer[3]),
+                (outer[0], hole[1], hole[0], hole[3]), (hole[2], hole[1], outer[2], hole[3])):
+        rect(NWELL, *box)
+    body = tie(hole[0] + WELL, mcg.y0, hole[0] + WELL + BODY, mcg.y1)
+    source = mcg.bars["rfin"]
+    via(M1, M2, body[0] - 0.03, source[1], body[2] + 0.03, source[3])
+    rect(M2, body[0] - 0.03, source[1], source[0], source[3])
+    x_ring = hole[0] - RING / 2
+    well_contact(x_ring - 0.15, mcg.y0, x_ring + 0.15, mcg.y1)
 
     # OUTPUT RAILS
     rails = {}
@@ -416,9 +450,10 @@ def build():
     # Via1 to Via4 are 9 ohm a cut, so every stack on a gate feed holds a full array
     # the line drops outside Cb1 and its substrate tie, then turns onto the top plate
     x_vb1 = min(cf.bottom[0], cap["Cb1"].bottom[0]) - 2.5
-    x_up = mcg.x0 - 2.2
+    x_up = hole[0] - RING - 0.3 - 1.5
     rect(M1, x_up - 1.5, box[1], box[2], box[3])
     via(M1, TM1, x_up - 1.5, box[1] + 0.2, x_up + 1.5, box[1] + 3.2)
+    y_vb1_top = box[1] + 3.2
     plate = cap["Cb1"].plate
     x_in = min(max(x_vb1, plate[0] + 1.5), plate[2] - 1.5)
     path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
@@ -503,6 +538,14 @@ def build():
         via(M1, M2, *resistor.high)
     rect(M2, rl["RL2"].high[0], min(rl["RL2"].high[1], rl["RL1"].high[1]), rl["RL1"].high[2], y_vdd + 1.0)
     label("vdd", M2, 0, y_vdd + 0.5)
+
+    # the well ring of MCG takes vdd on Metal2 down the left edge, clear of the vb1 stack
+    y_ring = (y_vb1_top + 0.4, y_vb1_top + 1.2)
+    via(M1, M2, x_ring - 0.15, y_ring[0], x_ring + 0.15, y_ring[1])
+    x_vdd = x_vb1 + 2.0
+    rect(M2, x_vdd - 0.5, y_ring[0], x_ring + 0.15, y_ring[1])
+    rect(M2, x_vdd - 0.5, y_ring[0], x_vdd + 0.5, y_vdd + 1.0)
+    rect(M2, x_vdd - 0.5, y_vdd, rl["RL2"].high[0], y_vdd + 1.0)
 
     # PAIR
     gate1 = pair.gates["gate1"]
