@@ -54,6 +54,7 @@ BODY_SPACE = 0.21  # body tie to the device
 
 # LAYERS
 ACTIV, POLY, NWELL, NBULAY = (1, 0), (5, 0), (31, 0), (32, 0)
+HEATRES, EXTBLOCK, POLYRES = (52, 0), (111, 0), (128, 0)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 STACK = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
          TM1: "TopMetal1", TM2: "TopMetal2"}
@@ -265,8 +266,15 @@ def alternate(name, source, drain, gate, dummies=0):
 class Part:
     """A resistor or capacitor PCell, lower left of its body at the given point."""
 
-    def __init__(self, kind, width, length):
+    def __init__(self, kind, width, length, dummy=False):
         self.cell = pcell(kind, w=f"{width}u", l=f"{length}u")
+        if dummy:
+            # Magic makes every rppd body a net of its own, which would float in a dummy. The dummy
+            # keeps the resistor's poly, implant and salicide block, drawn as plain GatPoly.
+            self.cell = self.cell.copy(f"{self.cell.name}_dummy")
+            self.cell.filter([HEATRES, EXTBLOCK, POLYRES])
+            self.cell.add(gdstk.rectangle((0, 0), (width, length), layer=POLY[0], datatype=POLY[1]))
+            library.add(self.cell)
         self.width, self.length = width, length
         self.box = extent(self.cell)
 
@@ -304,7 +312,7 @@ def build():
                        for a, b, ga, gb in (("outp", "outn", "gate1", "gate2"), ("outn", "outp", "gate2", "gate1"))],
                [["src"], ["outp"], ["outn"]], "top")
     rl = {name: Part("rppd", *LOADS[name]) for name in ("RL2", "RL1")}
-    dummy_rl = [Part("rppd", DUMMY, LOADS[name][1]) for name in ("RL2", "RL1")]
+    dummy_rl = [Part("rppd", DUMMY, LOADS[name][1], dummy=True) for name in ("RL2", "RL1")]
     res = {name: Part("rppd", *size) for name, size in RPPD.items()}
     cap = {name: Part("cmim", *size) for name, size in CMIM.items()}
     column = half + max(mcg.width, mc2.width, mf.width, mcs.width, mc1.width, md.width) + CLEAR
