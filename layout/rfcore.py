@@ -45,6 +45,7 @@ STRAP_WIDTH = 28.0  # rfin strap
 RAIL = 2.0  # output rail width
 LOAD_SPACE = 1.0  # between the load bodies
 LINE = 1.0  # bias line width
+REACH = 6.0  # outer edge of a cascode to Cf or Cd
 WELL = 0.39  # active to the inner edge of the n-well ring (nmosi.c)
 RING = 1.05  # n-well ring width, as in the kit's isolbox
 RING_SPACE = 0.5  # nBuLay to a substrate tie (NBL.f)
@@ -327,13 +328,20 @@ def build():
     cap["Cb2"].place(rb.x + RPPD["Rb"][0] + 2.5 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
     y_band = max(cap["Cb1"].bottom[3], cap["Cb2"].bottom[3], rb.y + rb.box[3], y_link[1])
 
+    # Cf and Cd sit at the same distance from the outer edge of their cascode, so that the two
+    # output stubs are alike, and MD sits as far from Cd as MF from Cf, so that their gate lines are.
+    x_cf = -half - mc2.width - REACH - cap["Cf"].box[2]
+    x_cd = half + mc1.width + REACH - cap["Cd"].box[0]
+    line = (-half - mf.width - 1.2) - (x_cf + cap["Cf"].box[2] - 1.0)
+    x_md = x_cd + cap["Cd"].box[0] + 1.0 - line - 1.2 - md.width
+
     # ROWS, BOTTOM TO TOP
-    # each row pair is mirrored about the centre line and followed by a substrate tie bar
+    # each row pair sits either side of the centre line and is followed by a substrate tie bar
     y = y_band + CLEAR
-    for left, right in ((mf, md), (mcg, mcs), (mc2, mc1)):
+    for left, right, x_right in ((mf, md, x_md), (mcg, mcs, half), (mc2, mc1, half)):
         y_row = y + left.below
         left.place(-half - left.width, y_row)
-        right.place(half, y_row)
+        right.place(x_right, y_row)
         y = y_row + max(left.finger_width, right.finger_width) + left.above + CLEAR
         bars.append(tie(-column, y, column, y + TIE))
         y += TIE + CLEAR
@@ -375,12 +383,12 @@ def build():
 
     # CAPACITORS BESIDE THE COLUMN
     # Cf and Cd level with the cascodes, so that each output reaches its top plate from the
-    # cascode drain and the MF gate reaches its bottom plate in a few um. They sit 2 um above
-    # the vb1 TopMetal1 run at the MCG gate.
+    # cascode drain and the MF gate reaches its bottom plate in a few um. Their top plates sit 2 um
+    # above a TopMetal1 line level with the MCG gate.
     y_run = (mcg.gates["vb1"][0][1] + mcg.gates["vb1"][0][3]) / 2
     y_cf = y_run + 1.0 + 2.0 - boxes(cap["Cf"].cell, TM1)[0][1]
-    cap["Cf"].place(-column - 4.0 - cap["Cf"].box[2], y_cf)
-    cap["Cd"].place(column + 4.0 - cap["Cd"].box[0], y_cf)
+    cap["Cf"].place(x_cf, y_cf)
+    cap["Cd"].place(x_cd, y_cf)
     y_ca = max(rt.low[3] + 2.0, cap["Cf"].y + cap["Cf"].box[3] + 2.0) - cap["Ca1"].box[1]
     cap["Ca1"].place(rails["outp"][0] - 2.0 - cap["Ca1"].box[2], y_ca)
     cap["Ca2"].place(rails["outn"][1] + 2.0 - cap["Ca2"].box[0], y_ca)
@@ -388,8 +396,8 @@ def build():
     y_r = cf.bottom[3] + 1.0 + 0.43
     res["Rf"].place(cf.bottom[0] + 1.0, y_r)
     res["Rd"].place(cd.bottom[2] - 1.0 - RPPD["Rd"][0], y_r)
-    res["Ra1"].place(cf.bottom[2] - 1.5 - RPPD["Ra1"][0], y_r)
-    res["Ra2"].place(cd.bottom[0] + 1.5, y_r)
+    res["Ra1"].place(ca1.bottom[0] + 5.0, y_r)
+    res["Ra2"].place(ca2.bottom[2] - 5.0 - RPPD["Ra2"][0], y_r)
 
     # the supply bar and the bias lines run above the loads and the bias resistors
     y_vdd = max(part.high[3] for part in (*rl.values(), res["Rf"], res["Rd"], res["Ra1"], res["Ra2"])) + 0.6
@@ -459,20 +467,24 @@ def build():
     # the line drops outside Cb1 and its substrate tie, then turns onto the top plate
     x_vb1 = min(cf.bottom[0], cap["Cb1"].bottom[0]) - 2.5
     x_up = hole[0] - RING - 0.3 - 1.5
+    assert cf.bottom[2] + 1.0 <= x_up - 1.5, "Cf reaches the vb1 stack"
     rect(M1, x_up - 1.5, box[1], box[2], box[3])
     via(M1, TM1, x_up - 1.5, box[1] + 0.2, x_up + 1.5, box[1] + 3.2)
     y_vb1_top = box[1] + 3.2
     plate = cap["Cb1"].plate
     x_in = min(max(x_vb1, plate[0] + 1.5), plate[2] - 1.5)
-    path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
+    # The run keeps 3.4 um below Cf, whose top plate is outp, which nothing of the CS side matches.
+    y_low = y_g - 1.4
+    rect(TM1, x_up - 1.5, y_low - 1.0, x_up + 1.5, y_g)
+    path(TM1, 2.0, (x_up, y_low), (x_vb1, y_low), (x_vb1, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
     far = mcg.far["vb1"]
     y_far = (far[1] + far[3]) / 2
     via(M1, M2, far[0], far[1], far[0] + 3.4, far[3])
     rect(M2, x_up, far[1], far[0] + 3.4, far[3])
     via(M2, M4, x_up - 1.0, y_far - 1.0, x_up + 1.0, y_far + 1.0)
     path(M4, 2.0, (x_up, y_far), (x_up, y_g + 1.0))
-    via(M4, TM1, x_vb1 - 1.1, y_g - 1.1, x_vb1 + 1.1, y_g + 1.1)
-    path(M4, LINE, (x_vb1, y_g), (x_vb1, y_vb1))
+    via(M4, TM1, x_vb1 - 1.1, y_low - 1.1, x_vb1 + 1.1, y_low + 1.1)
+    path(M4, LINE, (x_vb1, y_low), (x_vb1, y_vb1))
     via(M3, M4, x_vb1 - 0.5, y_vb1 - 0.5, x_vb1 + 0.5, y_vb1 + 0.5)
     x_rb = (rb.low[0] + rb.low[2]) / 2
     path(M3, LINE, (ring_left, y_vb1), (x_rb, y_vb1))
@@ -502,10 +514,14 @@ def build():
     left_gate, right_gate = mc2.gates["vb2"][0], mc1.gates["vb2"][0]
     rect(M1, left_gate[2], left_gate[1], right_gate[0], left_gate[3])
     y_g = (right_gate[1] + right_gate[3]) / 2
-    x_vb2 = cd.bottom[2] + 2.5
+    x_vb2 = cd.bottom[2] + 7.0  # clear of the Cd top plate, which is outn
     rect(M1, right_gate[2], right_gate[1], x_vb2 + 1.1, right_gate[3])
     rect(M1, mc1.x1 + 0.5, right_gate[1] - 0.5, x_vb2 + 1.1, right_gate[3] + 0.3)
     via(M1, TM1, x_vb2 - 1.1, y_g - 1.1, x_vb2 + 1.1, y_g + 1.1)
+    # the same Metal1 run on the CG side, so that vb2 sees outp and the MF gate as it sees outn and MD
+    end = x_vb2 + 1.1 - mc1.x1
+    rect(M1, mc2.x0 - end, left_gate[1], left_gate[0], left_gate[3])
+    rect(M1, mc2.x0 - end, left_gate[1] - 0.5, mc2.x0 - 0.5, left_gate[3] + 0.3)
     plate = cap["Cb2"].plate
     x_in = min(max(x_vb2, plate[0] + 1.5), plate[2] - 1.5)
     path(TM1, 2.0, (x_vb2, y_g), (x_vb2, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
@@ -535,11 +551,13 @@ def build():
     path(M3, LINE, (box[2], y_f), (ring_left, y_f))
     label("fbd", M3, ring_left + 0.5, y_f)
 
+    # MD ties through the same Via1 array as MCS where it lies under MCS
+    tap, covered = bars[0], mcs.bars["vss"]
     for device in (mcs, md):
         box = device.bars["vss"]
-        tap = bars[0]
         rect(M2, box[0], min(box[1], tap[1]), box[2], max(box[3], tap[3]))
-        via(M1, M2, box[0], tap[1], box[2], tap[3])
+        if device is mcs or not covered[0] <= box[0] <= box[2] <= covered[2]:
+            via(M1, M2, box[0], tap[1], box[2], tap[3])
 
     # SUPPLY
     for resistor in rl.values():
