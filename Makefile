@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves model-records
+.PHONY: test typical signoff sweep pairless crossings loops mismatch layout antenna plot curves model-records
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,6 +18,10 @@ signoff:
 # the klayout module that runs the kit's PCells lives in $(PYTHON_EXE)
 layout:
 	$(LAYOUT_PYTHON) layout/rfcore.py build/gds/rfcore.gds
+
+# the kit's antenna deck, which the sign-off does not run, on the layout as built
+antenna:
+	$(PYTHON) layout/antenna.py build/gds/rfcore.gds
 
 plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/rfcore.gds doc/rfcore_layout.png

@@ -28,6 +28,7 @@ MOS = {  # total width, fingers
 }
 LOADS = {"RL1": (20, 7.6), "RL2": (20, 10.4)}  # rppd width, length
 DUMMY = 2.0  # width of the dummy strip beside each load
+DIODE = 0.78  # dantenna side, on the MF and MD gates
 RPPD = {
     "Rb": (0.5, 38.6), "Rf": (0.5, 38.6), "Rd": (0.5, 38.6),
     "Ra1": (0.5, 38.6), "Ra2": (0.5, 38.6), "Rt": (1, 2.07),
@@ -536,6 +537,14 @@ def build():
         rect(M1, min(box[0], x_up - 0.6), box[1], max(box[2], x_up + 0.6), box[3])
         via(M1, M5, x_up - 0.6, box[1], x_up + 0.6, box[1] + 1.2)
         path(M5, 1.5, (x_up, y_g), (x_line, y_g), (x_line, coupling.bottom[1] + 1.0))
+
+        # The Metal5 bottom plate of Cf (Cd) is about 500 times the gate area, against 200 for
+        # Ant.b, so a protection diode sits beside the stack. Its Metal1 is grown by 0.05 um (M1.c1).
+        x_d = x_up - 0.9 - DIODE if side < 0 else x_up + 0.9
+        y_d = box[1]
+        place(pcell("dantenna", w=f"{DIODE}u", l=f"{DIODE}u"), x_d, y_d)
+        rect(M1, x_d + 0.09, y_d + 0.09, x_d + DIODE - 0.09, y_d + DIODE - 0.09)
+        rect(M1, min(x_d + 0.09, x_up), y_d + 0.09, max(x_d + DIODE - 0.09, x_up), y_d + DIODE - 0.09)
         low, high = resistor.low, resistor.high
         x_r = (low[0] + low[2]) / 2
         via(M1, M5, low[0] - 0.2, low[1] - 0.1, low[2] + 0.2, low[3] + 0.1)
