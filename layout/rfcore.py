@@ -331,8 +331,11 @@ def build():
 
     # Cf and Cd sit at the same distance from the outer edge of their cascode, so that the two
     # output stubs are alike, and MD sits as far from Cd as MF from Cf, so that their gate lines are.
-    x_cf = -half - mc2.width - REACH - cap["Cf"].box[2]
-    x_cd = half + mc1.width + REACH - cap["Cd"].box[0]
+    # Cf keeps 1 um from the vb1 stack outside the well of MCG, where MC2 is the narrower.
+    x_well = -half - mcg.width - BODY_SPACE - BODY - WELL - RING
+    reach = max(REACH, (-half - mc2.width) - (x_well - 0.3 - 3.0 - 1.0))
+    x_cf = -half - mc2.width - reach - cap["Cf"].box[2]
+    x_cd = half + mc1.width + reach - cap["Cd"].box[0]
     line = (-half - mf.width - 1.2) - (x_cf + cap["Cf"].box[2] - 1.0)
     x_md = x_cd + cap["Cd"].box[0] + 1.0 - line - 1.2 - md.width
 
@@ -454,7 +457,8 @@ def build():
         # short TopMetal1 stub from the cascode drain to the Cf or Cd top plate
         x_stack = device.x0 - 1.3 if side < 0 else device.x1 + 1.3
         y_c = (bar[1] + bar[3]) / 2
-        rect(M2, min(bar[0], x_stack), bar[1], max(bar[2], x_stack), bar[3])
+        # the drain bar reaches the rail as well, in case the cascode is the narrower
+        rect(M2, min(bar[0], x_stack, x0), bar[1], max(bar[2], x_stack, x1), bar[3])
         via(M2, TM1, x_stack - 1.1, y_c - 1.1, x_stack + 1.1, y_c + 1.1)
         x_plate = coupling.plate[2] - 1.5 if side < 0 else coupling.plate[0] + 1.5
         path(TM1, 2.0, (x_stack, y_c), (x_plate, y_c))
