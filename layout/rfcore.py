@@ -273,10 +273,13 @@ class Part:
         if dummy:
             # Magic makes every rppd body a net of its own, which would float in a dummy. The dummy
             # keeps the resistor's poly, implant and salicide block, drawn as plain GatPoly.
-            self.cell = self.cell.copy(f"{self.cell.name}_dummy")
-            self.cell.filter([HEATRES, EXTBLOCK, POLYRES])
-            self.cell.add(gdstk.rectangle((0, 0), (width, length), layer=POLY[0], datatype=POLY[1]))
-            library.add(self.cell)
+            name = f"{self.cell.name}_dummy"
+            if name not in made:
+                made[name] = self.cell.copy(name)
+                made[name].filter([HEATRES, EXTBLOCK, POLYRES])
+                made[name].add(gdstk.rectangle((0, 0), (width, length), layer=POLY[0], datatype=POLY[1]))
+                library.add(made[name])
+            self.cell = made[name]
         self.width, self.length = width, length
         self.box = extent(self.cell)
 
@@ -408,8 +411,12 @@ def build():
     y_vb3 = y_vdd + 1.0 + 1.5
     y_vb4 = y_vb3 + LINE + 1.5
     y_top = y_vb4 + LINE + 1.5
-    ring_left = min(cap["Cb1"].bottom[0], cf.bottom[0]) - 4.0
-    ring_right = max(cap["Cb2"].bottom[2], cd.bottom[2]) + 4.0
+    # vb2 climbs clear of the Cd top plate, which is outn, and its Metal1 run at the cascode gates
+    # is mirrored on the CG side, so the ring stays clear of both ends
+    x_vb2 = cd.bottom[2] + 7.0
+    end = x_vb2 + 1.1 - mc1.x1
+    ring_left = min(cap["Cb1"].bottom[0] - 4.0, cf.bottom[0] - 4.0, mc2.x0 - end - 1.5)
+    ring_right = max(cap["Cb2"].bottom[2] + 4.0, cd.bottom[2] + 4.0, x_vb2 + 1.1 + 1.5)
 
     # RFIN
     # a TopMetal2 strap over the Cc top plate, the MCG sources and the MF source
@@ -519,12 +526,10 @@ def build():
     left_gate, right_gate = mc2.gates["vb2"][0], mc1.gates["vb2"][0]
     rect(M1, left_gate[2], left_gate[1], right_gate[0], left_gate[3])
     y_g = (right_gate[1] + right_gate[3]) / 2
-    x_vb2 = cd.bottom[2] + 7.0  # clear of the Cd top plate, which is outn
     rect(M1, right_gate[2], right_gate[1], x_vb2 + 1.1, right_gate[3])
     rect(M1, mc1.x1 + 0.5, right_gate[1] - 0.5, x_vb2 + 1.1, right_gate[3] + 0.3)
     via(M1, TM1, x_vb2 - 1.1, y_g - 1.1, x_vb2 + 1.1, y_g + 1.1)
     # the same Metal1 run on the CG side, so that vb2 sees outp and the MF gate as it sees outn and MD
-    end = x_vb2 + 1.1 - mc1.x1
     rect(M1, mc2.x0 - end, left_gate[1], left_gate[0], left_gate[3])
     rect(M1, mc2.x0 - end, left_gate[1] - 0.5, mc2.x0 - 0.5, left_gate[3] + 0.3)
     plate = cap["Cb2"].plate
