@@ -56,7 +56,7 @@ three cells have no layout. The worst column names its corner.
 | 1 GHz gain in transient | >= 13 dB | 17.15 dB | 15.97 dB (fast_hot) | twotone | extracted |
 | IIP2 from the model, 16 mismatch samples (stretch) | >= +25 dBm | +15.48 dBm (no mismatch) | +15.02 dBm (sample 2), unmet | model | model |
 | model gain at 1 GHz against transistors | <= 0.5 dB | 0.008 dB | 0.009 dB (slow_cold) | model | model |
-| drawn core gain (signoff/rfcore.toml) | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | core | extracted |
+| drawn core gain (signoff/rfcore.toml) | >= 13 dB | 14.97 dB | 14.05 dB (fast_hot) | core | extracted |
 
 NF excludes the gate resistance of the drawn devices, which neither the model nor the extraction
 holds. A schematic run with the hand estimate (2.5 ohm on MCS, 2.8 ohm on MCG) adds 0.15 dB at
@@ -102,9 +102,11 @@ is not built yet.
 
 rfcore (the CG/CS core with its cascodes and loads, MF with its dummy, and the pair with Rt) is
 drawn by layout/rfcore.py, a gdstk script that places the kit's PCells and draws the wiring at
-explicit coordinates. `make layout` writes build/gds/rfcore.gds, and `signoff run
-signoff/rfcore.toml` runs DRC (the kit's KLayout deck), LVS (Magic and netgen), the extraction
-and the core_gain row at every corner. doc/layout.md covers the floorplan, matching, gate
+explicit coordinates. MCG sits in an isolated p-well with its body on rfin. `make layout` writes
+build/gds/rfcore.gds, and `signoff run signoff/rfcore.toml` runs DRC (the kit's KLayout deck), LVS
+(Magic and netgen), the extraction and the core_gain row at every corner. `make antenna` runs the
+kit's antenna deck, which the sign-off does not run. doc/layout.md covers the floorplan, the
+isolated well and its junction (which no simulation holds), matching, antenna diodes, gate
 resistance and the loss against the schematic. The bias block and the power-down switches are
 not drawn.
 
@@ -122,7 +124,7 @@ iip2_dbm (stretch row iip2). doc/model.md describes it and its agreement, and do
 holds its records over the band, temperature and 64 mismatch samples.
 
 The planted faults are cc_undersized (Cc drawn 14 um square) and rl1_copied_from_rl2 (RL1 drawn
-on RL2's length, which moves the model's IIP3 from +6.2 to +4.3 dBm at tt), both caught by cmdr_nominal in
+on RL2's length, which moves the model's IIP3 from +7.1 to +4.5 dBm at tt), both caught by cmdr_nominal in
 signoff/divbalun.toml, and pair_drains_crossed in the layout, caught by LVS in
 signoff/rfcore.toml.
 
@@ -155,7 +157,7 @@ Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operat
 `make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless`,
 `make loops` (the bias-loop margins at tt, doc/bias_loops.md), `make model-records` (NF, IIP3 and
 IIP2 from the model over the band, temperature and mismatch, doc/model_records.md), `make layout`
-(build/gds/rfcore.gds), `make plot` (doc/rfcore_layout.png) and `make curves` (the datasheet's
+(build/gds/rfcore.gds), `make antenna` (the kit's antenna deck on it), `make plot` (doc/rfcore_layout.png) and `make curves` (the datasheet's
 plots in doc/curves, from the sign-off run).
 
 The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
