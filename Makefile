@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves model-records gdstk balance
+.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves model-records gdstk balance antenna
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -26,6 +26,10 @@ layout: gdstk
 
 build/gds/rfcore.gds: layout/rfcore.py
 	$(MAKE) layout
+
+# the kit's antenna deck, which the sign-off does not run, on the layout as built
+antenna:
+	$(PYTHON) layout/antenna.py build/gds/rfcore.gds
 
 plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/rfcore.gds doc/rfcore_layout.png

@@ -4,6 +4,12 @@ Xrfcore rfin outp outn vb1 vb2 vb3 vb4 fbd tail vdd vss rfcore
 Xbias iref_int vb1 vb2 vb3 vb4 pd vdd vss bias
 Xpowerdown iref iref_int vb1 vb2 vb3 vb4 tail fbd pd en vdd vss powerdown
 
+* ISOLATED P-WELL OF MCG
+* The junctions of rfcore's isolated p-well (17.91 by 5.78 um inside a 1.05 um ring, 86 fF to vdd
+* at 1.2 V) are placed here, because the extraction of rfcore holds no device for them and LVS
+* cannot match one. The outer box is given, as the kit's model expects.
+XISO rfin vdd vss isolbox w=20.01u l=7.88u
+
 * ESTIMATED WIRE LOADS
 * plain capacitors for the wiring outside rfcore only, from its ports to the pad, the mixer,
 * the footer and the header; the wiring inside rfcore comes from its extraction

@@ -28,6 +28,7 @@ MOS = {  # total width, fingers
 }
 LOADS = {"RL1": (20, 7.6), "RL2": (20, 10.4)}  # rppd width, length
 DUMMY = 2.0  # width of the dummy strip beside each load
+DIODE = 0.78  # dantenna side, on the MF and MD gates
 RPPD = {
     "Rb": (0.5, 38.6), "Rf": (0.5, 38.6), "Rd": (0.5, 38.6),
     "Ra1": (0.5, 38.6), "Ra2": (0.5, 38.6), "Rt": (1, 2.07),
@@ -45,9 +46,17 @@ STRAP_WIDTH = 28.0  # rfin strap
 RAIL = 2.0  # output rail width
 LOAD_SPACE = 1.0  # between the load bodies
 LINE = 1.0  # bias line width
+REACH = 6.0  # outer edge of a cascode to Cf or Cd
+WELL = 0.39  # active to the inner edge of the n-well ring (nmosi.c)
+RING = 1.05  # n-well ring width, as in the kit's isolbox
+RING_SPACE = 0.5  # nBuLay to a substrate tie (NBL.f)
+RING_TO_ACTIVE = 1.0  # nBuLay to n+ active outside it (NBL.e)
+BODY = 0.3  # body tie inside the well
+BODY_SPACE = 0.21  # body tie to the device
 
 # LAYERS
-POLY = (5, 0)
+ACTIV, POLY, NWELL, NBULAY = (1, 0), (5, 0), (31, 0), (32, 0)
+HEATRES, EXTBLOCK, POLYRES = (52, 0), (111, 0), (128, 0)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 STACK = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
          TM1: "TopMetal1", TM2: "TopMetal2"}
@@ -140,6 +149,13 @@ def via(bottom, upper, x0, y0, x1, y1):
         grow = (0.0, 0.0)
     for layer in layers if bottom != POLY else ():
         rect(layer, x0 - grow[0], y0 - grow[1], x1 + grow[0], y1 + grow[1])
+
+
+def well_contact(x0, y0, x1, y1):
+    """Contacts on the n+ active of a well ring, with Metal1 over the box."""
+    rows = cuts(y1 - y0, 0.16, 0.18, 0.07)
+    place(pcell("via_stack", b_layer="Activ", t_layer="Metal1", vn_columns=1, vn_rows=rows), (x0 + x1) / 2, (y0 + y1) / 2)
+    rect(M1, x0, y0, x1, y1)
 
 
 def tie(x0, y0, x1, y1):
@@ -252,8 +268,18 @@ def alternate(name, source, drain, gate, dummies=0):
 class Part:
     """A resistor or capacitor PCell, lower left of its body at the given point."""
 
-    def __init__(self, kind, width, length):
+    def __init__(self, kind, width, length, dummy=False):
         self.cell = pcell(kind, w=f"{width}u", l=f"{length}u")
+        if dummy:
+            # Magic makes every rppd body a net of its own, which would float in a dummy. The dummy
+            # keeps the resistor's poly, implant and salicide block, drawn as plain GatPoly.
+            name = f"{self.cell.name}_dummy"
+            if name not in made:
+                made[name] = self.cell.copy(name)
+                made[name].filter([HEATRES, EXTBLOCK, POLYRES])
+                made[name].add(gdstk.rectangle((0, 0), (width, length), layer=POLY[0], datatype=POLY[1]))
+                library.add(made[name])
+            self.cell = made[name]
         self.width, self.length = width, length
         self.box = extent(self.cell)
 
@@ -275,6 +301,9 @@ def build():
 
     # DEVICES
     mcg = Row("MCG", [alternate("MCG", "rfin", "ncg", "vb1", dummies=1)], [["rfin"], ["ncg"]], "bottom", both_ends=True)
+    # MCG sits in the isolated p-well, whose ring must clear the tie bars above and below it
+    mcg.below = mcg.above = max(mcg.below, WELL + RING + RING_SPACE - CLEAR)
+    assert WELL + RING + RING_TO_ACTIVE <= CENTRE, "the well ring of MCG crowds MCS"
     mcs = Row("MCS", [alternate("MCS", "vss", "ncs", "gcs", dummies=1)], [["vss"], ["ncs"]], "bottom", both_ends=True)
     mc2 = Row("MC2", [alternate("MC2", "ncg", "outp", "vb2")], [["ncg"], ["outp"]], "top")
     mc1 = Row("MC1", [alternate("MC1", "ncs", "outn", "vb2")], [["ncs"], ["outn"]], "top")
@@ -288,7 +317,7 @@ def build():
                        for a, b, ga, gb in (("outp", "outn", "gate1", "gate2"), ("outn", "outp", "gate2", "gate1"))],
                [["src"], ["outp"], ["outn"]], "top")
     rl = {name: Part("rppd", *LOADS[name]) for name in ("RL2", "RL1")}
-    dummy_rl = [Part("rppd", DUMMY, LOADS[name][1]) for name in ("RL2", "RL1")]
+    dummy_rl = [Part("rppd", DUMMY, LOADS[name][1], dummy=True) for name in ("RL2", "RL1")]
     res = {name: Part("rppd", *size) for name, size in RPPD.items()}
     cap = {name: Part("cmim", *size) for name, size in CMIM.items()}
     column = half + max(mcg.width, mc2.width, mf.width, mcs.width, mc1.width, md.width) + CLEAR
@@ -303,13 +332,23 @@ def build():
     cap["Cb2"].place(rb.x + RPPD["Rb"][0] + 2.5 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
     y_band = max(cap["Cb1"].bottom[3], cap["Cb2"].bottom[3], rb.y + rb.box[3], y_link[1])
 
+    # Cf and Cd sit at the same distance from the outer edge of their cascode, so that the two
+    # output stubs are alike, and MD sits as far from Cd as MF from Cf, so that their gate lines are.
+    # Cf keeps 1 um from the vb1 stack outside the well of MCG, where MC2 is the narrower.
+    x_well = -half - mcg.width - BODY_SPACE - BODY - WELL - RING
+    reach = max(REACH, (-half - mc2.width) - (x_well - 0.3 - 3.0 - 1.0))
+    x_cf = -half - mc2.width - reach - cap["Cf"].box[2]
+    x_cd = half + mc1.width + reach - cap["Cd"].box[0]
+    line = (-half - mf.width - 1.2) - (x_cf + cap["Cf"].box[2] - 1.0)
+    x_md = x_cd + cap["Cd"].box[0] + 1.0 - line - 1.2 - md.width
+
     # ROWS, BOTTOM TO TOP
-    # each row pair is mirrored about the centre line and followed by a substrate tie bar
+    # each row pair sits either side of the centre line and is followed by a substrate tie bar
     y = y_band + CLEAR
-    for left, right in ((mf, md), (mcg, mcs), (mc2, mc1)):
+    for left, right, x_right in ((mf, md, x_md), (mcg, mcs, half), (mc2, mc1, half)):
         y_row = y + left.below
         left.place(-half - left.width, y_row)
-        right.place(half, y_row)
+        right.place(x_right, y_row)
         y = y_row + max(left.finger_width, right.finger_width) + left.above + CLEAR
         bars.append(tie(-column, y, column, y + TIE))
         y += TIE + CLEAR
@@ -325,6 +364,24 @@ def build():
     for part, x in ((rl["RL2"], -x_rl), (rl["RL1"], LOAD_SPACE / 2), (dummy_rl[0], -x_rl - LOAD_SPACE - DUMMY), (dummy_rl[1], x_rl + LOAD_SPACE)):
         part.place(x, y_rl)
 
+    # ISOLATED P-WELL
+    # nBuLay under MCG and an n-well ring on vdd around it. The nBuLay reaches the outer edge of the
+    # ring, so the hole, whose junction loads rfin, needs no more than the 0.39 um of nmosi.c around
+    # its active. The ring has no n+ ring of its own, which would need contacts every 12 um (LU.d)
+    # where the gate bars of MCG cross it, and is tied on its left side only.
+    hole = (snap(mcg.x0 - BODY_SPACE - BODY - WELL), snap(mcg.y0 - WELL), snap(mcg.x1 + WELL), snap(mcg.y1 + WELL))
+    outer = (hole[0] - RING, hole[1] - RING, hole[2] + RING, hole[3] + RING)
+    rect(NBULAY, *outer)
+    for box in ((outer[0], outer[1], outer[2], hole[1]), (outer[0], hole[3], outer[2], outer[3]),
+                (outer[0], hole[1], hole[0], hole[3]), (hole[2], hole[1], outer[2], hole[3])):
+        rect(NWELL, *box)
+    body = tie(hole[0] + WELL, mcg.y0, hole[0] + WELL + BODY, mcg.y1)
+    source = mcg.bars["rfin"]
+    via(M1, M2, body[0] - 0.03, source[1], body[2] + 0.03, source[3])
+    rect(M2, body[0] - 0.03, source[1], source[0], source[3])
+    x_ring = hole[0] - RING / 2
+    well_contact(x_ring - 0.15, mcg.y0, x_ring + 0.15, mcg.y1)
+
     # OUTPUT RAILS
     rails = {}
     for net, resistor, side in (("outp", rl["RL2"], -1), ("outn", rl["RL1"], 1)):
@@ -333,12 +390,12 @@ def build():
 
     # CAPACITORS BESIDE THE COLUMN
     # Cf and Cd level with the cascodes, so that each output reaches its top plate from the
-    # cascode drain and the MF gate reaches its bottom plate in a few um. They sit 2 um above
-    # the vb1 TopMetal1 run at the MCG gate.
+    # cascode drain and the MF gate reaches its bottom plate in a few um. Their top plates sit 2 um
+    # above a TopMetal1 line level with the MCG gate.
     y_run = (mcg.gates["vb1"][0][1] + mcg.gates["vb1"][0][3]) / 2
     y_cf = y_run + 1.0 + 2.0 - boxes(cap["Cf"].cell, TM1)[0][1]
-    cap["Cf"].place(-column - 4.0 - cap["Cf"].box[2], y_cf)
-    cap["Cd"].place(column + 4.0 - cap["Cd"].box[0], y_cf)
+    cap["Cf"].place(x_cf, y_cf)
+    cap["Cd"].place(x_cd, y_cf)
     y_ca = max(rt.low[3] + 2.0, cap["Cf"].y + cap["Cf"].box[3] + 2.0) - cap["Ca1"].box[1]
     cap["Ca1"].place(rails["outp"][0] - 2.0 - cap["Ca1"].box[2], y_ca)
     cap["Ca2"].place(rails["outn"][1] + 2.0 - cap["Ca2"].box[0], y_ca)
@@ -346,16 +403,20 @@ def build():
     y_r = cf.bottom[3] + 1.0 + 0.43
     res["Rf"].place(cf.bottom[0] + 1.0, y_r)
     res["Rd"].place(cd.bottom[2] - 1.0 - RPPD["Rd"][0], y_r)
-    res["Ra1"].place(cf.bottom[2] - 1.5 - RPPD["Ra1"][0], y_r)
-    res["Ra2"].place(cd.bottom[0] + 1.5, y_r)
+    res["Ra1"].place(ca1.bottom[0] + 5.0, y_r)
+    res["Ra2"].place(ca2.bottom[2] - 5.0 - RPPD["Ra2"][0], y_r)
 
     # the supply bar and the bias lines run above the loads and the bias resistors
     y_vdd = max(part.high[3] for part in (*rl.values(), res["Rf"], res["Rd"], res["Ra1"], res["Ra2"])) + 0.6
     y_vb3 = y_vdd + 1.0 + 1.5
     y_vb4 = y_vb3 + LINE + 1.5
     y_top = y_vb4 + LINE + 1.5
-    ring_left = min(cap["Cb1"].bottom[0], cf.bottom[0]) - 4.0
-    ring_right = max(cap["Cb2"].bottom[2], cd.bottom[2]) + 4.0
+    # vb2 climbs clear of the Cd top plate, which is outn, and its Metal1 run at the cascode gates
+    # is mirrored on the CG side, so the ring stays clear of both ends
+    x_vb2 = cd.bottom[2] + 7.0
+    end = x_vb2 + 1.1 - mc1.x1
+    ring_left = min(cap["Cb1"].bottom[0] - 4.0, cf.bottom[0] - 4.0, mc2.x0 - end - 1.5)
+    ring_right = max(cap["Cb2"].bottom[2] + 4.0, cd.bottom[2] + 4.0, x_vb2 + 1.1 + 1.5)
 
     # RFIN
     # a TopMetal2 strap over the Cc top plate, the MCG sources and the MF source
@@ -403,7 +464,8 @@ def build():
         # short TopMetal1 stub from the cascode drain to the Cf or Cd top plate
         x_stack = device.x0 - 1.3 if side < 0 else device.x1 + 1.3
         y_c = (bar[1] + bar[3]) / 2
-        rect(M2, min(bar[0], x_stack), bar[1], max(bar[2], x_stack), bar[3])
+        # the drain bar reaches the rail as well, in case the cascode is the narrower
+        rect(M2, min(bar[0], x_stack, x0), bar[1], max(bar[2], x_stack, x1), bar[3])
         via(M2, TM1, x_stack - 1.1, y_c - 1.1, x_stack + 1.1, y_c + 1.1)
         x_plate = coupling.plate[2] - 1.5 if side < 0 else coupling.plate[0] + 1.5
         path(TM1, 2.0, (x_stack, y_c), (x_plate, y_c))
@@ -416,20 +478,25 @@ def build():
     # Via1 to Via4 are 9 ohm a cut, so every stack on a gate feed holds a full array
     # the line drops outside Cb1 and its substrate tie, then turns onto the top plate
     x_vb1 = min(cf.bottom[0], cap["Cb1"].bottom[0]) - 2.5
-    x_up = mcg.x0 - 2.2
+    x_up = hole[0] - RING - 0.3 - 1.5
+    assert cf.bottom[2] + 1.0 <= x_up - 1.5, "Cf reaches the vb1 stack"
     rect(M1, x_up - 1.5, box[1], box[2], box[3])
     via(M1, TM1, x_up - 1.5, box[1] + 0.2, x_up + 1.5, box[1] + 3.2)
+    y_vb1_top = box[1] + 3.2
     plate = cap["Cb1"].plate
     x_in = min(max(x_vb1, plate[0] + 1.5), plate[2] - 1.5)
-    path(TM1, 2.0, (x_up, y_g), (x_vb1, y_g), (x_vb1, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
+    # The run keeps 3.4 um below Cf, whose top plate is outp, which nothing of the CS side matches.
+    y_low = y_g - 1.4
+    rect(TM1, x_up - 1.5, y_low - 1.0, x_up + 1.5, y_g)
+    path(TM1, 2.0, (x_up, y_low), (x_vb1, y_low), (x_vb1, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
     far = mcg.far["vb1"]
     y_far = (far[1] + far[3]) / 2
     via(M1, M2, far[0], far[1], far[0] + 3.4, far[3])
     rect(M2, x_up, far[1], far[0] + 3.4, far[3])
     via(M2, M4, x_up - 1.0, y_far - 1.0, x_up + 1.0, y_far + 1.0)
     path(M4, 2.0, (x_up, y_far), (x_up, y_g + 1.0))
-    via(M4, TM1, x_vb1 - 1.1, y_g - 1.1, x_vb1 + 1.1, y_g + 1.1)
-    path(M4, LINE, (x_vb1, y_g), (x_vb1, y_vb1))
+    via(M4, TM1, x_vb1 - 1.1, y_low - 1.1, x_vb1 + 1.1, y_low + 1.1)
+    path(M4, LINE, (x_vb1, y_low), (x_vb1, y_vb1))
     via(M3, M4, x_vb1 - 0.5, y_vb1 - 0.5, x_vb1 + 0.5, y_vb1 + 0.5)
     x_rb = (rb.low[0] + rb.low[2]) / 2
     path(M3, LINE, (ring_left, y_vb1), (x_rb, y_vb1))
@@ -459,10 +526,12 @@ def build():
     left_gate, right_gate = mc2.gates["vb2"][0], mc1.gates["vb2"][0]
     rect(M1, left_gate[2], left_gate[1], right_gate[0], left_gate[3])
     y_g = (right_gate[1] + right_gate[3]) / 2
-    x_vb2 = cd.bottom[2] + 2.5
     rect(M1, right_gate[2], right_gate[1], x_vb2 + 1.1, right_gate[3])
     rect(M1, mc1.x1 + 0.5, right_gate[1] - 0.5, x_vb2 + 1.1, right_gate[3] + 0.3)
     via(M1, TM1, x_vb2 - 1.1, y_g - 1.1, x_vb2 + 1.1, y_g + 1.1)
+    # the same Metal1 run on the CG side, so that vb2 sees outp and the MF gate as it sees outn and MD
+    rect(M1, mc2.x0 - end, left_gate[1], left_gate[0], left_gate[3])
+    rect(M1, mc2.x0 - end, left_gate[1] - 0.5, mc2.x0 - 0.5, left_gate[3] + 0.3)
     plate = cap["Cb2"].plate
     x_in = min(max(x_vb2, plate[0] + 1.5), plate[2] - 1.5)
     path(TM1, 2.0, (x_vb2, y_g), (x_vb2, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
@@ -477,6 +546,14 @@ def build():
         rect(M1, min(box[0], x_up - 0.6), box[1], max(box[2], x_up + 0.6), box[3])
         via(M1, M5, x_up - 0.6, box[1], x_up + 0.6, box[1] + 1.2)
         path(M5, 1.5, (x_up, y_g), (x_line, y_g), (x_line, coupling.bottom[1] + 1.0))
+
+        # The Metal5 bottom plate of Cf (Cd) is about 500 times the gate area, against 200 for
+        # Ant.b, so a protection diode sits beside the stack. Its Metal1 is grown by 0.05 um (M1.c1).
+        x_d = x_up - 0.9 - DIODE if side < 0 else x_up + 0.9
+        y_d = box[1]
+        place(pcell("dantenna", w=f"{DIODE}u", l=f"{DIODE}u"), x_d, y_d)
+        rect(M1, x_d + 0.09, y_d + 0.09, x_d + DIODE - 0.09, y_d + DIODE - 0.09)
+        rect(M1, min(x_d + 0.09, x_up), y_d + 0.09, max(x_d + DIODE - 0.09, x_up), y_d + DIODE - 0.09)
         low, high = resistor.low, resistor.high
         x_r = (low[0] + low[2]) / 2
         via(M1, M5, low[0] - 0.2, low[1] - 0.1, low[2] + 0.2, low[3] + 0.1)
@@ -492,17 +569,27 @@ def build():
     path(M3, LINE, (box[2], y_f), (ring_left, y_f))
     label("fbd", M3, ring_left + 0.5, y_f)
 
+    # MD ties through the same Via1 array as MCS where it lies under MCS
+    tap, covered = bars[0], mcs.bars["vss"]
     for device in (mcs, md):
         box = device.bars["vss"]
-        tap = bars[0]
         rect(M2, box[0], min(box[1], tap[1]), box[2], max(box[3], tap[3]))
-        via(M1, M2, box[0], tap[1], box[2], tap[3])
+        if device is mcs or not covered[0] <= box[0] <= box[2] <= covered[2]:
+            via(M1, M2, box[0], tap[1], box[2], tap[3])
 
     # SUPPLY
     for resistor in rl.values():
         via(M1, M2, *resistor.high)
     rect(M2, rl["RL2"].high[0], min(rl["RL2"].high[1], rl["RL1"].high[1]), rl["RL1"].high[2], y_vdd + 1.0)
     label("vdd", M2, 0, y_vdd + 0.5)
+
+    # the well ring of MCG takes vdd on Metal2 down the left edge, clear of the vb1 stack
+    y_ring = (y_vb1_top + 0.4, y_vb1_top + 1.2)
+    via(M1, M2, x_ring - 0.15, y_ring[0], x_ring + 0.15, y_ring[1])
+    x_vdd = x_vb1 + 2.0
+    rect(M2, x_vdd - 0.5, y_ring[0], x_ring + 0.15, y_ring[1])
+    rect(M2, x_vdd - 0.5, y_ring[0], x_vdd + 0.5, y_vdd + 1.0)
+    rect(M2, x_vdd - 0.5, y_vdd, rl["RL2"].high[0], y_vdd + 1.0)
 
     # PAIR
     gate1 = pair.gates["gate1"]
