@@ -12,7 +12,10 @@ XRL2 vdd outp vss rppd w=20u l=13u   ; 172 ohm, CG gain equal to CS gain without
 XMCS ncs gcs vss vss sg13_lv_nmos w=260u l=0.13u ng=52 as=50.9p ad=49.4p ps=290.4u pd=279.8u   ; 4.4 mA, the CS noise sets NF at fast_hot
 XMC1 outn vb2 ncs vss sg13_lv_nmos w=360u l=0.13u ng=72 as=69.9p ad=68.4p ps=398u pd=387.4u   ; wider than MCS, its drain load matches the outp pole
 XRL1 vdd outn vss rppd w=20u l=7.6u   ; 102 ohm
-XCc gcs rfin cap_cmim w=84u l=84u   ; 10.6 pF, 20 times the MCS gate, bottom plate on rfin
+* Cc is two MIMs, because one may not exceed 5625 um2. The top plates sit on the MCS gate and keep
+* its antenna ratio under 200 with no diode, and the bottom plates on rfin.
+XCc1 gcs rfin cap_cmim w=56u l=56u   ; 9.4 pF with XCc2, 17 times the MCS gate
+XCc2 gcs rfin cap_cmim w=56u l=56u
 XRb gcs vb1 vss rppd w=0.5u l=21u   ; 10.8 kohm, Rb (Cc + Cg) under 150 ns at slow_cold
 
 * GATE DECOUPLING

@@ -18,20 +18,20 @@ WORKERS = 5
 # Each attempt is the whole set of sizes that the attempts moved, in um. The last one is the
 # committed core, and the run fails if the cells no longer hold it.
 RELEASE_ONE = {
-    "body": "vss", "well": None, "mc2": 170, "rl2": 10.4, "mc1": 260, "cc": 50, "cc_plate": "gcs",
+    "body": "vss", "well": False, "mc2": 170, "rl2": 10.4, "mc1": 260, "cc": (1, 50, "rfin"),
     "rb": 38.6, "cb1": 36, "cf": 26, "rf": 38.6,
 }
 ATTEMPTS = [
     ("release one", "the signed-off core", RELEASE_ONE),
     ("1", "MCG in the isolated p-well with its body on rfin, RL2 and MC2 for first-order balance",
-     dict(RELEASE_ONE, body="rfin", well=(20, 10), rl2=12.3, mc2=130)),
-    ("2", "1 with Cc 20 times the MCS gate (bottom plate on rfin) and Rb lowered, RL2 and MC2 again",
-     dict(RELEASE_ONE, body="rfin", well=(20, 10), rl2=13.0, mc2=110, cc=84, cc_plate="rfin", rb=21)),
+     dict(RELEASE_ONE, body="rfin", well=True, rl2=12.3, mc2=130)),
+    ("2", "1 with Cc 17 times the MCS gate (two MIMs, bottom plates on rfin) and Rb lowered, RL2 and MC2 again",
+     dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=110, cc=(2, 56, "gcs"), rb=21)),
     ("3", "2 with the MF gate divided by a 31 fF Cf and Rf 203 kohm, MC1 360 um for the outn pole",
-     dict(RELEASE_ONE, body="rfin", well=(20, 10), rl2=13.0, mc2=110, cc=84, cc_plate="rfin", rb=21,
+     dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=110, cc=(2, 56, "gcs"), rb=21,
           cf=4.5, rf=400, mc1=360)),
     ("4", "3 with Cb1 1.35 pF, so the MCG gate follows more of rfin (chosen)",
-     dict(RELEASE_ONE, body="rfin", well=(20, 10), rl2=13.0, mc2=110, cc=84, cc_plate="rfin", rb=21,
+     dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=110, cc=(2, 56, "gcs"), rb=21,
           cf=4.5, rf=400, mc1=360, cb1=30)),
 ]
 
@@ -59,6 +59,13 @@ def mos(width):
     return f"w={width:g}u l=0.13u ng={fingers} {junctions(width, fingers)}"
 
 
+def capacitors(count, side, top):
+    """Cc as one or more MIMs, each with its top plate on the net named."""
+    plates = "rfin gcs" if top == "rfin" else "gcs rfin"
+    names = ["XCc"] if count == 1 else [f"XCc{index + 1}" for index in range(count)]
+    return [f"{name} {plates} cap_cmim w={side:g}u l={side:g}u" for name in names]
+
+
 def cells(sizes):
     """The block files of rfcore with one attempt's sizes."""
     core = [
@@ -69,13 +76,11 @@ def cells(sizes):
         f"XMCS ncs gcs vss vss sg13_lv_nmos {MCS}",
         f"XMC1 outn vb2 ncs vss sg13_lv_nmos {mos(sizes['mc1'])}",
         "XRL1 vdd outn vss rppd w=20u l=7.6u",
-        ("XCc gcs rfin" if sizes["cc_plate"] == "rfin" else "XCc rfin gcs") + f" cap_cmim w={sizes['cc']:g}u l={sizes['cc']:g}u",
+        *capacitors(*sizes["cc"]),
         f"XRb gcs vb1 vss rppd w=0.5u l={sizes['rb']:g}u",
         f"XCb1 vb1 vss cap_cmim w={sizes['cb1']:g}u l={sizes['cb1']:g}u",
         "XCb2 vb2 vss cap_cmim w=36u l=36u",
     ]
-    if sizes["well"]:
-        core.append("XISO rfin vdd vss isolbox w={:g}u l={:g}u".format(*sizes["well"]))
     core.append(".ends cgcs_core")
     unit = "w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u"
     feedback = [
@@ -111,22 +116,21 @@ def check_chosen():
 
 
 def config(folder):
-    """A configuration that simulates the attempt's rfcore from its schematic copy."""
+    """A configuration that simulates the attempt's copies of the cells and benches."""
     project = tomllib.loads((ROOT / "signoff/divbalun.toml").read_text())
+    where = folder.relative_to(ROOT)
     lines = [
         'include = "signoff/divbalun.limits.toml"',
         f'name = "balance-{folder.name}"',
         "[library]",
         'cells = ["rfcore", "bias", "powerdown"]',
-        'schematic = "cells/{cell}.spice"',
-        "[[cell]]",
-        'name = "rfcore"',
-        f'schematic = "{(folder / "rfcore.spice").relative_to(ROOT)}"',
+        f'schematic = "{where}/cells/{{cell}}.spice"',
         "[spice]",
         f'options = "{project["spice"]["options"]}"',
     ]
     for bench in project["bench"]:
         if bench["name"] in BENCHES:
+            bench = dict(bench, deck=f"{where}/{bench['deck']}")
             lines.append("[[bench]]")
             lines += [f"{key} = {value!r}".replace("'", '"') for key, value in bench.items()]
     path = folder / "signoff.toml"
@@ -138,11 +142,17 @@ def simulate(label, sizes):
     folder = ROOT / "build/balance" / label.replace(" ", "_")
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
+    shutil.copytree(ROOT / "cells", folder / "cells")
+    shutil.copytree(ROOT / "benches", folder / "benches")
     core, feedback = cells(sizes)
-    (folder / "cgcs_core.spice").write_text(core)
-    (folder / "feedback.spice").write_text(feedback)
-    shutil.copy(ROOT / "cells/linearizer.spice", folder)
-    shutil.copy(ROOT / "cells/rfcore.spice", folder)
+    (folder / "cells/cgcs_core.spice").write_text(core)
+    (folder / "cells/feedback.spice").write_text(feedback)
+    if not sizes["well"]:
+        top = folder / "cells/divbalun.spice"
+        text, count = re.subn(r"^XISO .*\n", "", top.read_text(), flags=re.M)
+        if count != 1:
+            sys.exit("no isolated-well line in cells/divbalun.spice")
+        top.write_text(text)
     settings = config(folder)
 
     def corner(name):
