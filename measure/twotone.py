@@ -6,6 +6,8 @@ from .common import MeasureError, decibels, parse, parser, read, report, run
 
 VECTORS = ["time", "v(outp)", "v(outn)", "v(rfin)"]
 INPUT_LEVEL_LIMIT_DB = 6.0  # allowed gap between v(rfin) and the level the options state
+SETTLING_LIMIT_DB = 1.0  # allowed change of a second-order product from one window to the next
+PRODUCTS = {"difference": "f2 - f1", "sum": "f1 + f2"}
 
 
 def cycles(frequency, record, label):
@@ -62,8 +64,75 @@ def two_tone(t, vod, vin, f1, f2, start, record, pin_dbm):
     }
 
 
+def bin_lines(signal, span, indices):
+    samples = span.stop - span.start
+    spectrum = np.fft.rfft(np.asarray(signal, dtype=float)[span])
+    return {key: 2 * spectrum[index] / samples for key, index in indices.items()}
+
+
+def second_order(t, outp, outn, f1, f2, start, record, pin_dbm, product="difference"):
+    """IIP2 (dBm of available power per tone) on vod, and the single-ended products."""
+    label = PRODUCTS[product]
+    frequency = abs(f2 - f1) if product == "difference" else f1 + f2
+    outp = np.asarray(outp, dtype=float)
+    outn = np.asarray(outn, dtype=float)
+    signals = {"vod": outp - outn, "outp": outp, "outn": outn}
+
+    # READ BOTH WINDOWS
+    readings = []
+    for number, begin in enumerate((start, start + record)):
+        try:
+            span = window(t, begin, record)
+        except MeasureError as error:
+            which = ("first", "second")[number]
+            raise MeasureError(f"the {which} window for the {label} product: {error}") from None
+        indices = {"f1": cycles(f1, record, "f1"), "f2": cycles(f2, record, "f2"),
+                   "product": cycles(frequency, record, f"the {label} product")}
+        if max(indices.values()) >= (span.stop - span.start) // 2:
+            raise MeasureError(f"the {label} product at {frequency:g} Hz lies outside the FFT band")
+        lines = {name: bin_lines(signal, span, indices) for name, signal in signals.items()}
+        reading = {name: lines[name]["product"] for name in signals}
+        reading["fundamental_db"] = (decibels(abs(lines["vod"]["f1"])) + decibels(abs(lines["vod"]["f2"]))) / 2
+        readings.append(reading)
+
+    # SETTLING UNDER THE TONES
+    # The tones rectify a shift onto the coupling capacitors, and its decay leaks into the
+    # product's bin. It grows with the tone level squared as the product does, so only a
+    # product that holds still from one window to the next is taken, and from the later one.
+    # A decay slower than about 0.9 us moves by less than 1 dB between 100 ns windows and
+    # passes, so the check relies on coupling time constants near 150 ns or below.
+    first, second = readings
+    change = {}
+    for name in signals:
+        change[name] = decibels(abs(second[name])) - decibels(abs(first[name]))
+        if abs(change[name]) > SETTLING_LIMIT_DB:
+            raise MeasureError(
+                f"the {label} product on {name} moves by {change[name]:+.2f} dB from the window at "
+                f"{start * 1e9:g} ns to the window at {(start + record) * 1e9:g} ns (at most "
+                f"{SETTLING_LIMIT_DB:g} dB): the shift that the tones rectify onto the coupling "
+                f"capacitors has not settled, so no IIP2 is read")
+
+    return {
+        "iip2_dbm": pin_dbm + second["fundamental_db"] - decibels(abs(second["vod"])),
+        "branch_ratio": abs(second["outp"]) / abs(second["outn"]),
+        "branch_phase_deg": math.degrees(np.angle(second["outp"] / second["outn"])),
+        "window_change_db": change["vod"],
+    }
+
+
+def check_input_level(tag, vin_peak, pin_dbm, rs):
+    # A matched input sits at half the source EMF. Stop on a wide gap, because it
+    # points at a deck whose source level does not follow --levels.
+    expected = math.sqrt(2 * rs * 1e-3 * 10 ** (pin_dbm / 10))
+    gap = decibels(vin_peak / expected)
+    if abs(gap) > INPUT_LEVEL_LIMIT_DB:
+        raise MeasureError(f"twotone_{tag}.raw: v(rfin) at f1 is {gap:+.1f} dB from a matched "
+                           f"input at {pin_dbm:g} dBm in {rs:g} ohm")
+
+
 def main():
-    options = parser("Coherent two-tone IIP3 from twotone_lo.raw and twotone_hi.raw.")
+    options = parser("Coherent two-tone IIP3 from twotone_lo.raw and twotone_hi.raw, and IIP2 from "
+                     "twotone_lo.raw in the IIP3 window and the one after it.")
     options.add_argument("--f1", type=float, default=1.00e9)
     options.add_argument("--f2", type=float, default=1.01e9)
     options.add_argument("--start", type=float, default=20e-9)
@@ -87,14 +156,13 @@ def main():
         vectors = read(args, f"twotone_{tag}.raw", VECTORS)
         result = two_tone(vectors["time"], vectors["v(outp)"] - vectors["v(outn)"], vectors["v(rfin)"],
                           args.f1, args.f2, args.start, args.record, pin_dbm)
-
-        # A matched input sits at half the source EMF. Stop on a wide gap, because it
-        # points at a deck whose source level does not follow --levels.
-        expected = math.sqrt(2 * args.rs * 1e-3 * 10 ** (pin_dbm / 10))
-        gap = decibels(result["vin_peak"] / expected)
-        if abs(gap) > INPUT_LEVEL_LIMIT_DB:
-            raise MeasureError(f"twotone_{tag}.raw: v(rfin) at f1 is {gap:+.1f} dB from a matched "
-                               f"input at {pin_dbm:g} dBm in {args.rs:g} ohm")
+        check_input_level(tag, result["vin_peak"], pin_dbm, args.rs)
+        if tag == "lo":
+            try:
+                second = second_order(vectors["time"], vectors["v(outp)"], vectors["v(outn)"],
+                                      args.f1, args.f2, args.start, args.record, pin_dbm)
+            except MeasureError as error:
+                raise MeasureError(f"twotone_lo.raw: {error}") from None
         results[tag] = result
 
     figures = {
@@ -104,6 +172,9 @@ def main():
         "iip3_hi_dbm": results["hi"]["iip3_dbm"],
         "iip3_spread_db": abs(results["hi"]["iip3_dbm"] - results["lo"]["iip3_dbm"]),
         "im3_lo_dbc": results["lo"]["im3_dbc"],
+        "iip2_dbm": second["iip2_dbm"],
+        "iip2_branch_ratio": second["branch_ratio"],
+        "iip2_branch_phase_deg": second["branch_phase_deg"],
     }
     if args.pair_off:
         # positive when the pair lowers IM3
