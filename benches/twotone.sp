@@ -38,8 +38,10 @@ save rfin outp outn
 * The output grid is 128 points per ns and the time step is held to it, because linearize
 * between off-grid points leaks interpolation error into the IM3 bins. The 100 ns record
 * starts at 100 ns, because the -20 dBm run still drifts by 0.6 dB in IIP3 over the first
-* 60 ns while the Rb Cc coupling takes up its rectified shift.
-tran 7.8125p 200n 0 7.8125p
+* 60 ns while the Rb Cc coupling takes up its rectified shift. The lower run goes on to 300 ns
+* so that the f2 - f1 product can be read again in a second window (100 to 200 ns and 200 to
+* 300 ns), because the decay of that shift leaks into its bin.
+tran 7.8125p 300n 0 7.8125p
 linearize v(outp) v(outn) v(rfin)
 write twotone_lo.raw v(outp) v(outn) v(rfin)
 
