@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves model-records
+.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves model-records iip2-records
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -44,3 +44,7 @@ mismatch:
 # the model bench simulates the extracted core, so the layout comes first
 model-records: layout
 	$(PYTHON) -m model.records
+
+# transistor IIP2 over the tone spacing and the mismatch samples, beside the model's
+iip2-records: layout
+	$(PYTHON) design/iip2_records.py
