@@ -7,8 +7,8 @@ XMsw2 vdds pd sw vdd sg13_lv_pmos w=80u l=0.2u ng=8 as=19p ad=15.2p ps=103.8u pd
 * VB1 MIRROR
 * The mirror input sits above vb1 by Rs times the Ms current, which keeps Mcr saturated
 * at fast_hot, where vb1 is only 0.48 V. Cs bypasses Rs so that the input loop stays stable.
-XMmr nr vb1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=2.09p ad=2.09p ps=12.76u pd=12.76u   ; MCS replica, 3.30 mA at tt
-XMcr iref_int vb2 nr vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=2.09p ad=2.09p ps=12.76u pd=12.76u   ; MC1 replica, same VDS for MCS
+XMmr nr vb1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=2.09p ad=2.09p ps=12.76u pd=12.76u   ; main-device replica, 92 uA at the density of MCG and MCS
+XMcr iref_int vb2 nr vss sg13_lv_nmos w=5.5u l=0.13u ng=1 as=2.09p ad=2.09p ps=12.76u pd=12.76u   ; cascode replica, the main devices' VDS
 XRs iref_int vb1 vss rppd w=0.5u l=16u   ; 8.5 kohm, about 70 mV of shift
 XCs iref_int vb1 cap_cmim w=36u l=36u   ; 2 pF
 XMs vb1 vb1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.228p ad=0.228p ps=2.96u pd=2.96u   ; 8 uA for the shift

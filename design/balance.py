@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "doc/balance_attempts.md"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 BENCHES = ["ac", "noise", "twotone", "supply"]
-WORKERS = 5
+WORKERS = 3
 
 # ATTEMPTS
 # Each attempt is the whole set of sizes that the attempts moved, in um. The last one is the
