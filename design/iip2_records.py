@@ -213,6 +213,26 @@ def finish(command, process, name):
     return " ".join(command)
 
 
+def simulate(limit, samples):
+    OUT.mkdir(parents=True, exist_ok=True)
+    write_configuration(limit, samples)
+
+    # Two simulations at a time, one core each: the paired spacing over the samples, and the
+    # model bench followed by the other spacings. signoff sim runs every bench it is given at
+    # every sample, so the spacings without samples take a run of their own.
+    records = str(RECORDS_CONFIG.relative_to(ROOT))
+    others = [bench_name(spacing) for spacing in SPACINGS if spacing != PAIRED_SPACING]
+    paired = start([records, bench_name(PAIRED_SPACING), "--corner", "tt", "--samples", str(samples)],
+                   "transistors")
+    model_run = start([str(CONFIG.relative_to(ROOT)), "model", "--corner", "tt", "--samples", str(samples)],
+                      "model")
+    commands = [finish(*model_run, "model")]
+    commands.append(finish(*start([records, *others, "--corner", "tt", "--samples", "0"], "spacing"), "spacing"))
+    commands.insert(0, finish(*paired, "transistors"))
+    (OUT / "commands.txt").write_text("\n".join(commands) + "\n")
+    return commands
+
+
 def printed(path, names):
     if not path.is_file():
         raise RecordError(f"{path} is missing")
@@ -348,7 +368,7 @@ def write_report(commands, conditions, spacing_points, transistors, model, limit
     ]
     if paired:
         lines += wrap(f"The pairing was checked on the operating point, which both runs print. The "
-                      f"DC voltages of outp and outn of the two runs agree within {gap * 1e6:.1f} uV "
+                      f"DC voltages of outp and outn of the two runs agree within {gap * 1e9:.0f} nV "
                       f"for the same seed, and differ by at least {spread * 1e3:.2f} mV between a "
                       "transistor sample and any other sample of the model bench, so each row below "
                       "holds one sample.")
@@ -388,9 +408,16 @@ def write_report(commands, conditions, spacing_points, transistors, model, limit
         below = sum(value < limit for value in values)
         lines.append(f"| {label} | {dbm(min(values))} | {dbm(statistics.median(values))} | "
                      f"{dbm(max(values))} | {below} of {len(values)} |")
+    differences = [transistors[key]["iip2_dbm"] - model[key]["iip2_dbm"] for key in sampled]
+    if paired:
+        lines += [""] + wrap(f"The transistors read {min(differences):+.2f} to {max(differences):+.2f} dB "
+                             "from the model over the samples (median "
+                             f"{statistics.median(differences):+.2f} dB), and "
+                             f"{transistors['tt']['iip2_dbm'] - model['tt']['iip2_dbm']:+.2f} dB without "
+                             "mismatch.")
     lines += [""] + wrap(f"The specification's IIP2 is at least {limit:+g} dBm (row iip2 from the model, "
                          "row iip2_transistor on the transistors, both stretch rows).")
-    REPORT.write_text("\n".join(lines).rstrip("\n") + "\n")
+    REPORT.write_text(re.sub(r"\n{3,}", "\n\n", "\n".join(lines)).rstrip("\n") + "\n")
 
 
 # MAIN
@@ -400,6 +427,8 @@ def main():
     options.add_argument("mode", nargs="?", choices=["records", "measure"], default="records")
     options.add_argument("--spacing", type=float, help="tone spacing of the run folder's deck, Hz (measure)")
     options.add_argument("--samples", type=int, default=SAMPLES)
+    options.add_argument("--from-runs", action="store_true",
+                         help="write the report again from the runs already in build/iip2_records")
     args = options.parse_args()
     if args.mode == "measure":
         if args.spacing not in SPACINGS:
@@ -416,21 +445,12 @@ def main():
         raise RecordError(f"{CONFIG} has no row iip2_transistor")
     limit = rows["iip2_transistor"]["min"]
     conditions = (choke(), tone_level())
-    OUT.mkdir(parents=True, exist_ok=True)
-    write_configuration(limit, samples)
-
-    # Two simulations at a time, one core each: the paired spacing over the samples, and the
-    # model bench followed by the other spacings. signoff sim runs every bench it is given at
-    # every sample, so the spacings without samples take a run of their own.
-    records = str(RECORDS_CONFIG.relative_to(ROOT))
-    others = [bench_name(spacing) for spacing in SPACINGS if spacing != PAIRED_SPACING]
-    paired = start([records, bench_name(PAIRED_SPACING), "--corner", "tt", "--samples", str(samples)],
-                   "transistors")
-    model_run = start([str(CONFIG.relative_to(ROOT)), "model", "--corner", "tt", "--samples", str(samples)],
-                      "model")
-    commands = [finish(*model_run, "model")]
-    commands.append(finish(*start([records, *others, "--corner", "tt", "--samples", "0"], "spacing"), "spacing"))
-    commands.insert(0, finish(*paired, "transistors"))
+    if args.from_runs:
+        if not (OUT / "commands.txt").is_file():
+            raise RecordError(f"{OUT} holds no finished runs")
+        commands = (OUT / "commands.txt").read_text().splitlines()
+    else:
+        commands = simulate(limit, samples)
 
     sample_keys = [f"tt_sample_{sample}" for sample in range(1, samples + 1)]
     spacing_points = {}

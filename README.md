@@ -75,6 +75,14 @@ Project rows of signoff/divbalun.toml, from the same run:
 | footer drop | <= 1 mV | 0.149 mV (slow_hot) | extracted |
 | supply current with the iref pin open | <= 10 uA | 2.00 uA (fast_hot) | extracted |
 
+The stretch row iip2_transistor (IIP2 on the transistors, f2 - f1 at 10 MHz on vod, 33 nH choke)
+is not yet in a sign-off run. `signoff sim signoff/divbalun.toml twotone` at each corner gives
++14.49 dBm at tt and +13.88 to +14.97 dBm over the corners (lowest at slow_hot), against +25 dBm.
+At tt the CG branch's product is 1.39 times the CS branch's, 8.9 degrees apart. The product is
+read in two windows under the tones (100 to 200 ns and 200 to 300 ns), which agree within 0.01
+dB at every corner. doc/iip2_records.md gives IIP2 over the tone spacing, at f1 + f2 and over
+16 mismatch samples beside the model.
+
 The pair's IM3 benefit is 1.81 dB at tt, 2.63 dB at slow_cold, 1.77 dB at slow_hot, 1.57 dB at
 fast_cold and 1.89 dB at fast_hot (row pair_benefit). At tt on the schematic, `make pairless`
 gives IIP3 +0.85 dB with the pair (5.72 against 4.88 dBm), IM3 -1.69 dB and gain -0.26 dB.
@@ -154,7 +162,8 @@ The tests of the measurement code:
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
 `make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless`,
 `make loops` (the bias-loop margins at tt, doc/bias_loops.md), `make model-records` (NF, IIP3 and
-IIP2 from the model over the band, temperature and mismatch, doc/model_records.md), `make layout`
+IIP2 from the model over the band, temperature and mismatch, doc/model_records.md), `make
+iip2-records` (transistor IIP2 over the tone spacing and mismatch, doc/iip2_records.md), `make layout`
 (build/gds/rfcore.gds), `make plot` (doc/rfcore_layout.png) and `make curves` (the datasheet's
 plots in doc/curves, from the sign-off run).
 
