@@ -76,7 +76,7 @@ second-order product alike.
 
 On the transistors the twotone bench reads IIP2 +14.49 dBm at tt with a product ratio of 1.39
 (slow_hot 1.48), about 1 dB below the model. Over 16 mismatch samples at tt the transistors read
-0.0 to 1.6 dB below the model sample by sample (doc/iip2_records.md). The model keeps every
+up to 1.6 dB below the model sample by sample, 0.9 dB in the median (doc/iip2_records.md). The model keeps every
 device nominal, so it cannot follow the spread of g2 over gm between the branches.
 
 ## Agreement
