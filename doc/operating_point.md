@@ -58,16 +58,21 @@ had 49.5 mV of margin, so Mx and Mxc went from 0.30 to 0.26 um, which raises vb2
 
 ## Choice
 
+The point below is release one's as changed by the second-order balance (section Second-order
+balance). The branches are balanced in gain, not in gm: the CS branch carries 1.8 times the CG
+branch's current into a load 0.6 times as large, and the outputs sit at different DC.
+
 | quantity | value | reason |
 |---|---|---|
-| MCS | 260 um / 0.13 um, 4.3 mA at tt | the CS noise is the largest share after the source at fast_hot |
-| MCG | 150 um / 0.13 um, 2.5 mA at tt | sets Re(Yin) with MF; MCG and MCS share vb1, so their currents follow the width ratio |
-| cascodes | MC1 260 um, MC2 170 um, vb2 about 0.30 V above vb1 | MC2 narrower so that the outp and outn poles agree |
-| RL | rppd, RL1 102 ohm (20 um / 7.6 um), RL2 139 ohm (20 um / 10.4 um) | equal I RL on both outputs, spread 1.24 to 1 over corners |
-| Cc | 3.8 pF (50 um square) | about 8 times the MCS gate |
-| MF | 10 um / 0.13 um, 0.15 mA, gmF about 1.7 mS, RF rppd | see below |
-| Ma pair | 10 um / 0.13 um each, 24 uA at tt, on Rt = 2.1 kohm | degenerated, drains on the same-phase outputs; wider costs NF at fast_hot (doc/failures.md) |
-| active power | 9.08 mW at tt | supply bench |
+| MCS | 260 um / 0.13 um, 4.40 mA at tt | the CS noise is the largest share after the source at fast_hot |
+| MCG | 150 um / 0.13 um, 2.39 mA at tt, in the isolated p-well with its body on rfin | sets Re(Yin) with MF; no gmb, so its second-order product follows the CS branch's |
+| cascodes | MC1 360 um, MC2 110 um, vb2 about 0.30 V above vb1 | the outp pole on the larger RL2 follows the outn pole |
+| RL | rppd, RL1 102 ohm (20 um / 7.6 um), RL2 172 ohm (20 um / 13 um) | equal branch gain at 1 GHz; outp at 0.78 V and outn at 0.75 V at tt |
+| Cc | 9.4 pF, two 56 um MIMs, Rb 10.8 kohm | 17 times the MCS gate, divider about 0.95 |
+| Cb1 | 1.35 pF | the MCG gate follows more of rfin, which lowers the CG branch's g2 over gm |
+| MF | 10 um / 0.13 um, 0.15 mA, gate driven from outp through Cf 31 fF, Rf 203 kohm | the gate sees about 0.67 of outp, which keeps MF's IM3 down |
+| Ma pair | 60 um / 0.13 um each, 28 uA at tt, on Rt = 600 ohm | degenerated, drains on the same-phase outputs, weak inversion at every corner |
+| active power | 9.11 mW at tt | supply bench |
 
 The five-corner figures of this point are in the README.
 
@@ -141,3 +146,44 @@ slow_cold (MC1), +10.1 to +19.5 mV at the other corners (MCS), and an IIP3 sprea
 slow_hot and 1.47 dB at slow_cold. Both rows stay unmet in signoff/pending. Reaching zero at
 slow_hot needs about 0.8 times the loads, which puts the worst gain near 13.9 dB and NF near
 4.9 dB before the layout, so we kept the room for the drawn core instead.
+
+## Second-order balance
+
+IIP2 on the transistors is read from the twotone bench's -30 dBm run (1.00 and 1.01 GHz, the
+product at f2 - f1 on vod at the macro's pins, taken only where two 100 ns windows agree within
+1 dB). Release one read +15.0 dBm at tt, because the CG branch's single-ended product was 1.36
+times the CS branch's. Each attempt below was run at all five corners on the schematic by `make
+balance` (design/balance.py), which writes every figure to doc/balance_attempts.md. The floors
+are those that leave the drawn core its room: gain at least 15.25 dB, NF at most 4.62 dB, S11
+at most -9.35 dB, IIP3 at least +3.63 dBm and CMDR at most -31 dB on the schematic.
+
+| attempt | change | IIP2 worst | CG/CS product | IIP3 worst | gain worst | CMDR worst | result |
+|---|---|---|---|---|---|---|---|
+| release one | | +14.31 (slow_hot) | 1.30 to 1.45 | +3.98 (slow_cold) | 15.28 (fast_hot) | -33.9 (slow_cold) | |
+| 1 | MCG in the isolated p-well, RL2 12.3 um, MC2 130 um | +16.29 (slow_hot) | 1.22 to 1.33 | +2.72 (slow_cold) | 15.27 (fast_hot) | -34.4 (slow_cold) | misses IIP3 |
+| 2 | 1 with Cc 9.4 pF and Rb 10.8 kohm, RL2 13 um, MC2 110 um | +18.71 (slow_hot) | 1.09 to 1.21 | +1.94 (slow_cold) | 15.73 (fast_hot) | -32.3 (slow_cold) | misses IIP3 |
+| 3 | 2 with Cf 31 fF, Rf 203 kohm, MC1 360 um | +20.90 (slow_hot) | 1.08 to 1.17 | +4.66 (slow_cold) | 15.74 (fast_hot) | -35.4 (slow_cold) | holds the floors |
+| 4 | 3 with Cb1 1.35 pF | +22.67 (slow_hot) | 1.03 to 1.13 | +4.69 (slow_cold) | 15.64 (fast_hot) | -33.3 (fast_cold) | holds the floors, chosen |
+
+The isolated p-well removes gmb from both orders of the CG branch, and the larger Cc raises the
+CS branch's g2 over gm by its divider. Each of those needs a larger RL2 to keep the branch gains
+equal, and the larger outp swing then drives MF, whose gate followed all of outp through the old
+1 pF Cf. MF's third-order current set IIP3 at slow_cold, so attempts 1 and 2 lost 1.3 and
+2.0 dB there. With Cf at 31 fF the MF gate sees about 0.67 of outp, MF's IM3 falls with the
+cube and its feedback only once. The branch without gmb needs less of that feedback, and S11
+improved as well. Two variants were run only at slow_cold and fast_hot through `signoff sim`
+on scratch copies, and are not in the generated file. A smaller Rf (100 kohm) puts the divider's
+corner near 35 MHz, which cost 0.9 dB of IIP3 at slow_cold and 0.1 dB of NF at fast_hot. A
+20 um MF on a Cf of the same ratio, at twice the MF current, cost 0.6 dB of NF at fast_hot.
+
+The products now differ by 3 to 13 percent over the corners, but they are not in phase. The
+outp product lags the outn product by 5 to 6 degrees, which leaves about 0.1 of the product in
+quadrature on vod and sets IIP2 near +23 dBm whatever the magnitudes. An AC run at tt with a test
+current in parallel with MCG at 10 MHz (on a scratch copy of attempt 2) shows where it comes
+from. The CG branch's second-order
+current returns through rfin, where the choke (33 nH, 2.1 ohm at 10 MHz) turns it into a
+voltage, and both branches amplify that voltage as signal. The quadrature part of vod then falls
+from 0.12 to 0.03 of the CG product with a 0.1 ohm path to ground at 10 MHz on rfin. Neither the
+choke nor the tone spacing is the macro's to set, so +25 dBm at 10 MHz spacing is out of reach
+with balance alone. The transistor figures against the spacing are in doc/iip2_records.md.
+
