@@ -171,3 +171,51 @@ what was done.
   names, and signoff builds the two faults at once.
 - Fix: layout/rfcore.py gives the library a temp folder of its own before importing it. The GDS
   is the same geometry as before (KLayout layout comparison).
+
+## Balance in second order cost IIP3 through MF
+
+- Seen: with MCG in the isolated p-well and RL2 raised for equal branch gain, IIP3 at slow_cold
+  fell from +3.98 to +2.72 dBm on the schematic, and to +1.94 dBm once Cc went to 9.4 pF
+  (attempts 1 and 2 of doc/balance_attempts.md). IIP3 at slow_cold fell by about 0.65 dB for
+  each 6 percent of RL2, with or without the well.
+- Cause: MF's gate followed all of outp through the 1 pF Cf, so it swung about seven times the
+  input, and its third-order current, returned to rfin, set IIP3. A larger RL2 raises that swing.
+- Fix: Cf at 31 fF forms a divider with the MF gate (about 0.67), and Rf at 203 kohm keeps the
+  divider's corner near 20 MHz. IIP3 at slow_cold is +4.69 dBm with the balanced branches.
+
+## IIP2 held by a quadrature product after the magnitudes matched
+
+- Seen: with the branch products within 4 percent at tt, IIP2 stayed near +23 dBm, and
+  rebalancing the magnitudes moved it by tenths of a dB. The outp product lags the outn product
+  by 5 to 9 degrees at every corner.
+- Cause: the CG branch's second-order current returns through rfin, and the 33 nH choke turns
+  it into a 10 MHz voltage that both branches amplify as signal (AC test current at 10 MHz).
+  A first check with a lossless 10 MHz trap on rfin in the two-tone transient showed no change,
+  because the trap had not built up within the record. It was misleading, and the AC run was
+  used instead.
+- Fix: none within the macro. The spacing dependence is recorded (doc/iip2_records.md), and
+  the stretch rows stay unmet with their figures.
+
+## Cc too large for one MIM and for the MCS gate's antenna ratio
+
+- Seen: an 84 um Cc broke MIM.g (at most 5625 um2 for one MIM), and the review of the change
+  found its Metal5 plate at 215 times the MCS gate area against Ant.b's 200.
+- Cause: one MIM for the whole 20 times the gate load, with its bottom plate on the gate.
+- Fix: two 56 um MIMs (9.4 pF), with their top plates on the MCS gate and the bottom plates on
+  rfin, which reaches diffusion through MCG and MF.
+
+## The isolated p-well's junction missing from the extraction
+
+- Seen: Magic extracts MCG's body inside nBuLay as its own net and LVS matches with the bulk on
+  rfin, but it extracts no device for the well's junction (about 86 fF from rfin to vdd), and a
+  schematic that holds the kit's isolbox fails LVS.
+- Cause: the sign-off's extraction and LVS know no isolbox device.
+- Fix: cells/divbalun.spice holds the junction outside rfcore, so the schematic and the
+  extracted runs both carry it; signoff/pending has the 'tool:' row.
+
+## Parallel runs of one bench in one folder
+
+- Seen: scratch runs of the same bench at five corners in one project copy read each other's
+  missing raw files.
+- Cause: each `signoff sim` empties its bench's run folder first.
+- Fix: one run folder for each worker (design/balance.py gives each corner its own `--out`).
