@@ -5,7 +5,7 @@
 * CG branch and its second-order product comes within about 12 percent of the CS branch's. The
 * well's junction to its n-well ring is held by the top level, because Magic extracts none.
 XMCG ncg vb1 rfin rfin sg13_lv_nmos w=150u l=0.13u ng=30 as=29.9p ad=28.5p ps=172.1u pd=161.4u   ; 2.4 mA, sets Re(Yin) with MF
-XMC2 outp vb2 ncg vss sg13_lv_nmos w=110u l=0.13u ng=22 as=22.4p ad=20.9p ps=129u pd=118.4u   ; narrow, so the outp pole on the larger RL2 follows outn
+XMC2 outp vb2 ncg vss sg13_lv_nmos w=130u l=0.13u ng=26 as=26.2p ad=24.7p ps=150.5u pd=139.9u   ; narrow, so the outp pole on the larger RL2 follows outn; MCG keeps 50 mV at ff, 85 C, 1.08 V
 XRL2 vdd outp vss rppd w=20u l=13u   ; 172 ohm, CG gain equal to CS gain without gmb
 
 * CS BRANCH

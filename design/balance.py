@@ -30,8 +30,9 @@ ATTEMPTS = [
     ("3", "2 with the MF gate divided by a 31 fF Cf and Rf 203 kohm, MC1 360 um for the outn pole",
      dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=110, cc=(2, 56, "gcs"), rb=21,
           cf=4.5, rf=400, mc1=360)),
-    ("4", "3 with Cb1 1.35 pF, so the MCG gate follows more of rfin (chosen)",
-     dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=110, cc=(2, 56, "gcs"), rb=21,
+    ("4", "3 with Cb1 1.35 pF, so the MCG gate follows more of rfin, and MC2 130 um, so MCG keeps "
+          "its headroom at the crossing of ff devices, worst-case passives, 85 C and 1.08 V (chosen)",
+     dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=130, cc=(2, 56, "gcs"), rb=21,
           cf=4.5, rf=400, mc1=360, cb1=30)),
 ]
 

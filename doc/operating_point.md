@@ -66,7 +66,7 @@ branch's current into a load 0.6 times as large, and the outputs sit at differen
 |---|---|---|
 | MCS | 260 um / 0.13 um, 4.40 mA at tt | the CS noise is the largest share after the source at fast_hot |
 | MCG | 150 um / 0.13 um, 2.39 mA at tt, in the isolated p-well with its body on rfin | sets Re(Yin) with MF; no gmb, so its second-order product follows the CS branch's |
-| cascodes | MC1 360 um, MC2 110 um, vb2 about 0.30 V above vb1 | the outp pole on the larger RL2 follows the outn pole |
+| cascodes | MC1 360 um, MC2 130 um, vb2 about 0.30 V above vb1 | the outp pole on the larger RL2 follows the outn pole |
 | RL | rppd, RL1 102 ohm (20 um / 7.6 um), RL2 172 ohm (20 um / 13 um) | equal branch gain at 1 GHz; outp at 0.78 V and outn at 0.75 V at tt |
 | Cc | 9.4 pF, two 56 um MIMs, Rb 10.8 kohm | 17 times the MCS gate, divider about 0.95 |
 | Cb1 | 1.35 pF | the MCG gate follows more of rfin, which lowers the CG branch's g2 over gm |
@@ -163,7 +163,7 @@ at most -9.35 dB, IIP3 at least +3.63 dBm and CMDR at most -31 dB on the schemat
 | 1 | MCG in the isolated p-well, RL2 12.3 um, MC2 130 um | +16.29 (slow_hot) | 1.22 to 1.33 | +2.72 (slow_cold) | 15.27 (fast_hot) | -34.4 (slow_cold) | misses IIP3 |
 | 2 | 1 with Cc 9.4 pF and Rb 10.8 kohm, RL2 13 um, MC2 110 um | +18.71 (slow_hot) | 1.09 to 1.21 | +1.94 (slow_cold) | 15.73 (fast_hot) | -32.3 (slow_cold) | misses IIP3 |
 | 3 | 2 with Cf 31 fF, Rf 203 kohm, MC1 360 um | +20.90 (slow_hot) | 1.08 to 1.17 | +4.66 (slow_cold) | 15.74 (fast_hot) | -35.4 (slow_cold) | holds the floors |
-| 4 | 3 with Cb1 1.35 pF | +22.67 (slow_hot) | 1.03 to 1.13 | +4.69 (slow_cold) | 15.64 (fast_hot) | -33.3 (fast_cold) | holds the floors, chosen |
+| 4 | 3 with Cb1 1.35 pF, MC2 130 um | RERUN |
 
 The isolated p-well removes gmb from both orders of the CG branch, and the larger Cc raises the
 CS branch's g2 over gm by its divider. Each of those needs a larger RL2 to keep the branch gains
