@@ -59,12 +59,12 @@ MCG in the isolated p-well with its body on rfin, RL2 and MC2 for first-order ba
 
 ## Attempt 4
 
-3 with Cb1 1.35 pF, so the MCG gate follows more of rfin (chosen).
+3 with Cb1 1.35 pF, so the MCG gate follows more of rfin, and MC2 130 um, so MCG keeps its headroom at the crossing of ff devices, worst-case passives, 85 C and 1.08 V (chosen).
 
 | corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | power mW |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 16.57 | -10.49 | -35.1 | 3.58 | +7.49 | +23.84 | 1.076 | -5.7 | 9.11 |
-| slow_cold | 17.40 | -10.33 | -33.4 | 2.83 | +4.69 | +23.64 | 1.055 | -6.2 | 7.68 |
-| slow_hot | 16.25 | -10.64 | -34.7 | 3.91 | +6.48 | +22.67 | 1.126 | -5.3 | 7.83 |
-| fast_cold | 16.69 | -10.24 | -33.3 | 3.17 | +5.79 | +24.87 | 1.028 | -6.0 | 10.63 |
-| fast_hot | 15.64 | -10.62 | -35.4 | 4.30 | +9.55 | +24.22 | 1.090 | -5.3 | 10.62 |
+| tt | 16.57 | -10.43 | -36.2 | 3.59 | +7.57 | +23.42 | 1.085 | -5.8 | 9.14 |
+| slow_cold | 17.39 | -10.26 | -33.6 | 2.84 | +4.85 | +23.24 | 1.065 | -6.3 | 7.71 |
+| slow_hot | 16.25 | -10.60 | -35.6 | 3.92 | +6.31 | +22.16 | 1.138 | -5.4 | 7.86 |
+| fast_cold | 16.70 | -10.17 | -34.9 | 3.17 | +5.91 | +24.56 | 1.037 | -6.1 | 10.67 |
+| fast_hot | 15.65 | -10.57 | -37.3 | 4.30 | +9.59 | +23.80 | 1.099 | -5.4 | 10.66 |

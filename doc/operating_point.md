@@ -155,7 +155,9 @@ product at f2 - f1 on vod at the macro's pins, taken only where two 100 ns windo
 times the CS branch's. Each attempt below was run at all five corners on the schematic by `make
 balance` (design/balance.py), which writes every figure to doc/balance_attempts.md. The floors
 are those that leave the drawn core its room: gain at least 15.25 dB, NF at most 4.62 dB, S11
-at most -9.35 dB, IIP3 at least +3.63 dBm and CMDR at most -31 dB on the schematic.
+at most -9.35 dB, IIP3 at least +3.63 dBm and CMDR at most -31 dB on the schematic. MC2 went
+from 110 to 130 um in attempt 4 after the crossing runs (`make crossings`) gave MCG 46.3 mV of
+headroom at ff devices, worst-case passives, 85 C and 1.08 V; at 130 um it has 58.9 mV.
 
 | attempt | change | IIP2 worst | CG/CS product | IIP3 worst | gain worst | CMDR worst | result |
 |---|---|---|---|---|---|---|---|
@@ -163,7 +165,7 @@ at most -9.35 dB, IIP3 at least +3.63 dBm and CMDR at most -31 dB on the schemat
 | 1 | MCG in the isolated p-well, RL2 12.3 um, MC2 130 um | +16.29 (slow_hot) | 1.22 to 1.33 | +2.72 (slow_cold) | 15.27 (fast_hot) | -34.4 (slow_cold) | misses IIP3 |
 | 2 | 1 with Cc 9.4 pF and Rb 10.8 kohm, RL2 13 um, MC2 110 um | +18.71 (slow_hot) | 1.09 to 1.21 | +1.94 (slow_cold) | 15.73 (fast_hot) | -32.3 (slow_cold) | misses IIP3 |
 | 3 | 2 with Cf 31 fF, Rf 203 kohm, MC1 360 um | +20.90 (slow_hot) | 1.08 to 1.17 | +4.66 (slow_cold) | 15.74 (fast_hot) | -35.4 (slow_cold) | holds the floors |
-| 4 | 3 with Cb1 1.35 pF, MC2 130 um | RERUN |
+| 4 | 3 with Cb1 1.35 pF, MC2 130 um | +22.16 (slow_hot) | 1.04 to 1.14 | +4.85 (slow_cold) | 15.65 (fast_hot) | -33.6 (slow_cold) | holds the floors, chosen |
 
 The isolated p-well removes gmb from both orders of the CG branch, and the larger Cc raises the
 CS branch's g2 over gm by its divider. Each of those needs a larger RL2 to keep the branch gains
@@ -176,7 +178,8 @@ on scratch copies, and are not in the generated file. A smaller Rf (100 kohm) pu
 corner near 35 MHz, which cost 0.9 dB of IIP3 at slow_cold and 0.1 dB of NF at fast_hot. A
 20 um MF on a Cf of the same ratio, at twice the MF current, cost 0.6 dB of NF at fast_hot.
 
-The products now differ by 3 to 13 percent over the corners, but they are not in phase. The
+The products now differ by 4 to 14 percent over the corners (8.5 percent at tt, 13.8 percent at
+slow_hot, the worst corner for IIP2), but they are not in phase. The
 outp product lags the outn product by 5 to 6 degrees, which leaves about 0.1 of the product in
 quadrature on vod and sets IIP2 near +23 dBm whatever the magnitudes. An AC run at tt with a test
 current in parallel with MCG at 10 MHz (on a scratch copy of attempt 2) shows where it comes
