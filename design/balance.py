@@ -31,9 +31,12 @@ ATTEMPTS = [
      dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=110, cc=(2, 56, "gcs"), rb=21,
           cf=4.5, rf=400, mc1=360)),
     ("4", "3 with Cb1 1.35 pF, so the MCG gate follows more of rfin, and MC2 130 um, so MCG keeps "
-          "its headroom at the crossing of ff devices, worst-case passives, 85 C and 1.08 V (chosen)",
+          "its headroom at the crossing of ff devices, worst-case passives, 85 C and 1.08 V",
      dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=130, cc=(2, 56, "gcs"), rb=21,
           cf=4.5, rf=400, mc1=360, cb1=30)),
+    ("5", "4 with Cf 0.1 pF, because with 31 fF the pair made IM3 worse at every corner (chosen)",
+     dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=130, cc=(2, 56, "gcs"), rb=21,
+          cf=8, rf=400, mc1=360, cb1=30)),
 ]
 
 # MCG and MCS keep their sizes in every attempt
@@ -49,6 +52,7 @@ COLUMNS = [  # bench, figure, heading, format
     ("twotone", "iip2_dbm", "IIP2 dBm", "{:+.2f}"),
     ("twotone", "iip2_branch_ratio", "CG/CS product", "{:.3f}"),
     ("twotone", "iip2_branch_phase_deg", "phase deg", "{:+.1f}"),
+    ("twotone", "pair_im3_gain_db", "pair IM3 benefit dB", "{:+.2f}"),
     ("supply", "active_mw", "power mW", "{:.2f}"),
 ]
 
