@@ -23,19 +23,18 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 # um, as in cells/cgcs_core.spice, cells/feedback.spice and cells/linearizer.spice
 LENGTH = 0.13
 MOS = {  # total width, fingers
-    "MCG": (150, 30), "MCS": (260, 52), "MC2": (170, 34), "MC1": (260, 52),
+    "MCG": (150, 30), "MCS": (260, 52), "MC2": (110, 22), "MC1": (360, 72),
     "MF": (10, 2), "MD": (10, 2), "Ma1": (60, 12), "Ma2": (60, 12),
 }
-LOADS = {"RL1": (20, 7.6), "RL2": (20, 10.4)}  # rppd width, length
+LOADS = {"RL1": (20, 7.6), "RL2": (20, 13)}  # rppd width, length
 DUMMY = 2.0  # width of the dummy strip beside each load
-DIODE = 0.78  # dantenna side, on the MF and MD gates
 RPPD = {
-    "Rb": (0.5, 38.6), "Rf": (0.5, 38.6), "Rd": (0.5, 38.6),
-    "Ra1": (0.5, 38.6), "Ra2": (0.5, 38.6), "Rt": (1, 2.07),
+    "Rb": (0.5, 21), "Ra1": (0.5, 38.6), "Ra2": (0.5, 38.6), "Rt": (1, 2.07),
 }
+SERIES = {"Rf": (0.5, 50, 8), "Rd": (0.5, 50, 8)}  # rppd width, length of each bar, bars
 CMIM = {  # width, length
-    "Cc": (50, 50), "Cb1": (36, 36), "Cb2": (36, 36),
-    "Cf": (26, 26), "Cd": (26, 26), "Ca1": (18, 18), "Ca2": (18, 18),
+    "Cc1": (56, 56), "Cc2": (56, 56), "Cb1": (30, 30), "Cb2": (36, 36),
+    "Cf": (4.5, 4.5), "Cd": (4.5, 4.5), "Ca1": (18, 18), "Ca2": (18, 18),
 }
 
 # SPACING
@@ -43,7 +42,11 @@ CENTRE = 3.0  # between the CG and CS devices
 CLEAR = 1.0  # device or wire to a substrate tie
 TIE = 1.0  # substrate tie width
 STRAP_WIDTH = 28.0  # rfin strap
+CC_GAP = 6.0  # between the halves of Cc, which holds the rfin vias to their bottom plates
+ISLAND = 3.0  # rfin TopMetal1 island in that gap
+BRIDGE = 3.0  # TopMetal1 joining the top plates across the gap
 RAIL = 2.0  # output rail width
+BAR_SPACE = 1.0  # between the bars of Rf and Rd
 LOAD_SPACE = 1.0  # between the load bodies
 LINE = 1.0  # bias line width
 REACH = 6.0  # outer edge of a cascode to Cf or Cd
@@ -296,6 +299,26 @@ class Part:
         return self
 
 
+class Series:
+    """rppd bars side by side, joined end to end on Metal1 from the lower end of the first."""
+
+    def __init__(self, width, length, count):
+        self.bars = [Part("rppd", width, length) for _ in range(count)]
+        self.pitch = width + BAR_SPACE
+
+    def place(self, x, y, side):
+        """The first body's lower left at (x, y), the others towards side (-1 left, 1 right)."""
+        for n, bar in enumerate(self.bars):
+            bar.place(x + side * n * self.pitch, y)
+        for n, (first, second) in enumerate(zip(self.bars, self.bars[1:])):
+            a, b = (first.high, second.high) if n % 2 == 0 else (first.low, second.low)
+            rect(M1, min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
+        self.low = self.bars[0].low
+        self.end = self.bars[-1].high if len(self.bars) % 2 else self.bars[-1].low
+        self.high = max((bar.high for bar in self.bars), key=lambda box: box[3])
+        return self
+
+
 def build():
     half = CENTRE / 2
 
@@ -319,17 +342,20 @@ def build():
     rl = {name: Part("rppd", *LOADS[name]) for name in ("RL2", "RL1")}
     dummy_rl = [Part("rppd", DUMMY, LOADS[name][1], dummy=True) for name in ("RL2", "RL1")]
     res = {name: Part("rppd", *size) for name, size in RPPD.items()}
+    res |= {name: Series(*size) for name, size in SERIES.items()}
     cap = {name: Part("cmim", *size) for name, size in CMIM.items()}
     column = half + max(mcg.width, mc2.width, mf.width, mcs.width, mc1.width, md.width) + CLEAR
     bars = []
 
     # BOTTOM BAND
-    # Cc under the rfin strap, the decoupling capacitors and Rb beside it
-    cc = cap["Cc"].place(-CMIM["Cc"][0] / 2, -cap["Cc"].box[1])
-    y_link = (cc.bottom[3] + CLEAR, cc.bottom[3] + CLEAR + 2.2)
-    cap["Cb1"].place(cc.bottom[0] - 2.0 - cap["Cb1"].box[2], -cap["Cb1"].box[1])
-    rb = res["Rb"].place(cc.bottom[2] + 2.0, 0.9)
-    cap["Cb2"].place(rb.x + RPPD["Rb"][0] + 2.5 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
+    # the halves of Cc either side of the centre line under the rfin strap, the decoupling
+    # capacitors outside them, and Rb between Cc1 and Cb1, so that vb1 stays off the Cc plates
+    cc1 = cap["Cc1"].place(-CC_GAP / 2 - CMIM["Cc1"][0], -cap["Cc1"].box[1])
+    cc2 = cap["Cc2"].place(CC_GAP / 2, -cap["Cc2"].box[1])
+    y_link = (cc1.bottom[3] + CLEAR, cc1.bottom[3] + CLEAR + 2.2)
+    rb = res["Rb"].place(cc1.bottom[0] - 2.0 - RPPD["Rb"][0], 0.9)
+    cap["Cb1"].place(rb.x - 2.5 - cap["Cb1"].box[2], -cap["Cb1"].box[1])
+    cap["Cb2"].place(cc2.bottom[2] + 2.0 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
     y_band = max(cap["Cb1"].bottom[3], cap["Cb2"].bottom[3], rb.y + rb.box[3], y_link[1])
 
     # Cf and Cd sit at the same distance from the outer edge of their cascode, so that the two
@@ -389,22 +415,30 @@ def build():
         rails[net] = sorted((x_rail, x_rail - side * RAIL))
 
     # CAPACITORS BESIDE THE COLUMN
-    # Cf and Cd level with the cascodes, so that each output reaches its top plate from the
-    # cascode drain and the MF gate reaches its bottom plate in a few um. Their top plates sit 2 um
-    # above a TopMetal1 line level with the MCG gate.
-    y_run = (mcg.gates["vb1"][0][1] + mcg.gates["vb1"][0][3]) / 2
-    y_cf = y_run + 1.0 + 2.0 - boxes(cap["Cf"].cell, TM1)[0][1]
+    # Cf and Cd level with the cascode drain bars, so that each output reaches its top plate on a
+    # straight stub and the MF gate climbs to its bottom plate in a few um
+    plate = boxes(cap["Cf"].cell, TM1)[0]
+    y_drain = (mc2.bars["outp"][1] + mc2.bars["outp"][3]) / 2
+    y_cf = y_drain - (plate[1] + plate[3]) / 2
     cap["Cf"].place(x_cf, y_cf)
     cap["Cd"].place(x_cd, y_cf)
     y_ca = max(rt.low[3] + 2.0, cap["Cf"].y + cap["Cf"].box[3] + 2.0) - cap["Ca1"].box[1]
     cap["Ca1"].place(rails["outp"][0] - 2.0 - cap["Ca1"].box[2], y_ca)
     cap["Ca2"].place(rails["outn"][1] + 2.0 - cap["Ca2"].box[0], y_ca)
     cf, cd, ca1, ca2 = cap["Cf"], cap["Cd"], cap["Ca1"], cap["Ca2"]
-    y_r = cf.bottom[3] + 1.0 + 0.43
-    res["Rf"].place(cf.bottom[0] + 1.0, y_r)
-    res["Rd"].place(cd.bottom[2] - 1.0 - RPPD["Rd"][0], y_r)
-    res["Ra1"].place(ca1.bottom[0] + 5.0, y_r)
-    res["Ra2"].place(ca2.bottom[2] - 5.0 - RPPD["Ra2"][0], y_r)
+
+    # BIAS RESISTORS
+    # Ra1 and Ra2 stand outside the tie bars and Ca1 and Ca2, level with the loads at the top
+    y_r = rl["RL2"].y + LOADS["RL2"][1] - RPPD["Ra1"][1]
+    res["Ra1"].place(min(-column, ca1.bottom[0]) - 1.5 - RPPD["Ra1"][0], y_r)
+    res["Ra2"].place(max(column, ca2.bottom[2]) + 1.5, y_r)
+    # Rf and Rd stand farther out from the top of the bottom band, each as far from its coupling
+    # capacitor as the other, so that the MF and MD gates reach them over alike lines
+    x_rf = min(cf.bottom[0], res["Ra1"].x) - 1.5 - SERIES["Rf"][0]
+    reach_r = cf.bottom[0] - x_rf
+    y_bars = y_band + CLEAR + 0.61
+    res["Rf"].place(x_rf, y_bars, -1)
+    res["Rd"].place(cd.bottom[2] + reach_r - SERIES["Rd"][0], y_bars, 1)
 
     # the supply bar and the bias lines run above the loads and the bias resistors
     y_vdd = max(part.high[3] for part in (*rl.values(), res["Rf"], res["Rd"], res["Ra1"], res["Ra2"])) + 0.6
@@ -419,18 +453,24 @@ def build():
     ring_right = max(cap["Cb2"].bottom[2] + 4.0, cd.bottom[2] + 4.0, x_vb2 + 1.1 + 1.5)
 
     # RFIN
-    # a TopMetal2 strap over the Cc top plate, the MCG sources and the MF source
+    # a TopMetal2 strap from the bottom edge to the MCG and MF sources, over the gap between the
+    # halves of Cc, where a TopMetal1 island takes it down to their joined Metal5 bottom plates
     # TopMetal2 wider than 30 um needs slits, so the strap stays narrower
-    # The strap and its via array stay over the Cc top plate, clear of Cb1 and Cb2 beside it.
     x_link = (mcg.x0 + 0.5, mf.x1 + 0.5)
-    x_strap = (max(x_link[0] - 0.5, cc.plate[0]), min(x_link[0] - 0.5 + STRAP_WIDTH, cc.plate[2]))
+    x_strap = (x_link[0] - 0.5, x_link[0] - 0.5 + STRAP_WIDTH)
+    assert x_strap[0] < -ISLAND / 2 and ISLAND / 2 < x_strap[1], "the rfin strap misses the gap of Cc"
     rect(TM2, x_strap[0], 0, x_strap[1], y_link[1])
-    via(TM1, TM2, x_strap[0] + 1.0, cc.plate[1] + 1.0, x_strap[1] - 1.0, cc.plate[3] - 1.0)
+    rect(M5, cc1.bottom[2], cc1.bottom[1], cc2.bottom[0], cc1.bottom[3])
+    y_bridge = cc1.plate[3] - BRIDGE
+    via(M5, TM2, -ISLAND / 2, cc1.plate[1] + 1.0, ISLAND / 2, y_bridge - 2.0)
     rect(M2, x_link[0], y_link[0], x_link[1], y_link[1])
     via(M2, TM2, max(x_link[0], x_strap[0]), y_link[0], min(x_link[1], x_strap[1]), y_link[1])
     rect(M2, x_link[0], y_link[1], mf.x0 - 2.5, mcg.bars["rfin"][3])
     rect(M2, mf.bars["rfin"][0], y_link[1], mf.bars["rfin"][2], mf.bars["rfin"][3])
     label("rfin", TM2, (x_strap[0] + x_strap[1]) / 2, 1.0)
+
+    # the top plates of Cc, on gcs, meet across the gap above the island
+    rect(TM1, cc1.plate[2], y_bridge, cc2.plate[0], cc1.plate[3])
 
     # CASCODE SOURCES
     for low, high, net, side, coupling in ((mcg, mc2, "ncg", -1, ca1), (mcs, mc1, "ncs", 1, ca2)):
@@ -476,19 +516,17 @@ def build():
     y_g = (box[1] + box[3]) / 2
     # vb1 climbs to TopMetal1 at the MCG gate, so that Cb1 holds the gate through a fraction of an ohm
     # Via1 to Via4 are 9 ohm a cut, so every stack on a gate feed holds a full array
-    # the line drops outside Cb1 and its substrate tie, then turns onto the top plate
-    x_vb1 = min(cf.bottom[0], cap["Cb1"].bottom[0]) - 2.5
+    # the line drops straight onto the inner corner of the Cb1 top plate, and the port trunk under it
+    plate = cap["Cb1"].plate
+    x_vb1 = plate[2] - 1.5
     x_up = hole[0] - RING - 0.3 - 1.5
     assert cf.bottom[2] + 1.0 <= x_up - 1.5, "Cf reaches the vb1 stack"
     rect(M1, x_up - 1.5, box[1], box[2], box[3])
     via(M1, TM1, x_up - 1.5, box[1] + 0.2, x_up + 1.5, box[1] + 3.2)
     y_vb1_top = box[1] + 3.2
-    plate = cap["Cb1"].plate
-    x_in = min(max(x_vb1, plate[0] + 1.5), plate[2] - 1.5)
-    # The run keeps 3.4 um below Cf, whose top plate is outp, which nothing of the CS side matches.
     y_low = y_g - 1.4
     rect(TM1, x_up - 1.5, y_low - 1.0, x_up + 1.5, y_g)
-    path(TM1, 2.0, (x_up, y_low), (x_vb1, y_low), (x_vb1, plate[3] + 3.0), (x_in, plate[3] + 3.0), (x_in, plate[3] - 1.5))
+    path(TM1, 4.0, (x_up, y_low), (x_vb1, y_low), (x_vb1, plate[3] - 2.5))
     far = mcg.far["vb1"]
     y_far = (far[1] + far[3]) / 2
     via(M1, M2, far[0], far[1], far[0] + 3.4, far[3])
@@ -506,22 +544,19 @@ def build():
 
     # The MCS gate resistance adds to the source noise, so its feed from Cc is held near 1 ohm.
     box = mcs.gates["gcs"][0]
-    x_gcs = column + 1.3
+    x_gcs = mcs.x1 + 2.3
     rect(M1, box[0], box[1], x_gcs + 1.5, box[3])
-    via(M1, M4, x_gcs - 1.5, box[1] + 0.2, x_gcs + 1.5, box[1] + 3.2)
-    y_plate = cc.bottom[3] - 1.6
-    path(M4, 3.0, (x_gcs, (box[1] + box[3]) / 2), (x_gcs, y_plate), (cc.bottom[2] - 3.0, y_plate))
-    via(M4, M5, cc.bottom[2] - 4.5, y_plate - 1.5, cc.bottom[2] - 0.5, y_plate + 1.5)
+    via(M1, TM1, x_gcs - 1.5, box[1] + 0.2, x_gcs + 1.5, box[1] + 3.2)
+    path(TM1, 3.0, (x_gcs, box[1] + 1.7), (x_gcs, cc2.plate[3] - 1.5))
     far = mcs.far["gcs"]
     y_far = (far[1] + far[3]) / 2
     via(M1, M2, far[2] - 3.4, far[1], far[2], far[3])
     rect(M2, far[2] - 3.4, far[1], x_gcs, far[3])
     via(M2, M4, x_gcs - 1.0, y_far - 1.0, x_gcs + 1.0, y_far + 1.0)
     path(M4, 2.0, (x_gcs, y_far), (x_gcs, (box[1] + box[3]) / 2))
-    via(M1, M5, rb.high[0] - 0.2, rb.high[1] - 0.1, rb.high[2] + 0.2, rb.high[3] + 0.1)
-    y_rb = (rb.high[1] + rb.high[3]) / 2
-    path(M5, LINE, ((rb.high[0] + rb.high[2]) / 2, y_rb), (cc.bottom[2] - 0.5, y_rb),
-         (cc.bottom[2] - 0.5, min(y_rb, cc.bottom[3] - 0.5)))
+    x_rb = (rb.high[0] + rb.high[2]) / 2
+    via(M1, TM1, x_rb - 0.9, rb.high[1], x_rb + 0.9, rb.high[1] + 1.8)
+    path(TM1, 1.8, (x_rb, rb.high[1] + 0.9), (cc1.plate[0] + 1.5, rb.high[1] + 0.9))
 
     left_gate, right_gate = mc2.gates["vb2"][0], mc1.gates["vb2"][0]
     rect(M1, left_gate[2], left_gate[1], right_gate[0], left_gate[3])
@@ -547,20 +582,18 @@ def build():
         via(M1, M5, x_up - 0.6, box[1], x_up + 0.6, box[1] + 1.2)
         path(M5, 1.5, (x_up, y_g), (x_line, y_g), (x_line, coupling.bottom[1] + 1.0))
 
-        # The Metal5 bottom plate of Cf (Cd) is about 500 times the gate area, against 200 for
-        # Ant.b, so a protection diode sits beside the stack. Its Metal1 is grown by 0.05 um (M1.c1).
-        x_d = x_up - 0.9 - DIODE if side < 0 else x_up + 0.9
-        y_d = box[1]
-        place(pcell("dantenna", w=f"{DIODE}u", l=f"{DIODE}u"), x_d, y_d)
-        rect(M1, x_d + 0.09, y_d + 0.09, x_d + DIODE - 0.09, y_d + DIODE - 0.09)
-        rect(M1, min(x_d + 0.09, x_up), y_d + 0.09, max(x_d + DIODE - 0.09, x_up), y_d + DIODE - 0.09)
-        low, high = resistor.low, resistor.high
+        low, end = resistor.low, resistor.end
         x_r = (low[0] + low[2]) / 2
+        x_c = coupling.bottom[0] + 0.6 if side < 0 else coupling.bottom[2] - 0.6
         via(M1, M5, low[0] - 0.2, low[1] - 0.1, low[2] + 0.2, low[3] + 0.1)
-        path(M5, LINE, (x_r, (low[1] + low[3]) / 2), (x_r, coupling.bottom[3] - 0.5))
-        via(M1, M3, high[0] - 0.2, high[1] - 0.1, high[2] + 0.2, high[3] + 0.1)
-        path(M3, LINE, (x_r, (high[1] + high[3]) / 2), (x_r, y_vb3))
-    path(M3, LINE, (ring_left, y_vb3), ((res["Rd"].high[0] + res["Rd"].high[2]) / 2, y_vb3))
+        y_low = (low[1] + low[3]) / 2
+        path(M5, LINE, (x_r, y_low), (x_c, y_low), (x_c, coupling.bottom[1] + 1.0))
+        # Metal4 up to vb3, because fbd and tail cross on Metal3
+        x_r = (end[0] + end[2]) / 2
+        via(M1, M4, end[0] - 0.2, end[1] - 0.1, end[2] + 0.2, end[3] + 0.1)
+        path(M4, LINE, (x_r, (end[1] + end[3]) / 2), (x_r, y_vb3))
+        via(M3, M4, x_r - LINE / 2, y_vb3 - LINE / 2, x_r + LINE / 2, y_vb3 + LINE / 2)
+    path(M3, LINE, (ring_left, y_vb3), ((res["Rd"].end[0] + res["Rd"].end[2]) / 2, y_vb3))
     label("vb3", M3, ring_left + 0.5, y_vb3)
 
     box = mf.bars["fbd"]
@@ -619,8 +652,9 @@ def build():
         y_via = max(y_from, coupling.bottom[1] + 1.0)
         path(layer, LINE, (x_from, y_from), (x_plate, y_from), (x_plate, y_via))
         via(layer, M5, x_plate - 0.5, y_via - 0.5, x_plate + 0.5, y_via + 0.5)
-        path(M5, LINE, (x_in, (coupling.bottom[1] + coupling.bottom[3]) / 2), (x_in - side * 2.0, (coupling.bottom[1] + coupling.bottom[3]) / 2),
-             (x_in - side * 2.0, y_r), (x_r, y_r))
+        x_drop = x_r - side * 1.0
+        y_in = coupling.bottom[1] + 1.0
+        path(M5, LINE, (x_in, y_in), (x_drop, y_in), (x_drop, y_r), (x_r, y_r))
         via(M1, M5, low[0] - 0.2, low[1] - 0.1, low[2] + 0.2, low[3] + 0.1)
         high = resistor.high
         via(M1, M4, high[0] - 0.2, high[1] - 0.1, high[2] + 0.2, high[3] + 0.1)
