@@ -42,8 +42,8 @@ CENTRE = 3.0  # between the CG and CS devices
 CLEAR = 1.0  # device or wire to a substrate tie
 TIE = 1.0  # substrate tie width
 STRAP_WIDTH = 28.0  # rfin strap
-CC_GAP = 6.0  # between the halves of Cc, which holds the rfin vias to their bottom plates
-ISLAND = 3.0  # rfin TopMetal1 island in that gap
+ISLAND = 3.0  # rfin TopMetal1 island between the halves of Cc, over their bottom plates
+ISLAND_SPACE = 1.8  # island to the top plates (TM1.b)
 BRIDGE = 3.0  # TopMetal1 joining the top plates across the gap
 RAIL = 2.0  # output rail width
 BAR_SPACE = 1.0  # between the bars of Rf and Rd
@@ -350,10 +350,11 @@ def build():
     # BOTTOM BAND
     # the halves of Cc either side of the centre line under the rfin strap, the decoupling
     # capacitors outside them, and Rb between Cc1 and Cb1, so that vb1 stays off the Cc plates
-    cc1 = cap["Cc1"].place(-CC_GAP / 2 - CMIM["Cc1"][0], -cap["Cc1"].box[1])
-    cc2 = cap["Cc2"].place(CC_GAP / 2, -cap["Cc2"].box[1])
+    inset = boxes(cap["Cc1"].cell, TM1)[0][0]
+    cc1 = cap["Cc1"].place(-ISLAND / 2 - ISLAND_SPACE + inset - CMIM["Cc1"][0], -cap["Cc1"].box[1])
+    cc2 = cap["Cc2"].place(ISLAND / 2 + ISLAND_SPACE - inset, -cap["Cc2"].box[1])
     y_link = (cc1.bottom[3] + CLEAR, cc1.bottom[3] + CLEAR + 2.2)
-    rb = res["Rb"].place(cc1.bottom[0] - 2.0 - RPPD["Rb"][0], 0.9)
+    rb = res["Rb"].place(cc1.bottom[0] - 2.5 - RPPD["Rb"][0], 0.9)
     cap["Cb1"].place(rb.x - 2.5 - cap["Cb1"].box[2], -cap["Cb1"].box[1])
     cap["Cb2"].place(cc2.bottom[2] + 2.0 - cap["Cb2"].box[0], -cap["Cb2"].box[1])
     y_band = max(cap["Cb1"].bottom[3], cap["Cb2"].bottom[3], rb.y + rb.box[3], y_link[1])
@@ -516,9 +517,10 @@ def build():
     y_g = (box[1] + box[3]) / 2
     # vb1 climbs to TopMetal1 at the MCG gate, so that Cb1 holds the gate through a fraction of an ohm
     # Via1 to Via4 are 9 ohm a cut, so every stack on a gate feed holds a full array
-    # the line drops straight onto the inner corner of the Cb1 top plate, and the port trunk under it
+    # the line drops straight onto the inner corner of the Cb1 top plate, clear of Cf, and the port
+    # trunk under it
     plate = cap["Cb1"].plate
-    x_vb1 = plate[2] - 1.5
+    x_vb1 = min(plate[2] - 2.0, cf.bottom[0] - 4.0)
     x_up = hole[0] - RING - 0.3 - 1.5
     assert cf.bottom[2] + 1.0 <= x_up - 1.5, "Cf reaches the vb1 stack"
     rect(M1, x_up - 1.5, box[1], box[2], box[3])
@@ -547,7 +549,10 @@ def build():
     x_gcs = mcs.x1 + 2.3
     rect(M1, box[0], box[1], x_gcs + 1.5, box[3])
     via(M1, TM1, x_gcs - 1.5, box[1] + 0.2, x_gcs + 1.5, box[1] + 3.2)
-    path(TM1, 3.0, (x_gcs, box[1] + 1.7), (x_gcs, cc2.plate[3] - 1.5))
+    # straight down onto Cc2, or over Cb2 and in where Cc2 is the narrower
+    x_land = min(x_gcs, cc2.plate[2] - 1.5)
+    y_turn = max(cc2.plate[3], cap["Cb2"].plate[3]) + 3.5
+    path(TM1, 3.0, (x_gcs, box[1] + 1.7), (x_gcs, y_turn), (x_land, y_turn), (x_land, cc2.plate[3] - 1.5))
     far = mcs.far["gcs"]
     y_far = (far[1] + far[3]) / 2
     via(M1, M2, far[2] - 3.4, far[1], far[2], far[3])
@@ -556,7 +561,8 @@ def build():
     path(M4, 2.0, (x_gcs, y_far), (x_gcs, (box[1] + box[3]) / 2))
     x_rb = (rb.high[0] + rb.high[2]) / 2
     via(M1, TM1, x_rb - 0.9, rb.high[1], x_rb + 0.9, rb.high[1] + 1.8)
-    path(TM1, 1.8, (x_rb, rb.high[1] + 0.9), (cc1.plate[0] + 1.5, rb.high[1] + 0.9))
+    y_in = min(rb.high[1] + 0.9, cc1.plate[3] - 1.5)
+    path(TM1, 1.8, (x_rb, rb.high[1] + 0.9), (x_rb, y_in), (cc1.plate[0] + 1.5, y_in))
 
     left_gate, right_gate = mc2.gates["vb2"][0], mc1.gates["vb2"][0]
     rect(M1, left_gate[2], left_gate[1], right_gate[0], left_gate[3])
