@@ -23,7 +23,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 # um, as in cells/cgcs_core.spice, cells/feedback.spice and cells/linearizer.spice
 LENGTH = 0.13
 MOS = {  # total width, fingers
-    "MCG": (150, 30), "MCS": (260, 52), "MC2": (110, 22), "MC1": (360, 72),
+    "MCG": (150, 30), "MCS": (260, 52), "MC2": (130, 26), "MC1": (360, 72),
     "MF": (10, 2), "MD": (10, 2), "Ma1": (60, 12), "Ma2": (60, 12),
 }
 LOADS = {"RL1": (20, 7.6), "RL2": (20, 13)}  # rppd width, length
@@ -34,7 +34,7 @@ RPPD = {
 SERIES = {"Rf": (0.5, 50, 8), "Rd": (0.5, 50, 8)}  # rppd width, length of each bar, bars
 CMIM = {  # width, length
     "Cc1": (56, 56), "Cc2": (56, 56), "Cb1": (30, 30), "Cb2": (36, 36),
-    "Cf": (4.5, 4.5), "Cd": (4.5, 4.5), "Ca1": (18, 18), "Ca2": (18, 18),
+    "Cf": (8, 8), "Cd": (8, 8), "Ca1": (18, 18), "Ca2": (18, 18),
 }
 
 # SPACING
