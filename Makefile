@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/divbalun.toml
 
-.PHONY: test typical signoff sweep pairless crossings loops mismatch layout plot curves model-records
+.PHONY: test typical signoff sweep pairless crossings branches loops mismatch layout plot curves model-records
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +34,9 @@ pairless:
 
 crossings:
 	$(PYTHON) design/crossings.py
+
+branches:
+	$(PYTHON) design/branches.py
 
 loops:
 	signoff sim signoff/operating.toml loops --corner tt

@@ -152,7 +152,7 @@ The tests of the measurement code:
     make test
 
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
-`make crossings` (doc/crossings.md), `make mismatch` (doc/mismatch.md), `make pairless`,
+`make crossings` (doc/crossings.md), `make branches` (doc/specified_branches.md), `make mismatch` (doc/mismatch.md), `make pairless`,
 `make loops` (the bias-loop margins at tt, doc/bias_loops.md), `make model-records` (NF, IIP3 and
 IIP2 from the model over the band, temperature and mismatch, doc/model_records.md), `make layout`
 (build/gds/rfcore.gds), `make plot` (doc/rfcore_layout.png) and `make curves` (the datasheet's
@@ -174,6 +174,6 @@ signoff/pending.
 | model | the Python model of gain, match, noise, IM3 and IIP2, its block benches and records |
 | tests | pytest tests of measure and the model, their inputs (cases) and the planted faults |
 | signoff | the configuration, its locked limits and the list of open items |
-| design | the operating-point sweep, the crossing and mismatch runs and the pair comparison |
+| design | the operating-point sweep, the crossing and mismatch runs, the pair comparison and the attempts at the specified branches |
 | layout | the gdstk script of rfcore and its plot |
 | doc | datasheet and its curves, model, design review, operating point, layout, bias loops, mismatch, crossings, failures |
