@@ -5,13 +5,18 @@ microcontroller. It takes one 50 ohm antenna input from 0.4 to 2.5 GHz and drive
 passive mixer with a balanced differential signal. It is built on IHP SG13G2 sg13_lv devices at
 1.2 V (1.08 to 1.32 V, -40 to 85 C), with a power-down pin.
 
-The core is a common-gate/common-source noise-cancelling balun with balanced rppd loads, after "A
-Linear Wideband CMOS Balun-LNA With Balanced Loads" (Section II). A positive-feedback device MF
-holds the input match while the CG device keeps the transconductance of the CS device. A
-weak-inversion NMOS pair on the outputs cancels part of the third-order term of the core
-(post-distortion): a degenerated differential pair whose drains sit on the outputs of the same
-phase as its gates, so that its compressive third-order current opposes the core's. A wide-swing cascode mirror biases everything from a 100 uA
-reference.
+The core is a common-gate/common-source noise-cancelling balun after "A Linear Wideband CMOS
+Balun-LNA With Balanced Loads" (Section II), with rppd loads. The two branches are balanced in
+gain rather than in transconductance: the CS device carries 1.8 times the CG device's current
+into a load 0.6 times as large (RL1 102 ohm, RL2 172 ohm), so the outputs sit at different DC.
+The specification's identical-gm branches with equal rsil loads were tried and miss the NF and
+S11 rows (doc/specified_branches.md). MCG sits in an isolated p-well with its body on rfin, so
+that its second-order term follows the CS branch's. A positive-feedback device MF, its gate
+driven from outp through a small Cf, holds the input match. A weak-inversion NMOS pair on the
+outputs cancels part of the third-order term of the core (post-distortion): a degenerated
+differential pair whose drains sit on the outputs of the same phase as its gates, so that its
+compressive third-order current opposes the core's. A wide-swing cascode mirror biases
+everything from a 100 uA reference.
 
 ```
                        vdd                        vdd

@@ -5,10 +5,14 @@ microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It takes one single-end
 input from 0.4 to 2.5 GHz and drives the on-chip passive mixer with a balanced differential
 signal, with 14.5 dB of gain or more and NF of 4.6 dB or less over corners. The core is a
 common-gate/common-source noise-cancelling balun: the CG device matches the input and its noise
-cancels at the differential output, the CS device sets the noise, a small positive-feedback
-device (MF) holds the match while both branches keep a large gm, and a weak-inversion NMOS pair
-on the outputs cancels part of the core's third-order term. A cascode mirror biases everything
-from a 100 uA reference, and a power-down pin turns the macro off and back on within 0.33 us.
+cancels at the differential output, and the CS device sets the noise. The branches are balanced
+in gain, not in transconductance: MCS carries 1.8 times MCG's current into a load 0.6 times as
+large, which departs from the specification's identical gm and equal rsil loads (section Not
+met). MCG sits in an isolated p-well with its body on rfin, so that the two branches'
+second-order products nearly cancel at the output. A small positive-feedback device (MF) holds
+the match, and a weak-inversion NMOS pair on the outputs cancels part of the core's third-order
+term. A cascode mirror biases everything from a 100 uA reference, and a power-down pin turns the
+macro off and back on within WAKEUP us.
 
 ## Figures and their sources
 
@@ -27,9 +31,11 @@ The corners are:
 | fast_hot | ff | 1.32 V | 85 C | best case |
 
 Gain is the differential output voltage over the voltage at the matched input. IIP3 and IIP2 are
-referred to available source power per tone. NF is referred to a 50 ohm source at 290 K and
-leaves out the gate resistance of the drawn devices, which neither the model nor the extraction
-holds. A hand estimate adds about 0.15 dB at fast_hot (doc/layout.md).
+referred to available source power per tone. NF is referred to a 50 ohm source at 290 K. The
+simulations carry the gate resistance of the kit's device model with its noise (its own term,
+about 0.39 ohm for MCS as instanced). They leave out the poly, contacts and wiring outside that
+term. A hand estimate of those (2.6 ohm on the MCS gate, 2.8 ohm on the MCG gate) adds 0.13 dB to
+NF at fast_hot in a schematic run (doc/layout.md).
 
 ## Pins
 
