@@ -214,3 +214,151 @@ for ``signoff sim signoff/operating.toml BENCH --corner CORNER``. Figures are fr
        ps, each checked against the old step on the extracted core at its worst corner
        (slow_hot, slow_cold): IIP3 within 0.003 dB and settle time within 0.03 ns.
      - the wall time that .ci/run prints
+
+Review of release one
+---------------------
+
+Release one was run at cases its own benches leave out (strong signals, the f2 - f1 product on
+the transistors, a fresh clone), its cells and documents were read against the specification,
+and the plan for the second-order balance was read by one reviewer. Findings E come from those
+runs and the reading, G from the reading of the plan. Figures in the fix column are from the
+schematic unless they name the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - ``git clone``, then ``make typical``: "layout of rfcore: there is no file
+       build/gds/rfcore.gds", exit 1.
+     - serious
+     - ``make typical`` depends on build/gds/rfcore.gds, which ``make layout`` builds after
+       installing gdstk into $PYTHON_EXE where it is missing. The README gives the run time.
+     - ``make typical`` on a fresh clone; .ci/run from a clean clone
+   * - E2
+     - The branches depart from the specification (CS gm 1.55 times the CG branch's gm + gmb,
+       rppd loads of 102 and 139 ohm) with no recorded attempt at the specified ones, and the
+       documents called them balanced.
+     - serious
+     - Three attempts at identical effective gm and equal rsil loads at the five corners
+       (``make branches``). The third (a current law clamped at the pin current and MF at
+       2.5 um) holds the schematic floors with 0.1 dB of S11 room, but is not drawn or run
+       extracted, so the macro keeps its gain-balanced branches. The README, datasheet, cells and
+       doc/operating_point.md describe the branches as built.
+     - doc/specified_branches.md; row specified_branches in signoff/pending
+   * - E5
+     - No bench read the f2 - f1 product, and IIP2 moves with the tone spacing.
+     - serious
+     - measure/twotone.py reads IIP2 on vod and the CG/CS ratio and phase of the single-ended
+       products from the -30 dBm run, in two windows under the tones. Stretch row
+       iip2_transistor; ``make iip2-records`` gives 16 seeds beside the model and the spacing
+       and f1 + f2 products.
+     - row iip2_transistor (stretch); tests/test_measure_twotone.py; doc/iip2_records.md
+   * - E6
+     - The Cc divider was 0.875 (Cc about 7 times the MCS gate).
+     - moderate
+     - Cc 9.4 pF in two MIMs (17 times), Rb 10.8 kohm, so Rb (Cc + Cg) stays near 110 ns.
+     - doc/balance_attempts.md; locked row wakeup
+   * - E7
+     - Ten nets of the extracted rfcore connect to no device, and the mirrored wiring differs
+       (Cf and Cd stubs 16.4 and 7.2 um, vb2 coupling 2.5 and 5.0 fF).
+     - moderate
+     - The dummy load strips are drawn as plain poly on vss. The eight nets left are the bodies
+       of the working resistors, which Magic extracts as nodes of their own. Cf and Cd sit at
+       one distance from their cascodes and the MF and MD gate lines are of one length; the
+       mirrored-pair capacitances are tabulated in doc/layout.md.
+     - ``signoff extract signoff/rfcore.toml rfcore``; row cmdr_nominal
+   * - E8
+     - The documents said that the models hold no gate resistance, while the kit's default
+       instance carries its own term with its noise (0.39 ohm for MCS).
+     - moderate
+     - NF is stated with what the simulation holds. The poly, contacts and wiring outside the
+       model's term (2.6 ohm on MCS, 2.8 ohm on MCG by hand) add 0.13 dB at fast_hot in a
+       schematic run, stated beside the NF figures.
+     - row nf; doc/layout.md, gate resistance
+   * - E9
+     - The MF and MD gates (1.3 um2) sat on the 26 um Metal5 plates of Cf and Cd, a ratio above
+       500 against Ant.b's 200, and the sign-off runs no antenna rules.
+     - serious
+     - Cf and Cd are 8 um now, which puts the gates under the limit with no diode. ``make
+       antenna`` runs the kit's antenna deck on rfcore and fails on any marker.
+     - ``make antenna`` in .ci/run (zero markers); row antenna_rules in signoff/pending
+   * - G2
+     - Raising g2 over gm of MCS takes its gate swing at -6 dBm to its whole overdrive and costs
+       about 2 dB of input compression.
+     - serious
+     - Not used. The balance comes from the CG side (MCG's isolated p-well, a softer MCG gate
+       with Cb1 1.35 pF) and the larger Cc.
+     - doc/balance_attempts.md
+   * - G3
+     - A settling check of the f2 - f1 bin without tones cannot fail.
+     - serious
+     - The product is read under the tones in 100 to 200 ns and 200 to 300 ns and must agree
+       within 1 dB on vod, outp and outn, or no IIP2 is read. Known-answer tests add decaying
+       offsets of 87 to 228 ns, which are rejected.
+     - tests/test_measure_twotone.py; the twotone bench
+
+Review of the second-order balance
+----------------------------------
+
+The change (MCG in the isolated p-well, Cc toward 20 times the MCS gate, RL2 raised, antenna
+diodes on the MF and MD gates, the IIP2 record) was read by one reviewer who had only the
+specification and the plan, and who rebuilt it as a schematic deck at the corners. The change
+moved after the review, and the fix column says how.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - With RL2 at 155 ohm, CMDR without mismatch is -26.6 to -29.1 dB at 2.5 GHz over the
+       corners, because the larger Cc also raises the CS branch.
+     - risks cmdr_nominal
+     - RL2 172 ohm, MC1 360 um and MC2 130 um, which put the outp pole back at outn's.
+     - row cmdr_nominal; doc/balance_attempts.md
+   * - B2
+     - The well's junction adds 0.13 pF to rfin and S11 at slow_cold goes from -9.83 to
+       -9.19 dB, about -8.3 dB extracted.
+     - risks S11
+     - The smallest well that the rules allow (103.5 um2 inside, 86 fF). The smaller Cf lowers
+       Im(Yin) at 2.5 GHz. The junction is held by the top level, since the extraction has none.
+     - locked row s11; row isolated_well_junction in signoff/pending
+   * - B3
+     - The products match in magnitude (1.034 at tt) but sit 7.5 degrees apart, so IIP2 reaches
+       about +22.8 dBm at tt.
+     - risks the stretch row
+     - The phase comes from the CG branch's product returning through the choke on rfin. It is
+       not the macro's to remove, and the stretch rows stay unmet with their figures.
+     - rows iip2 and iip2_transistor (stretch); doc/operating_point.md
+   * - B4
+     - An 84 um Cc puts a Metal5 plate of 215 times the MCS gate area on gcs, against Ant.b's 200.
+     - degrades
+     - Two 56 um MIMs with their top plates on gcs.
+     - ``make antenna``
+   * - B5
+     - Rb (Cc + Cg) is about 170 ns at slow_cold with Rb 12.5 kohm, above the 150 ns rule.
+     - degrades
+     - Rb 10.8 kohm with the 9.4 pF Cc.
+     - locked row wakeup
+   * - B6
+     - With dantenna diodes on the MF and MD gates the slow_cold wake-up transient did not end
+       in 17 minutes, against 72 s without them.
+     - risks wakeup and CI time
+     - No diodes: the 8 um Cf and Cd keep the gates under the antenna limit.
+     - locked row wakeup; the wall time of .ci/run
+   * - B7
+     - MCG in its own well can no longer be interdigitated with MCS.
+     - degrades
+     - None. MCG and MCS sit side by side at one height about the centre line; the kit's
+       mismatch models are random only, so no run covers a gradient between them.
+     - not covered
