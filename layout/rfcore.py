@@ -544,7 +544,9 @@ def build():
     path(M3, LINE, (x_rb, (rb.low[1] + rb.low[3]) / 2), (x_rb, y_vb1))
     label("vb1", M3, ring_left + 0.5, y_vb1)
 
-    # The MCS gate resistance adds to the source noise, so its feed from Cc is held near 1 ohm.
+    # The MCS gate resistance adds to the source noise, so its feed from Cc is held near 1.4 ohm.
+    # gcs stands at 188 of the 200 of Ant.b, nearly all of it the Cc top plates, so more metal on
+    # this net must go through make antenna.
     box = mcs.gates["gcs"][0]
     x_gcs = mcs.x1 + 2.3
     rect(M1, box[0], box[1], x_gcs + 1.5, box[3])

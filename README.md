@@ -56,11 +56,14 @@ three cells have no layout. The worst column names its corner.
 | 1 GHz gain in transient | >= 13 dB | 17.15 dB | 15.97 dB (fast_hot) | twotone | extracted |
 | IIP2 from the model, 16 mismatch samples (stretch) | >= +25 dBm | +15.48 dBm (no mismatch) | +15.02 dBm (sample 2), unmet | model | model |
 | model gain at 1 GHz against transistors | <= 0.5 dB | 0.008 dB | 0.009 dB (slow_cold) | model | model |
-| drawn core gain (signoff/rfcore.toml) | >= 13 dB | 14.97 dB | 14.05 dB (fast_hot) | core | extracted |
+| drawn core gain (signoff/rfcore.toml) | >= 13 dB | 15.80 dB | 14.97 dB (fast_hot) | core | extracted |
 
-NF excludes the gate resistance of the drawn devices, which neither the model nor the extraction
-holds. A schematic run with the hand estimate (2.5 ohm on MCS, 2.8 ohm on MCG) adds 0.15 dB at
-fast_hot, which would put the extracted figure near 4.74 dB (doc/layout.md).
+NF holds the gate-resistance term of the kit's device model but not the poly, contacts and
+wiring outside it, which the capacitance-only extraction leaves out. A schematic run with the hand
+estimate (2.6 ohm on MCS, 2.8 ohm on MCG) adds 0.13 dB at fast_hot. The noise bench on the
+current extracted core gives 4.44 dB at fast_hot, which would then be near 4.57 dB
+(doc/layout.md). The drawn core row comes from `signoff run signoff/rfcore.toml` on the current
+layout, and the other rows from the earlier whole run.
 
 Project rows of signoff/divbalun.toml, from the same run:
 
@@ -106,8 +109,8 @@ explicit coordinates. MCG sits in an isolated p-well with its body on rfin. `mak
 build/gds/rfcore.gds, and `signoff run signoff/rfcore.toml` runs DRC (the kit's KLayout deck), LVS
 (Magic and netgen), the extraction and the core_gain row at every corner. `make antenna` runs the
 kit's antenna deck, which the sign-off does not run. doc/layout.md covers the floorplan, the
-isolated well and its junction (which no simulation holds), matching, antenna diodes, gate
-resistance and the loss against the schematic. The bias block and the power-down switches are
+isolated well and its junction (held by cells/divbalun.spice), Rf and Rd, antenna ratios,
+matching, gate resistance and the loss against the schematic. The bias block and the power-down switches are
 not drawn.
 
 ![rfcore layout](doc/rfcore_layout.png)
@@ -123,8 +126,8 @@ less the transistors' (row model_gain, at most 0.01 dB at every corner), and und
 iip2_dbm (stretch row iip2). doc/model.md describes it and its agreement, and doc/model_records.md
 holds its records over the band, temperature and 64 mismatch samples.
 
-The planted faults are cc_undersized (Cc drawn 14 um square) and rl1_copied_from_rl2 (RL1 drawn
-on RL2's length, which moves the model's IIP3 from +7.1 to +4.5 dBm at tt), both caught by cmdr_nominal in
+The planted faults are cc_undersized (both halves of Cc drawn 14 um square) and
+rl1_copied_from_rl2 (RL1 drawn on RL2's length), both caught by cmdr_nominal in
 signoff/divbalun.toml, and pair_drains_crossed in the layout, caught by LVS in
 signoff/rfcore.toml.
 

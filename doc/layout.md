@@ -4,8 +4,8 @@ rfcore is the drawn core of divbalun: the CG/CS core with its cascodes and loads
 dummy MD, and the weak-inversion pair with Rt, Ca and Ra. layout/rfcore.py draws it from the kit's
 PCells (library SG13_dev, made one at a time in the klayout module and read back with gdstk) and
 draws the wiring, the isolated p-well of MCG and the dummy load strips at explicit coordinates.
-`make layout` writes build/gds/rfcore.gds, which is never committed. Every device size sits in one
-table at the top of the script, copied from the cell files. Placement follows the PCell bounding
+`make layout` writes build/gds/rfcore.gds, which is never committed. Every device size sits in the
+tables at the top of the script, copied from the cell files. Placement follows the PCell bounding
 boxes, so a new width, cap size or resistor length moves its neighbours without new coordinates.
 `make plot` renders doc/rfcore_layout.png from the GDS, and `make antenna` runs the kit's antenna
 deck on it.
@@ -15,10 +15,14 @@ deck on it.
 ## Floorplan
 
 The signal runs from the bottom edge to the top edge. The CG branch is left of the centre line
-and the CS branch is on the right.
+and the CS branch is on the right. The cell is 205.2 by 134.7 um.
 
-- rfin is a 28 um TopMetal2 strap at the bottom edge. It lies over the top plate of Cc and reaches
-  the sources of MCG and MF through one via array just above Cc.
+- The bottom band holds Cc as two 56 um MIMs (XCc1 left, XCc2 right) with a 6.0 um gap on the
+  centre line, Rb and Cb1 left of XCc1 and Cb2 right of XCc2. The top plates (gcs) meet across the
+  top of the gap on TopMetal1. The Metal5 bottom plates (rfin) are joined through the gap.
+- rfin is a 28 um TopMetal2 strap from the bottom edge to the sources of MCG and MF. Over the gap
+  it reaches the joined bottom plates through a 3 um TopMetal1 island with TopVia2 and TopVia1
+  arrays, and above Cc it reaches the source bars through one via array.
 - Above Cc, from the bottom up: MF and MD, MCG and MCS, MC2 and MC1, Rt with the pair, then RL2
   and RL1. A substrate tie bar runs across the device column between each pair of rows, because
   LU.b allows no n+ active farther than 20 um from a tie. MCG sits in an isolated p-well between
@@ -27,29 +31,34 @@ and the CS branch is on the right.
   cascode drains on 2 um M2 rails under the outer edges of RL2 and RL1, take the pair drains on the
   way, and climb to TopMetal2 above the last tie bar. From there outp and outn run as an
   equal-length pair of 2 um TopMetal2 lines over the loads to the top edge. Each drain bar reaches
-  its rail even where the cascode is the narrower.
-- Cf and Cd sit beside the cascodes, each 6 um from the outer edge of its own cascode, so that the
-  TopMetal1 stubs from the cascode drains to their top plates are alike (7.2 um). MC1 is the wider,
-  so Cd sits 9.2 um farther from the centre line than Cf, and MD sits as much farther out than MF.
-  The MF and MD gates therefore reach the bottom plates over alike lines of 22.1 um of 1.5 um
-  Metal5. With Cf in a top corner the gate line was 160 um long, and its load, which each output
-  sees through the 1 pF, cost 0.25 dB of gain at slow_hot. Where MC2 is narrower than the well of
-  MCG, Cf keeps 1 um from the vb1 stack beside the well and both stubs lengthen together.
-- Ca1 and Ca2 sit above Cf and Cd, beside the loads, with Ra1 and Ra2 placed from them. The cascode
-  sources reach their top plates on TopMetal1 from stacks 12 um either side of the centre line,
-  running above the output stacks. Cb1 and Cb2 sit beside Cc in the bottom band, with Rb between
-  Cc and Cb2. Rf and Rd stand above Cf and Cd, and vdd, vb3 (Metal3) and vb4 (Metal4) cross the
-  cell above the loads and these resistors.
-- vb1 reaches the MCG gate on a TopMetal1 run 3.4 um below Cf, whose top plate is outp. vb2 climbs
-  from Cb2 7 um right of Cd, whose top plate is outn, and its Metal1 run along the MC1 gate is
-  drawn again along the MC2 gate, so that vb2 sees outp and the MF gate as it sees outn and MD.
-- vdd reaches the well ring of MCG on Metal2 down the left edge.
+  its rail even where the cascode is the narrower (MC2).
+- Cf and Cd are level with the cascode drain bars, each 11.35 um from the outer edge of its own
+  cascode, so that the TopMetal1 stubs from the drains to the top plates are alike (12.5 um).
+  The distance is set on the CG side, where Cf keeps 1 um from the vb1 stack beside the well of
+  MCG. MC1 is the wider, so Cd sits 25.5 um farther from the centre line than Cf, and MD sits as
+  much farther out than MF. The MF and MD gates reach the bottom plates over alike lines of 37.0 um
+  of 1.5 um Metal5.
+- Ca1 and Ca2 sit above Cf and Cd, beside the loads. The cascode sources reach their top plates on
+  TopMetal1 from stacks 7 um either side of the centre line, running above the output stacks.
+  Ra1 and Ra2 stand just outside the tie bars and the Ca plates, their tops level with the loads.
+- Rf and Rd are eight bars each, outside Ra1 and Ra2, from the top of the bottom band. Each stands
+  as far from its own coupling capacitor as the other, so the MF and MD gates reach their first
+  bars over alike 37.3 um Metal5 links. Both ends of each chain are at the bottom, and the vb3 end
+  climbs on Metal4 to the vb3 line, because fbd and tail cross on Metal3.
+- vdd, vb3 (Metal3) and vb4 (Metal4) cross the cell above the loads and the resistors.
+- vb1 reaches the MCG gate on a 4 um TopMetal1 run that drops straight onto the inner corner of
+  Cb1, 10 um below Cf. vb2 climbs from Cb2 7 um right of Cd, and its Metal1 run along the MC1 gate
+  is drawn again along the MC2 gate, so that vb2 sees outp and the MF gate as it sees outn and MD.
+- The MCS gate reaches the top plate of XCc2 on a 3 um TopMetal1 line straight down from a stack at
+  the end of its gate bar.
+- vdd reaches the well ring of MCG on Metal2 down the left side.
 
 | port | metal | place |
 |---|---|---|
 | rfin | TopMetal2 | bottom edge, centre |
 | outp, outn | TopMetal2 | top edge, either side of the centre line |
-| vb1, fbd | Metal3 | left edge, bottom |
+| vb1 | Metal3 | left edge, bottom |
+| fbd | Metal3 | left edge, level with MF |
 | vb2 | TopMetal1 | over Cb2, bottom right |
 | vb3, vb4 | Metal3, Metal4 | left edge, top |
 | tail | Metal3 | right edge |
@@ -65,38 +74,18 @@ n+ ring of its own, because LU.d would then want a contact every 12 um and the g
 cross the ring on Metal1 at the top and bottom. A 0.3 um ptap inside the well, 0.21 um left of the
 outer dummy finger, ties the body to the rfin source bar. The inner edge of the ring keeps the
 0.39 um of nmosi.c from every active, and the nBuLay then encloses the active by 1.44 um against
-the 1.24 um of nmosi.b. The well is 17.91 by 5.78 um (103.5 um2, perimeter 47.4 um).
+the 1.24 um of nmosi.b. MCG did not change, so the well is still 17.91 by 5.78 um (103.5 um2,
+perimeter 47.4 um) inside a 20.01 by 7.88 um ring.
 
-We tried the well first on a one-device scratch cell with its own analog configuration. Magic
-(whose IHP tech file reads nBuLay as dnwell) extracts the NMOS body inside the well as a net of
-its own (a pwell node, joined to the source by the body tie) and the ring as a dnwell node on vdd:
-
-    X1 s g d s sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
-    X3 d g s s sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
-
-It extracts no device and no capacitance for the junction between the well and the ring. LVS
-matches a schematic with the bulk on the source and no isolbox, and fails with the bulk on vss.
-With an isolbox line in the schematic, signoff hands LVS to the kit's KLayout deck and fails it,
-because signoff knows isolbox there as neither a defined subcircuit nor a device of the kit, and
-pex refuses to run ("Magic can't extract the isolbox"). cells/cgcs_core.spice therefore holds
-MCG with its bulk on rfin and no junction line, and no sign-off simulation holds the junction.
-At tt the model bench (`signoff sim signoff/divbalun.toml model --corner tt`) now gives IIP2
-+21.6 dBm without mismatch (+15.5 dBm with MCG on the substrate) and IIP3 +7.1 dBm.
-
-The isolbox model of the kit puts 119 fF on that junction at 0 V, and 87.6, 85.7 and 84.0 fF at
-1.08, 1.2 and 1.32 V of reverse bias (ngspice at tt). It loads rfin against vdd. We added it as an
-isolbox instance between rfin and vdd on a scratch copy of cells/divbalun.spice (not committed)
-and ran the ac bench at every corner (`signoff sim signoff/divbalun.toml ac --corner CORNER
---samples 0`), and the noise bench at fast_hot. Im(Yin) at 2.5 GHz rose by 1.35 mS, the gain did
-not move, and NF at fast_hot went from 4.637 to 4.625 dB.
-
-| corner | S11 without the junction | S11 with it |
-|---|---|---|
-| tt | -9.89 dB | -9.27 dB |
-| slow_cold | -9.73 dB | -9.16 dB |
-| slow_hot | -10.07 dB | -9.37 dB |
-| fast_cold | -9.73 dB | -9.19 dB |
-| fast_hot | -10.04 dB | -9.38 dB |
+Magic (whose IHP tech file reads nBuLay as dnwell) extracts the NMOS body inside the well as a
+net of its own, joined to the source by the body tie, and the ring as a dnwell node on vdd. It
+extracts no device and no capacitance for the junction between the well and the ring. LVS matches
+a schematic with the bulk on the source and no isolbox, and fails with the bulk on vss. With an
+isolbox line in the schematic, signoff hands LVS to the kit's KLayout deck and fails it, and pex
+refuses to run ("Magic can't extract the isolbox"). The junction is therefore held outside
+rfcore, as XISO (isolbox, w=20.01u l=7.88u, between rfin and vdd) in cells/divbalun.spice, so
+every bench of the macro and the core bench see it. The kit's model puts 119 fF on it at 0 V, and
+87.6, 85.7 and 84.0 fF at 1.08, 1.2 and 1.32 V of reverse bias.
 
 ## Ties
 
@@ -105,31 +94,64 @@ two strips beside it, which are the device's own source (rfin for MCG, vss for M
 such shorted dummies, so the schematic holds no extra devices.
 
 Magic writes the body of every rppd as a node of its own, apart from its two terminals. The 2 um
-dummy strips beside the loads were rppd PCells and left two such bodies floating. They keep the
-poly, pSD and SalBlock of the PCell but are drawn as plain GatPoly without PolyRes, EXTBlock and
-HeatRes, so they are no resistor and sit on vss through their end contacts.
+dummy strips beside the loads keep the poly, pSD and SalBlock of the PCell but are drawn as plain
+GatPoly without PolyRes, EXTBlock and HeatRes, so they are no resistor and sit on vss through
+their end contacts.
 
-The extracted netlist still holds eight nets that touch no device (ten before). They are the
-bodies of the working resistors (RL1, RL2, Rb, Rf, Rd, Ra1, Ra2 and Rt), which no drawing can tie.
-Their capacitance (24.1 fF on RL2, 17.5 fF on RL1, about 5.4 fF on each 38.6 um resistor and
-0.5 fF on Rt) reaches the circuit only through the floating node, instead of being spread along
-the resistor. About a third of the body of a load would load its output. With 8 fF on outp and
-6 fF on outn added on a scratch copy of cells/divbalun.spice, the core bench lost 0.057 dB at
-slow_hot and 0.045 dB at fast_hot, which the extracted figures below leave out.
+The extracted netlist holds 22 nets that touch no device (eight before Rf and Rd were split).
+They are the bodies of the working resistors, which no drawing can tie: RL2 (30.3 fF), RL1
+(17.6 fF), Ra1 and Ra2 (5.5 and 5.8 fF), Rb (3.1 fF), Rt (0.5 fF) and the 16 bars of Rf and Rd
+(about 7 fF each, 5.6 fF of it to vss). This capacitance reaches the circuit only through the
+floating node instead of being spread along the resistor, so the extracted figures leave it out.
+
+## Rf and Rd
+
+Rf and Rd are 400 um of 0.5 um rppd each (203 kohm), drawn as eight bars of 50 um at a 1.5 um
+pitch and joined end to end on Metal1. Four bars of 100 um would not fit between the bottom band
+and the vdd bar without a taller cell. The sign-off LVS merges series resistors before it compares them, so the
+eight bars match the single XRf and XRd of cells/feedback.spice. A scratch build with 48 um bars
+failed LVS ("XRf is rppd W=0.5 L=400 in the schematic and W=0.5 L=384 in the layout"), so the
+merged length is compared and the cell file stays as it is.
+
+The kit's rppd model puts half of the body capacitance of a device at each of its two ends
+(about 19 fF for 400 um, 2.4 fF for 50 um). The single XRf of the schematic therefore holds 19 fF
+on the MF gate, which shunts much of its own noise there, while the extracted bars hold 2.4 fF at
+the gate and the rest along the chain. We put the eight bars of Rf and Rd into a scratch copy of
+cells/feedback.spice and ran `signoff sim signoff/divbalun.toml noise --corner fast_hot
+--schematic`. NF max went from 4.30 to 4.54 dB at 0.4 GHz, and the core bench gained 0.02 to
+0.04 dB. The noise bench on the extracted core (`signoff sim signoff/divbalun.toml noise --corner
+fast_hot`) gives 4.44 dB, because its wiring adds to the gate capacitance. The schematic figure is
+therefore optimistic by about 0.14 dB at fast_hot. Netlisting Rf and Rd as the drawn bars in
+cells/feedback.spice would close that gap on the schematic.
 
 ## Antenna
 
-The Metal5 bottom plates of Cf and Cd give the MF and MD gates (1.3 um2 each) a metal ratio above
-500, against 200 for Ant.b. A 0.78 um dantenna sits beside the Metal1 to Metal5 stack of each gate,
-with 0.05 um of Metal1 around its own (M1.c1), and cells/feedback.spice holds them as XDf and XDd
-with the anode on vss. Magic extracts the dantenna with the substrate first, as the kit's model
-takes it, and signoff compares it as a diode by its area. Each adds under 1 fF to its gate.
+The top plates of XCc1 and XCc2 are on gcs and the bottom plates on rfin, which reaches diffusion
+at the MCG and MF sources. The MIM sits between Metal5 and TopMetal1 through Vmim, which the
+kit's antenna deck does not join, and the rppd bodies are PolyRes, not GatPoly, so Rb, Rf, Rd and
+Ra end the gate nets. Cf and Cd are 4.5 um, and no gate net needs a diode, so cells/feedback.spice
+holds no XDf and XDd and the layout draws none.
+
+We summed the metal of each gate net with a scratch KLayout script that joins the layers as the
+deck does. The deck itself reports only markers.
+
+| gate net | gate area | metal, Metal1 to TopMetal2 | ratio |
+|---|---|---|---|
+| gcs (MCS) | 33.8 um2 | 6350 um2, of it 6147 um2 in the two top plates | 188 |
+| MF gate | 1.3 um2 | 133 um2 | 102 |
+| MD gate | 1.3 um2 | 133 um2 | 102 |
+| vb1 (MCG) | 19.5 um2 | 1412 um2 | 72 |
+| vb2 (MC1, MC2) | 61.1 um2 | 1483 um2 | 24 |
+| gate1, gate2 (pair) | 7.8 um2 each | 413 and 424 um2 | 53, 54 |
+
+Ant.b allows 200 without a diode. gcs keeps 6 percent, about 410 um2 of metal, so any further
+metal on gcs (a wider feed, a third plate) must be checked with `make antenna`.
 
 `make antenna` runs the kit's antenna deck (antenna.drc, KLayout in batch on one thread) on
 build/gds/rfcore.gds and writes build/antenna/rfcore.lyrdb. It fails on any marker, on a missing
 GDS or kit deck, on a KLayout error, and on a report that can't be read or lacks any of the
-rules Ant.a to Ant.i. Before the diodes the deck gave 12 markers (Ant.b on Metal5, TopMetal1 and
-TopMetal2 at the four fingers), and it now gives none. The sign-off's DRC runs no antenna rules.
+rules Ant.a to Ant.i. It gives no marker on the committed script. The sign-off's DRC runs no
+antenna rules.
 
 ## Matching
 
@@ -138,7 +160,8 @@ TopMetal2 at the four fingers), and it now gives none. The sign-off's DRC runs n
   on the centre line. A dummy finger at every diffusion end is tied to the drain beside it, so
   each output carries two.
 - RL2 and RL1 are rppd, 20 um wide, side by side in one orientation with a 2 um dummy strip on
-  each side. The loads differ in length (10.4 and 7.6 um) because the CG and CS currents differ.
+  each side. The loads differ in length (13 and 7.6 um) because the CG and CS currents differ.
+- XCc1 and XCc2 are alike and mirrored about the centre line.
 - MF and MD, Cf and Cd, and Rf and Rd are drawn alike, and so are their lines.
 
 The mirrored nets carry the wiring capacitance below, from `signoff extract signoff/rfcore.toml
@@ -147,45 +170,59 @@ on the net, and the Cf and Cd plates are outp and outn above and the MF and MD g
 
 | nets | total | to vss | between the two |
 |---|---|---|---|
-| outp, outn | 58.7, 71.9 fF | 14.3, 15.3 fF | 1.8 fF |
-| ncg, ncs | 60.3, 91.9 fF | 7.2, 43.4 fF | 0.1 fF |
-| pair gates (gate1, gate2) | 17.5, 18.4 fF | 8.4, 9.6 fF | 3.7 fF |
-| MF and MD gates | 17.9, 18.2 fF | 10.5, 12.3 fF | 0.0 fF |
+| outp, outn | 44.4, 81.5 fF | 12.0, 12.4 fF | 1.8 fF |
+| ncg, ncs | 50.7, 106.8 fF | 7.2, 44.2 fF | 0.1 fF |
+| pair gates (gate1, gate2) | 17.8, 19.6 fF | 9.4, 10.3 fF | 3.7 fF |
+| MF and MD gates | 10.2, 8.6 fF | 4.8, 6.7 fF | 0.0 fF |
 
-The differences follow the scaled branches. The cascode drain and source strips couple 24.3 fF
-(MC2) and 35.6 fF (MC1) between ncg and outp and between ncs and outn, and the drain strips of
-MCG couple 19.9 fF to its source, rfin, where those of MCS couple 43.4 fF to vss. vb2 couples
-3.0 fF to outp and 4.6 fF to outn, in the ratio of the cascode gate bars (2.5 and 5.0 fF before
-the runs were drawn alike), and vb1 couples 1.2 fF to outp (1.8 fF before the run was lowered).
+The differences follow the scaled branches. The cascode drain and source strips couple 15.8 fF
+(MC2, 22 fingers) and 48.2 fF (MC1, 72 fingers) between ncg and outp and between ncs and outn,
+and the drain strips of MCG couple 19.9 fF to its source, rfin, where those of MCS couple 44.2 fF
+to vss. vb2 couples 2.5 fF to outp and 5.8 fF to outn. The MF gate couples 1.5 fF to its own
+source (rfin) and 0.8 fF to its drain (fbd), where the terminals of MD are all on vss. It also
+couples 2.0 fF to vb1, where the vb1 run crosses the MF gate line and the Rf link, and the MD gate
+0.6 fF to gcs, where the MCS gate feed crosses the MD gate line. To the AC grounds (vss, vb1, vb2
+and vdd) the two gates carry 7.1 and 7.2 fF.
 
 ## Gate resistance
 
-The sg13_lv_nmos model carries no gate resistance (rshg is zero outside rfmode) and the extraction
-is capacitance only, so no sign-off bench sees the resistance below. It is estimated by hand from
-the kit's ITF values: silicided GatPoly 7 ohm/sq, 15 ohm for a poly contact, 9 ohm for each Via1
-to Via4 cut, 2.2 ohm for a TopVia1 cut, 0.110 ohm/sq Metal1, 0.088 ohm/sq Metal2 to Metal5 and
-0.018 ohm/sq TopMetal1. Every finger is 5 um by 0.13 um, so its poly is 38.5 squares. A finger fed
-from one end has 7 x 38.5 / 3 = 90 ohm plus its contact (105 ohm). Fed from both ends it has
-7 x 38.5 / 12 = 22 ohm plus two contacts in parallel (30 ohm).
+The kit's default sg13_lv_nmos instance carries a gate-resistance term of its own, with its
+noise, in every simulation. An operating point of MCS as instanced in cells/cgcs_core.spice
+reports @n.xmcs.nsg13_lv_nmos[rg] of 0.39 ohm at tt (0.67 ohm for MCG, 10.0 ohm for MF), and the
+extracted netlist, which holds one 5 um device a finger, carries the same term finger by finger.
+rshg and rgo of the lv parameter file apply only with rfmode = 1, which no netlist sets. The
+poly, the contacts and the wiring outside that term are what the simulations leave out, and the
+extraction is capacitance only.
+
+We estimated that part by hand from the kit's ITF values: silicided GatPoly 7 ohm/sq, 15 ohm for
+a poly contact, 9 ohm for each Via1 to Via4 cut, 2.2 ohm for a TopVia1 cut, 0.110 ohm/sq Metal1,
+0.088 ohm/sq Metal2 to Metal5 and 0.018 ohm/sq TopMetal1. The cut counts are those of the drawn
+stacks. Every finger is 5 um by 0.13 um, so its poly is 38.5 squares. A finger fed from one end
+has 7 x 38.5 / 3 = 90 ohm plus its contact (105 ohm). Fed from both ends it has 7 x 38.5 / 12 =
+22 ohm plus two contacts in parallel (30 ohm). Where a device is fed from both ends, the far row
+reaches the feed stack on Metal2 and Metal4 and is counted in parallel with the near row below
+Metal4.
 
 | device | fingers | fed from | fingers in parallel | gate bars | feed | total |
 |---|---|---|---|---|---|---|
-| MCS | 52 | both ends | 0.6 ohm | 0.65 ohm | 1.4 ohm to the Cc bottom plate | 2.6 ohm |
-| MCG | 30 | both ends | 1.0 ohm | 0.4 ohm | 1.4 ohm to the Cb1 top plate | 2.8 ohm |
-| MC1 | 52 | one end | 2.0 ohm | 1.4 ohm | 5.8 ohm to the Cb2 top plate | 9.2 ohm |
-| MC2 | 34 | one end | 3.1 ohm | 0.9 ohm | 9.5 ohm, through the centre bridge and the whole MC1 bar | 13.5 ohm |
-| MF, MD | 2 | one end | 52 ohm | | 11 ohm to the Cf (Cd) bottom plate | 63 ohm |
+| MCS | 52 | both ends | 0.6 ohm | 0.65 ohm | 1.4 ohm, a 36-cut stack to TopMetal1 and 18 um of 3 um TopMetal1 to XCc2 | 2.6 ohm |
+| MCG | 30 | both ends | 1.0 ohm | 0.4 ohm | 1.8 ohm, a 36-cut stack and 88 um of 4 um TopMetal1 to Cb1 | 3.2 ohm |
+| MC1 | 72 | one end | 1.5 ohm | 1.9 ohm | 5.0 ohm, 23 um of Metal1, a 16-cut stack and 54 um of 2 um TopMetal1 to Cb2 | 8.4 ohm |
+| MC2 | 22 | one end | 4.8 ohm | 0.6 ohm | 11.3 ohm, through the centre bridge, the whole MC1 bar and its feed | 16.7 ohm |
+| MF, MD | 2 | one end | 52 ohm | | 11 ohm, a 4-cut stack to Metal5 and 37 um of 1.5 um Metal5 to Cf (Cd) | 63 ohm |
 | Ma1, Ma2 | 12 | one end | 8.8 ohm | | about 25 ohm to the Ca bottom plate (single-cut vias on the pads) | 34 ohm |
 
-The MCS gate resistance adds noise in series with the source, and MCG's is largely cancelled. We
-put 2.5 ohm in series with the MCS gate and 2.8 ohm with the MCG gate on a scratch copy of the
-schematic (not committed) and ran the noise bench (`signoff sim signoff/divbalun.toml noise
---corner CORNER`): NF rose from 3.78 to 3.94 dB at tt and from 4.53 to 4.68 dB at fast_hot, with
-MCG on the substrate. The extracted NF at fast_hot is 4.64 dB with the isolated well (4.59 dB
-before), so with the gate resistance it would be about 4.79 dB, under the 5 dB limit. The cascodes hold their gates through Cb2 and their noise is degenerated by
-the low impedance of the cascode source. MF and the pair have gates of tens of fF behind Cf and
-Ca, so their tens of ohms neither divide the signal nor add noise that matters. These were not
-simulated.
+The MCS estimate is the 2.6 ohm of release one. MCG is 0.4 ohm higher, because Cb1 moved out
+with the wider bottom band. MC1 and MC2 follow the new finger counts. The MCS gate resistance adds
+noise in series with the source, and MCG's is largely cancelled. On a scratch copy of the
+committed schematic (not committed) with 2.6 ohm in series with the MCS gate and 2.8 ohm with the
+MCG gate, `signoff sim signoff/divbalun.toml noise --corner fast_hot --schematic` put NF max from
+4.30 to 4.43 dB (+0.13 dB). With 3.2 ohm on MCG it gave 4.43 dB as well. This is a schematic
+figure. On the extracted NF of 4.44 dB at fast_hot it would give about 4.57 dB, under the 5 dB
+limit. The cascodes hold their gates through Cb2 and their noise is degenerated by the low
+impedance of the cascode source. MF and the pair have gates of tens of fF behind Cf and Ca, so
+their tens of ohms neither divide the signal nor add noise that matters. The cascodes, MF and the
+pair were not simulated with their estimates.
 
 ## Checks
 
@@ -195,51 +232,44 @@ All from `make layout` and then `signoff run signoff/rfcore.toml` on the committ
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck (density and antenna rules are not run) |
-| lvs | match (Magic and netgen), 25 devices and 11 ports, rfcore.area_um2 = 21258 |
-| pex | rfcore.wiring_fF = 572.8 fF, one MOS for each finger and dummy |
-| core_gain | 14.05 dB at fast_hot, at least 13 dB |
+| lvs | match (Magic and netgen), 24 devices and 11 ports, rfcore.area_um2 = 27634 |
+| pex | rfcore.wiring_fF = 729.0 fF, one MOS for each finger and dummy |
+| core_gain | 14.97 dB at fast_hot, at least 13 dB |
 | faults | pair_drains_crossed is caught by lvs |
 | antenna | no marker (`make antenna`) |
 
-The core bench at each corner (`signoff sim signoff/rfcore.toml core --corner CORNER`, with
-`--schematic` for the schematic column) gives the lowest gain from 0.4 to 2.5 GHz, at 2.5 GHz.
+The core bench at each corner (values.csv of that run, and `signoff sim signoff/rfcore.toml core
+--corner CORNER --schematic` for the schematic column) gives the lowest gain from 0.4 to 2.5 GHz,
+at 2.5 GHz.
 
 | corner | schematic | extracted | loss |
 |---|---|---|---|
-| tt | 15.82 dB | 14.97 dB | 0.85 dB |
-| slow_cold | 16.74 dB | 15.80 dB | 0.94 dB |
-| slow_hot | 15.63 dB | 14.63 dB | 1.00 dB |
-| fast_cold | 15.81 dB | 15.12 dB | 0.69 dB |
-| fast_hot | 14.79 dB | 14.05 dB | 0.74 dB |
+| tt | 16.57 dB | 15.80 dB | 0.77 dB |
+| slow_cold | 17.40 dB | 16.54 dB | 0.86 dB |
+| slow_hot | 16.25 dB | 15.33 dB | 0.92 dB |
+| fast_cold | 16.69 dB | 16.07 dB | 0.61 dB |
+| fast_hot | 15.64 dB | 14.97 dB | 0.67 dB |
 
-The gains are about 0.45 dB below those with MCG on the substrate (16.28 and 15.41 dB at tt),
-because the CG branch lost the gain that its gmb gave. The loss meets the 1 dB budget of the drawn
-core at every corner, with none left at slow_hot. Part of it comes from the extraction writing one
-device per finger, and part from the wiring, of which the drain-to-source strip coupling of the
-cascodes is the largest single term. None of these runs holds the junction of the well.
-
-## Sizes of the next design point
-
-We built a scratch copy with Cc 74 um square, Rb 0.5 by 24 um, RL2 20 by 11.6 um and MC2 at
-150 um (30 fingers) and at 130 um (26 fingers), with the cells changed alike. DRC, LVS and the
-antenna deck stayed clean. At 130 um the MC2 drain bar first missed the outp rail, which now
-follows. Cc 84 um square breaks MIM.g, which allows at most 5625 um2 in one MIM device, so Cc of
-that size must be drawn and netlisted as two capacitors, and the script places one.
+The loss meets the 1 dB budget of the drawn core at every corner, with 0.08 dB left at slow_hot.
+Part of it comes from the extraction writing one device per finger, and part from the wiring, of
+which the drain-to-source strip coupling of the cascodes is the largest single term. About
+0.03 dB goes the other way, because the eight bars of Rf and Rd put less of their capacitance on
+the MF and MD gates than the single bars of the schematic.
 
 ## The whole macro on the extracted core
 
 signoff/divbalun.toml gives rfcore its layout key, so every bench there simulates the extracted
 core, and the bias block and the power-down switches stay on the schematic. signoff labels these
 rows "on the schematic" because those two cells have no layout, but each run's cells.spice holds
-the extracted rfcore. The circuit fault cc_undersized therefore resizes Cc in the size table of
-the layout as well as in the cell, and rebuilds the layout.
+the extracted rfcore. The circuit faults cc_undersized and rl1_copied_from_rl2 therefore resize
+their part in the size tables of the layout as well as in the cell, and rebuild the layout. Both
+faulted layouts pass DRC and match their patched cells, so the benches run on them.
 
-The extracted figures in the README come from a run before the isolated well. With the well, the
-ac bench alone (`signoff sim signoff/divbalun.toml ac --corner CORNER --samples 0`) misses the
-cmdr_nominal row at every corner (-28.3 dB at tt, worst -26.8 dB at slow_cold, against -30 dB),
-because the CG branch lost the gain that gmb gave and the outputs unbalance. On a
-scratch copy with RL2 at 11.6 um (155 ohm) and the junction added, CMDR is -31.4 dB at tt and
--29.0 dB at slow_cold, and S11 is -9.0 dB at its worst. The whole sign-off run was not repeated.
+The ac bench at tt on the committed script (`signoff sim signoff/divbalun.toml ac --corner tt
+--samples 0`) gives a lowest gain of 15.80 dB, S11 of -9.31 dB and CMDR of -34.1 dB. The same run
+on a copy with each fault applied gives CMDR -18.0 dB (cc_undersized) and -19.0 dB
+(rl1_copied_from_rl2), against -30 dB for cmdr_nominal. The other corners and the whole sign-off
+run were not repeated.
 
 ## Run time
 
@@ -256,4 +286,5 @@ worst corner, on a scratch copy of the benches:
 
 The records stay as they are. The twotone record must hold whole cycles of the 10 MHz tone
 spacing, and the wakeup record must reach past the 2 us limit. The whole `signoff run
-signoff/divbalun.toml` then took 7.0 minutes of wall time and 38.8 CPU minutes.
+signoff/divbalun.toml` then took 7.0 minutes of wall time and 38.8 CPU minutes, at the earlier
+design point.
