@@ -27,7 +27,8 @@ ATTEMPTS = [
      dict(RELEASE_ONE, body="rfin", well=True, rl2=12.3, mc2=130)),
     ("2", "1 with Cc 17 times the MCS gate (two MIMs, bottom plates on rfin) and Rb lowered, RL2 and MC2 again",
      dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=110, cc=(2, 56, "gcs"), rb=21)),
-    ("3", "2 with the MF gate divided by a 31 fF Cf and Rf 203 kohm, MC1 360 um for the outn pole",
+    ("3", "2 with the MF gate divided by a 31 fF Cf and Rf 203 kohm (eight 50 um bars), MC1 360 um "
+          "for the outn pole",
      dict(RELEASE_ONE, body="rfin", well=True, rl2=13.0, mc2=110, cc=(2, 56, "gcs"), rb=21,
           cf=4.5, rf=400, mc1=360)),
     ("4", "3 with Cb1 1.35 pF, so the MCG gate follows more of rfin, and MC2 130 um, so MCG keeps "
@@ -71,6 +72,15 @@ def capacitors(count, side, top):
     return [f"{name} {plates} cap_cmim w={side:g}u l={side:g}u" for name in names]
 
 
+def resistor(name, gate, length):
+    """Rf or Rd from the gate to vb3, in 50 um bars where it is longer than one bar."""
+    if length <= 50:
+        return [f"{name} {gate} vb3 vss rppd w=0.5u l={length:g}u"]
+    count = round(length / 50)
+    nets = [gate] + [f"{name[1:].lower()}{index}" for index in range(1, count)] + ["vb3"]
+    return [f"{name}{index + 1} {nets[index]} {nets[index + 1]} vss rppd w=0.5u l=50u" for index in range(count)]
+
+
 def cells(sizes):
     """The block files of rfcore with one attempt's sizes."""
     core = [
@@ -92,10 +102,10 @@ def cells(sizes):
         ".subckt feedback rfin outp outn fbd vb3 vss",
         f"XMF fbd gate rfin vss sg13_lv_nmos {unit}",
         f"XCf outp gate cap_cmim w={sizes['cf']:g}u l={sizes['cf']:g}u",
-        f"XRf gate vb3 vss rppd w=0.5u l={sizes['rf']:g}u",
+        *resistor("XRf", "gate", sizes["rf"]),
         f"XMD vss dummy vss vss sg13_lv_nmos {unit}",
         f"XCd outn dummy cap_cmim w={sizes['cf']:g}u l={sizes['cf']:g}u",
-        f"XRd dummy vb3 vss rppd w=0.5u l={sizes['rf']:g}u",
+        *resistor("XRd", "dummy", sizes["rf"]),
         ".ends feedback",
     ]
     return "\n".join(core) + "\n", "\n".join(feedback) + "\n"
