@@ -7,10 +7,11 @@ divbalun wake-up bench
 .param asleep=1 t_release=200n
 
 * The power-down operating point fails at slow_cold, where the idle nodes see pA of leakage, and
-* ngspice then falls back to a transient start. 1 Tohm from every node lets it converge. The
-* settle time at slow_cold moves by 0.14 ns with it. With the extracted core it also needs more
-* Newton iterations for the operating point and each source step.
-.option rshunt=1e12 itl1=500 itl6=500
+* ngspice then falls back to a transient start. A shunt from every node lets it converge, and the
+* extracted core also needs more Newton iterations for the operating point and each source step.
+* With the isolated p-well and the resistor bodies of the drawn Rf and Rd, 1 Tohm no longer
+* converges at slow_cold and 10 Gohm does; it draws 0.12 nA from a node at 1.2 V.
+.option rshunt=1e10 itl1=500 itl6=500
 .param tone_emf=0.02
 
 * SUPPLIES

@@ -5,10 +5,13 @@ Xbias iref_int vb1 vb2 vb3 vb4 pd vdd vss bias
 Xpowerdown iref iref_int vb1 vb2 vb3 vb4 tail fbd pd en vdd vss powerdown
 
 * ISOLATED P-WELL OF MCG
-* The junctions of rfcore's isolated p-well (17.91 by 5.78 um inside a 1.05 um ring, 86 fF to vdd
-* at 1.2 V) are placed here, because the extraction of rfcore holds no device for them and LVS
-* cannot match one. The outer box is given, as the kit's model expects.
-XISO rfin vdd vss isolbox w=20.01u l=7.88u
+* The junction of rfcore's isolated p-well with its n-well ring (17.91 by 5.78 um inside a
+* 1.05 um ring, 86 fF to vdd at 1.2 V) is placed here, because the extraction of rfcore holds
+* no device for it and LVS cannot match one. The kit's isolbox also holds the ring's junction to
+* the substrate, between vdd and vss, whose diode model stops the power-down operating point at
+* -40 C, so only the well's own part is instanced, with the areas isolbox would give it.
+XISO rfin vdd dpwdnw w=20.01u l=7.88u aw=103.52e-12 pw=47.38e-6 xd=0 mf=1 scaling=1e-6 xds=0
++ pws=47.38 aws=103.52
 
 * ESTIMATED WIRE LOADS
 * plain capacitors for the wiring outside rfcore only, from its ports to the pad, the mixer,

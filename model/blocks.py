@@ -127,7 +127,10 @@ wrdata lines_second.txt i(vmixp) i(vmixn) v(vb1) v(vb2)
 def run_deck(folder, name, text):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    # The extracted resistor bodies are nets that only capacitance reaches, and at some mismatch
+    # samples their operating point is singular, so every node gets 1 Tohm to ground.
+    title, rest = text.split("\n", 1)
+    deck.write_text(f"{title}\n.option rshunt=1e12\n{rest}")
     init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not (folder / ".spiceinit").exists():
         shutil.copy(init, folder / ".spiceinit")
