@@ -13,58 +13,70 @@ with the one on outn. Power is at each corner's own supply.
 
 The signed-off core.
 
-| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | power mW |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.27 | -10.10 | -38.4 | 3.81 | +5.72 | +15.00 | 1.361 | -9.0 | 9.10 |
-| slow_cold | 17.16 | -9.83 | -33.9 | 3.00 | +3.98 | +15.44 | 1.297 | -10.2 | 7.68 |
-| slow_hot | 16.08 | -10.35 | -37.9 | 4.14 | +4.27 | +14.31 | 1.453 | -8.1 | 7.83 |
-| fast_cold | 16.27 | -9.85 | -39.0 | 3.38 | +5.61 | +15.26 | 1.331 | -9.6 | 10.62 |
-| fast_hot | 15.28 | -10.36 | -45.1 | 4.56 | +7.53 | +14.81 | 1.419 | -8.1 | 10.61 |
+| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | pair IM3 benefit dB | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.27 | -10.10 | -38.4 | 3.81 | +5.72 | +15.00 | 1.361 | -9.0 | +1.81 | 9.10 |
+| slow_cold | 17.16 | -9.83 | -33.9 | 3.00 | +3.98 | +15.44 | 1.297 | -10.2 | +2.32 | 7.68 |
+| slow_hot | 16.08 | -10.35 | -37.9 | 4.14 | +4.27 | +14.31 | 1.453 | -8.1 | +1.98 | 7.83 |
+| fast_cold | 16.27 | -9.85 | -39.0 | 3.38 | +5.61 | +15.26 | 1.331 | -9.6 | +1.32 | 10.62 |
+| fast_hot | 15.28 | -10.36 | -45.1 | 4.56 | +7.53 | +14.81 | 1.419 | -8.1 | +2.04 | 10.61 |
 
 ## Attempt 1
 
 MCG in the isolated p-well with its body on rfin, RL2 and MC2 for first-order balance.
 
-| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | power mW |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.27 | -9.81 | -38.7 | 3.65 | +4.52 | +16.99 | 1.259 | -8.1 | 9.04 |
-| slow_cold | 17.17 | -9.68 | -34.4 | 2.85 | +2.72 | +16.90 | 1.221 | -9.6 | 7.64 |
-| slow_hot | 16.05 | -9.92 | -37.1 | 3.99 | +3.27 | +16.29 | 1.332 | -7.4 | 7.77 |
-| fast_cold | 16.29 | -9.70 | -41.2 | 3.20 | +4.39 | +17.29 | 1.231 | -8.7 | 10.56 |
-| fast_hot | 15.27 | -9.91 | -44.2 | 4.40 | +6.22 | +17.04 | 1.296 | -7.0 | 10.54 |
+| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | pair IM3 benefit dB | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.27 | -9.81 | -38.7 | 3.65 | +4.52 | +16.99 | 1.259 | -8.1 | +1.52 | 9.04 |
+| slow_cold | 17.17 | -9.68 | -34.4 | 2.85 | +2.72 | +16.90 | 1.221 | -9.6 | +1.80 | 7.64 |
+| slow_hot | 16.05 | -9.92 | -37.1 | 3.99 | +3.27 | +16.29 | 1.332 | -7.4 | +1.76 | 7.77 |
+| fast_cold | 16.29 | -9.70 | -41.2 | 3.20 | +4.39 | +17.29 | 1.231 | -8.7 | +1.17 | 10.56 |
+| fast_hot | 15.27 | -9.91 | -44.2 | 4.40 | +6.22 | +17.04 | 1.296 | -7.0 | +1.74 | 10.54 |
 
 ## Attempt 2
 
 1 with Cc 17 times the MCS gate (two MIMs, bottom plates on rfin) and Rb lowered, RL2 and MC2 again.
 
-| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | power mW |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.71 | -9.52 | -35.3 | 3.46 | +3.86 | +19.66 | 1.138 | -7.9 | 9.00 |
-| slow_cold | 17.58 | -9.44 | -32.3 | 2.71 | +1.94 | +18.91 | 1.112 | -9.5 | 7.61 |
-| slow_hot | 16.43 | -9.65 | -34.4 | 3.82 | +2.73 | +18.71 | 1.207 | -7.4 | 7.74 |
-| fast_cold | 16.79 | -9.38 | -35.6 | 2.99 | +3.62 | +20.37 | 1.090 | -8.4 | 10.53 |
-| fast_hot | 15.73 | -9.57 | -38.1 | 4.17 | +5.61 | +20.23 | 1.157 | -6.8 | 10.49 |
+| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | pair IM3 benefit dB | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.71 | -9.52 | -35.3 | 3.46 | +3.86 | +19.66 | 1.138 | -7.9 | +1.33 | 9.00 |
+| slow_cold | 17.58 | -9.44 | -32.3 | 2.71 | +1.94 | +18.91 | 1.112 | -9.5 | +1.39 | 7.61 |
+| slow_hot | 16.43 | -9.65 | -34.4 | 3.82 | +2.73 | +18.71 | 1.207 | -7.4 | +1.69 | 7.74 |
+| fast_cold | 16.79 | -9.38 | -35.6 | 2.99 | +3.62 | +20.37 | 1.090 | -8.4 | +0.84 | 10.53 |
+| fast_hot | 15.73 | -9.57 | -38.1 | 4.17 | +5.61 | +20.23 | 1.157 | -6.8 | +1.65 | 10.49 |
 
 ## Attempt 3
 
-2 with the MF gate divided by a 31 fF Cf and Rf 203 kohm, MC1 360 um for the outn pole.
+2 with the MF gate divided by a 31 fF Cf and Rf 203 kohm (eight 50 um bars), MC1 360 um for the outn pole.
 
-| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | power mW |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.67 | -10.40 | -37.3 | 3.49 | +7.46 | +21.87 | 1.123 | -5.9 | 9.11 |
-| slow_cold | 17.50 | -10.22 | -35.4 | 2.74 | +4.66 | +22.00 | 1.099 | -6.4 | 7.68 |
-| slow_hot | 16.34 | -10.58 | -36.6 | 3.81 | +6.50 | +20.90 | 1.171 | -5.5 | 7.83 |
-| fast_cold | 16.79 | -10.12 | -35.7 | 3.07 | +5.78 | +23.14 | 1.079 | -6.2 | 10.63 |
-| fast_hot | 15.74 | -10.54 | -37.2 | 4.20 | +9.51 | +21.98 | 1.142 | -5.5 | 10.62 |
+| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | pair IM3 benefit dB | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.70 | -10.23 | -36.8 | 3.66 | +7.06 | +21.37 | 1.120 | -6.5 | -3.11 | 9.11 |
+| slow_cold | 17.54 | -10.08 | -35.3 | 2.85 | +3.92 | +21.21 | 1.093 | -7.4 | -2.45 | 7.68 |
+| slow_hot | 16.38 | -10.35 | -36.2 | 3.94 | +5.32 | +20.53 | 1.168 | -6.1 | +2.00 | 7.83 |
+| fast_cold | 16.82 | -10.04 | -35.6 | 3.28 | +5.71 | +22.48 | 1.076 | -6.8 | -8.82 | 10.63 |
+| fast_hot | 15.77 | -10.36 | -36.7 | 4.45 | +10.10 | +21.63 | 1.140 | -5.9 | -3.75 | 10.62 |
 
 ## Attempt 4
 
-3 with Cb1 1.35 pF, so the MCG gate follows more of rfin, and MC2 130 um, so MCG keeps its headroom at the crossing of ff devices, worst-case passives, 85 C and 1.08 V (chosen).
+3 with Cb1 1.35 pF, so the MCG gate follows more of rfin, and MC2 130 um, so MCG keeps its headroom at the crossing of ff devices, worst-case passives, 85 C and 1.08 V.
 
-| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | power mW |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.57 | -10.43 | -36.2 | 3.59 | +7.57 | +23.42 | 1.085 | -5.8 | 9.14 |
-| slow_cold | 17.39 | -10.26 | -33.6 | 2.84 | +4.85 | +23.24 | 1.065 | -6.3 | 7.71 |
-| slow_hot | 16.25 | -10.60 | -35.6 | 3.92 | +6.31 | +22.16 | 1.138 | -5.4 | 7.86 |
-| fast_cold | 16.70 | -10.17 | -34.9 | 3.17 | +5.91 | +24.56 | 1.037 | -6.1 | 10.67 |
-| fast_hot | 15.65 | -10.57 | -37.3 | 4.30 | +9.59 | +23.80 | 1.099 | -5.4 | 10.66 |
+| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | pair IM3 benefit dB | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.60 | -10.25 | -36.3 | 3.75 | +7.23 | +22.76 | 1.082 | -6.4 | -2.94 | 9.14 |
+| slow_cold | 17.43 | -10.10 | -33.8 | 2.94 | +4.09 | +22.21 | 1.060 | -7.3 | -2.09 | 7.71 |
+| slow_hot | 16.29 | -10.36 | -35.8 | 4.04 | +5.17 | +21.71 | 1.135 | -6.1 | +1.87 | 7.86 |
+| fast_cold | 16.72 | -10.07 | -34.9 | 3.37 | +5.84 | +23.70 | 1.034 | -6.7 | -8.83 | 10.67 |
+| fast_hot | 15.68 | -10.38 | -37.2 | 4.55 | +10.13 | +23.34 | 1.097 | -5.8 | -4.14 | 10.66 |
+
+## Attempt 5
+
+4 with Cf 0.1 pF, because with 31 fF the pair made IM3 worse at every corner (chosen).
+
+| corner | gain min dB | S11 max dB | CMDR dB | NF max dB | IIP3 dBm | IIP2 dBm | CG/CS product | phase deg | pair IM3 benefit dB | power mW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.57 | -9.86 | -36.2 | 3.56 | +6.18 | +22.17 | 1.078 | -7.0 | +1.73 | 9.14 |
+| slow_cold | 17.40 | -9.76 | -33.7 | 2.80 | +3.68 | +21.12 | 1.054 | -8.3 | +1.59 | 7.71 |
+| slow_hot | 16.25 | -9.99 | -35.7 | 3.91 | +3.73 | +21.25 | 1.133 | -6.6 | +1.89 | 7.86 |
+| fast_cold | 16.69 | -9.71 | -34.9 | 3.11 | +5.93 | +22.86 | 1.028 | -7.3 | +0.17 | 10.67 |
+| fast_hot | 15.64 | -9.95 | -37.1 | 4.28 | +8.64 | +23.04 | 1.094 | -6.1 | +2.71 | 10.66 |

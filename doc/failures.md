@@ -180,8 +180,27 @@ what was done.
   each 6 percent of RL2, with or without the well.
 - Cause: MF's gate followed all of outp through the 1 pF Cf, so it swung about seven times the
   input, and its third-order current, returned to rfin, set IIP3. A larger RL2 raises that swing.
-- Fix: Cf at 31 fF forms a divider with the MF gate (about 0.67), and Rf at 203 kohm keeps the
-  divider's corner near 20 MHz. IIP3 at slow_cold is +4.69 dBm with the balanced branches.
+- Fix: a smaller Cf forms a divider with the MF gate, and Rf at 203 kohm keeps the divider's
+  corner near 20 MHz. At 31 fF (0.67 of outp) the pair then added IM3 (next note), so Cf is
+  0.1 pF (0.87). IIP3 at slow_cold is +3.68 dBm on the schematic.
+
+## The pair added IM3 once MF's was gone
+
+- Seen: with Cf at 31 fF, IM3 with the pair running was 6.6 dB above IM3 with en low at tt and
+  8.8 dB above at fast_cold (row pair_benefit, attempts 3 and 4 of doc/balance_attempts.md).
+- Cause: the pair was sized to cancel the core's third-order term with MF's in it. Without
+  most of MF's, the pair's own term dominates. Less pair current (Mar 72 to 144 um) and other Rt
+  and Ca values did not bring every corner back above zero.
+- Fix: Cf at 0.1 pF, which leaves the pair its share to cancel. The pair's benefit is positive at
+  every corner.
+
+## One long Rf in the schematic read better than the drawn bars
+
+- Seen: NF at fast_hot 0.24 dB lower and IIP3 at slow_cold 1.4 dB higher on the schematic than
+  with the eight 50 um bars that the layout draws and LVS merges.
+- Cause: the kit's rppd puts half its body capacitance at each end, 19 fF for one 400 um device,
+  which shunted the MF gate and part of Rf's noise.
+- Fix: the cells hold the eight bars as drawn.
 
 ## IIP2 held by a quadrature product after the magnitudes matched
 

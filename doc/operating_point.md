@@ -159,13 +159,14 @@ at most -9.35 dB, IIP3 at least +3.63 dBm and CMDR at most -31 dB on the schemat
 from 110 to 130 um in attempt 4 after the crossing runs (`make crossings`) gave MCG 46.3 mV of
 headroom at ff devices, worst-case passives, 85 C and 1.08 V; at 130 um it has 58.9 mV.
 
-| attempt | change | IIP2 worst | CG/CS product | IIP3 worst | gain worst | CMDR worst | result |
-|---|---|---|---|---|---|---|---|
-| release one | | +14.31 (slow_hot) | 1.30 to 1.45 | +3.98 (slow_cold) | 15.28 (fast_hot) | -33.9 (slow_cold) | |
-| 1 | MCG in the isolated p-well, RL2 12.3 um, MC2 130 um | +16.29 (slow_hot) | 1.22 to 1.33 | +2.72 (slow_cold) | 15.27 (fast_hot) | -34.4 (slow_cold) | misses IIP3 |
-| 2 | 1 with Cc 9.4 pF and Rb 10.8 kohm, RL2 13 um, MC2 110 um | +18.71 (slow_hot) | 1.09 to 1.21 | +1.94 (slow_cold) | 15.73 (fast_hot) | -32.3 (slow_cold) | misses IIP3 |
-| 3 | 2 with Cf 31 fF, Rf 203 kohm, MC1 360 um | +20.90 (slow_hot) | 1.08 to 1.17 | +4.66 (slow_cold) | 15.74 (fast_hot) | -35.4 (slow_cold) | holds the floors |
-| 4 | 3 with Cb1 1.35 pF, MC2 130 um | +22.16 (slow_hot) | 1.04 to 1.14 | +4.85 (slow_cold) | 15.65 (fast_hot) | -33.6 (slow_cold) | holds the floors, chosen |
+| attempt | change | IIP2 worst | CG/CS product | IIP3 worst | gain worst | CMDR worst | pair benefit worst | result |
+|---|---|---|---|---|---|---|---|---|
+| release one | | +14.31 (slow_hot) | 1.30 to 1.45 | +3.98 (slow_cold) | 15.28 (fast_hot) | -33.9 (slow_cold) | +1.32 (fast_cold) | |
+| 1 | MCG in the isolated p-well, RL2 12.3 um, MC2 130 um | +16.29 (slow_hot) | 1.22 to 1.33 | +2.72 (slow_cold) | 15.27 (fast_hot) | -34.4 (slow_cold) | +1.17 (fast_cold) | misses IIP3 |
+| 2 | 1 with Cc 9.4 pF and Rb 10.8 kohm, RL2 13 um, MC2 110 um | +18.71 (slow_hot) | 1.09 to 1.21 | +1.94 (slow_cold) | 15.73 (fast_hot) | -32.3 (slow_cold) | +0.84 (fast_cold) | misses IIP3 |
+| 3 | 2 with Cf 31 fF, Rf 203 kohm, MC1 360 um | +20.53 (slow_hot) | 1.08 to 1.17 | +3.92 (slow_cold) | 15.77 (fast_hot) | -35.3 (slow_cold) | -8.82 (fast_cold) | the pair adds IM3 |
+| 4 | 3 with Cb1 1.35 pF, MC2 130 um | +21.71 (slow_hot) | 1.03 to 1.14 | +4.09 (slow_cold) | 15.68 (fast_hot) | -33.8 (slow_cold) | -8.83 (fast_cold) | the pair adds IM3 |
+| 5 | 4 with Cf 0.1 pF | +21.12 (slow_cold) | 1.03 to 1.13 | +3.68 (slow_cold) | 15.64 (fast_hot) | -33.7 (slow_cold) | +0.17 (fast_cold) | holds the floors, chosen |
 
 The isolated p-well removes gmb from both orders of the CG branch, and the larger Cc raises the
 CS branch's g2 over gm by its divider. Each of those needs a larger RL2 to keep the branch gains
@@ -173,14 +174,19 @@ equal, and the larger outp swing then drives MF, whose gate followed all of outp
 1 pF Cf. MF's third-order current set IIP3 at slow_cold, so attempts 1 and 2 lost 1.3 and
 2.0 dB there. With Cf at 31 fF the MF gate sees about 0.67 of outp, MF's IM3 falls with the
 cube and its feedback only once. The branch without gmb needs less of that feedback, and S11
-improved as well. Two variants were run only at slow_cold and fast_hot through `signoff sim`
+improved as well. But MF's IM3 was what the weak-inversion pair cancelled, and without it the
+pair added IM3 (row pair_benefit, -8.8 dB at fast_cold). A lower pair current (Mar 72 to 144 um
+on scratch copies) did not bring fast_cold back above zero. With Cf at 0.1 pF (about 0.87 of
+outp on the gate) the pair helps at every corner again, and IIP3 at slow_cold sits at +3.68 dBm
+on the schematic against release one's +3.98 dBm. Rf and Rd are eight 50 um bars in the cells,
+as drawn, because one 400 um device puts half its body capacitance on the MF gate, which read
+0.24 dB of NF and 1.4 dB of IIP3 at slow_cold better than the drawn bars. Two variants were run only at slow_cold and fast_hot through `signoff sim`
 on scratch copies, and are not in the generated file. A smaller Rf (100 kohm) puts the divider's
 corner near 35 MHz, which cost 0.9 dB of IIP3 at slow_cold and 0.1 dB of NF at fast_hot. A
 20 um MF on a Cf of the same ratio, at twice the MF current, cost 0.6 dB of NF at fast_hot.
 
-The products now differ by 4 to 14 percent over the corners (8.5 percent at tt, 13.8 percent at
-slow_hot, the worst corner for IIP2), but they are not in phase. The
-outp product lags the outn product by 5 to 6 degrees, which leaves about 0.1 of the product in
+The products now differ by 3 to 13 percent over the corners (7.8 percent at tt, 13.3 percent at
+slow_hot), but they are not in phase. The outp product lags the outn product by 6 to 8 degrees, which leaves about 0.1 of the product in
 quadrature on vod and sets IIP2 near +23 dBm whatever the magnitudes. An AC run at tt with a test
 current in parallel with MCG at 10 MHz (on a scratch copy of attempt 2) shows where it comes
 from. The CG branch's second-order
