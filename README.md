@@ -49,51 +49,51 @@ three cells have no layout. The worst column names its corner.
 
 | row | limit | tt | worst | bench | source |
 |---|---|---|---|---|---|
-| differential gain, 0.4 to 2.5 GHz | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | ac | extracted |
-| S11 over band | <= -8 dB | -9.17 dB | -8.98 dB (slow_cold) | ac | extracted |
-| NF over band, source at 290 K | <= 5 dB | 3.86 dB | 4.59 dB (fast_hot) | noise | extracted |
-| IIP3, 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +5.80 dBm | +4.26 dBm (slow_cold) | twotone | extracted |
-| CMDR over band, 16 mismatch seeds at tt | <= -22 dB | -36.04 dB (seed 3) | | ac | extracted |
-| wake-up to within 1 dB | <= 2 us | 0.251 us | 0.324 us (slow_cold) | wakeup | extracted |
-| active power | <= 10 mW at tt | 9.10 mW | | supply | extracted |
-| power-down current (stretch) | <= 1 uA at fast_hot | | 0.474 uA (fast_hot) | supply | extracted |
-| stability mu, 10 MHz to 20 GHz | >= 1 | 1.135 | 1.112 (slow_cold) | stability | extracted |
-| 1 GHz gain in transient | >= 13 dB | 17.15 dB | 15.97 dB (fast_hot) | twotone | extracted |
-| IIP2 from the model, 16 mismatch samples (stretch) | >= +25 dBm | +15.48 dBm (no mismatch) | +15.02 dBm (sample 2), unmet | model | model |
-| model gain at 1 GHz against transistors | <= 0.5 dB | 0.008 dB | 0.009 dB (slow_cold) | model | model |
-| drawn core gain (signoff/rfcore.toml) | >= 13 dB | 15.80 dB | 14.97 dB (fast_hot) | core | extracted |
+| differential gain, 0.4 to 2.5 GHz | >= 13 dB | 15.72 dB | 14.91 dB (fast_hot) | ac | extracted |
+| S11 over band | <= -8 dB | -8.90 dB | -8.80 dB (fast_cold) | ac | extracted |
+| NF over band, source at 290 K | <= 5 dB | 3.54 dB | 4.26 dB (fast_hot) | noise | extracted |
+| IIP3, 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +7.23 dBm | +4.31 dBm (slow_hot) | twotone | extracted |
+| CMDR over band, 16 mismatch seeds at tt | <= -22 dB | -32.23 dB (seed 8) | | ac | extracted |
+| wake-up to within 1 dB | <= 2 us | 0.338 us | 0.435 us (slow_cold) | wakeup | extracted |
+| active power | <= 10 mW at tt | 9.14 mW | | supply | extracted |
+| power-down current (stretch) | <= 1 uA at fast_hot | | 0.479 uA (fast_hot) | supply | extracted |
+| stability mu, 10 MHz to 20 GHz | >= 1 | 1.147 | 1.123 (slow_cold) | stability | extracted |
+| 1 GHz gain in transient | >= 13 dB | 17.78 dB | 16.63 dB (fast_hot) | twotone | extracted |
+| IIP2 from the model, 16 mismatch samples (stretch) | >= +25 dBm | +22.29 dBm (no mismatch) | +21.74 dBm (sample 13), unmet | model | model |
+| model gain at 1 GHz against transistors | <= 0.5 dB | 0.010 dB | 0.012 dB (slow_cold) | model | model |
+| drawn core gain (signoff/rfcore.toml) | >= 13 dB | 15.72 dB | 14.91 dB (fast_hot) | core | extracted |
 
-NF holds the gate-resistance term of the kit's device model but not the poly, contacts and
-wiring outside it, which the capacitance-only extraction leaves out. A schematic run with the hand
-estimate (2.6 ohm on MCS, 2.8 ohm on MCG) adds 0.13 dB at fast_hot. The noise bench on the
-current extracted core gives 4.44 dB at fast_hot, which would then be near 4.57 dB
-(doc/layout.md). The drawn core row comes from `signoff run signoff/rfcore.toml` on the current
-layout, and the other rows from the earlier whole run.
+NF holds the gate-resistance term of the kit's device model with its noise, but not the poly,
+contacts and wiring outside it, which the capacitance-only extraction leaves out. A schematic run
+with the hand estimate (2.6 ohm on MCS, 2.8 ohm on MCG) adds 0.13 dB at fast_hot, which would put
+the extracted figure near 4.39 dB (doc/layout.md).
 
 Project rows of signoff/divbalun.toml, from the same run:
 
 | row | limit | worst | source |
 |---|---|---|---|
-| gain over 16 mismatch seeds at fast_cold | >= 13 dB | 15.00 dB (seed 16) | extracted |
-| CMDR without mismatch | <= -30 dB | -33.65 dB (slow_cold) | extracted |
-| stability mu, 10 MHz to 100 GHz | >= 1 | 1.008 (slow_cold, at 100 GHz) | extracted |
-| IIP3 at -30 and -20 dBm per tone within 1 dB | <= 1 dB | 1.59 dB (slow_hot), unmet | extracted |
-| IM3 benefit of the pair (en low against en high) | >= 0 dB | 1.57 dB (fast_cold) | extracted |
+| gain over 16 mismatch seeds at fast_cold | >= 13 dB | 15.57 dB (seed 8) | extracted |
+| CMDR without mismatch | <= -30 dB | -32.74 dB (slow_cold) | extracted |
+| stability mu, 10 MHz to 100 GHz | >= 1 | 1.009 (slow_cold, at 100 GHz) | extracted |
+| IIP3 at -30 and -20 dBm per tone within 1 dB | <= 1 dB | 2.64 dB (slow_hot), unmet | extracted |
+| IM3 benefit of the pair (en low against en high) | >= 0 dB | 1.03 dB (fast_cold) | extracted |
+| IIP2 on the transistors, f2 - f1 at 10 MHz (stretch) | >= +25 dBm | +21.39 dBm (slow_hot), unmet | extracted |
 | iref pin compliance | >= 0.25 V | 0.341 V (slow_cold) | extracted |
-| footer drop | <= 1 mV | 0.149 mV (slow_hot) | extracted |
+| footer drop | <= 1 mV | 0.144 mV (slow_hot) | extracted |
 | supply current with the iref pin open | <= 10 uA | 2.00 uA (fast_hot) | extracted |
 
-The stretch row iip2_transistor (IIP2 on the transistors, f2 - f1 at 10 MHz on vod, 33 nH choke)
-is not yet in a sign-off run. `signoff sim signoff/divbalun.toml twotone` at each corner gives
-+14.49 dBm at tt and +13.88 to +14.97 dBm over the corners (lowest at slow_hot), against +25 dBm.
-At tt the CG branch's product is 1.39 times the CS branch's, 8.9 degrees apart. The product is
-read in two windows under the tones (100 to 200 ns and 200 to 300 ns), which agree within 0.01
-dB at every corner. doc/iip2_records.md gives IIP2 over the tone spacing, at f1 + f2 and over
-16 mismatch samples beside the model.
+IIP2 on the transistors (row iip2_transistor) is read on vod at the macro's pins from the
+-30 dBm run, f2 - f1 at 10 MHz with the fixture's 33 nH choke, in two windows under the tones
+(100 to 200 ns and 200 to 300 ns) that must agree within 1 dB. It is +22.24 dBm at tt, +21.52 at
+slow_cold, +21.39 at slow_hot, +23.09 at fast_cold and +22.84 dBm at fast_hot, against +15 dBm
+for release one. The two branches' products now agree within 3 to 13 percent, but the CG
+branch's product returns through the choke and leaves a part in quadrature on vod
+(doc/operating_point.md). doc/iip2_records.md gives IIP2 over the tone spacing, at f1 + f2 and
+over 16 mismatch samples beside the model.
 
-The pair's IM3 benefit is 1.81 dB at tt, 2.63 dB at slow_cold, 1.77 dB at slow_hot, 1.57 dB at
-fast_cold and 1.89 dB at fast_hot (row pair_benefit). At tt on the schematic, `make pairless`
-gives IIP3 +0.85 dB with the pair (5.72 against 4.88 dBm), IM3 -1.69 dB and gain -0.26 dB.
+The pair's IM3 benefit is 2.53 dB at tt, 2.68 dB at slow_cold, 1.91 dB at slow_hot, 1.03 dB at
+fast_cold and 3.38 dB at fast_hot (row pair_benefit). `make pairless` and `make mismatch` were
+last run on release one's core and were not rerun.
 
 Device-level rows inside rfcore are in signoff/operating.toml, on the schematic, from `signoff
 run signoff/operating.toml`:
@@ -101,16 +101,15 @@ run signoff/operating.toml`:
 | row | limit | worst | source |
 |---|---|---|---|
 | VDS - VDsat at DC, RF and bias devices | >= 50 mV | 66.8 mV (fast_cold) | schematic |
-| VDS - VDsat at the -20 dBm two-tone peak | >= 0 mV | -86.6 mV (slow_hot, MC1), unmet | schematic |
-| pair gm/ID over its own peak | >= 0.85 | 0.862 (slow_cold) | schematic |
-| bias loop phase margin, three loops | >= 45 deg | 93.4 deg (replica, fast_cold) | schematic |
+| VDS - VDsat at the -20 dBm two-tone peak | >= 0 mV | -124.5 mV (slow_hot, MC1), unmet | schematic |
+| pair gm/ID over its own peak | >= 0.85 | 0.864 (slow_cold) | schematic |
+| bias loop phase margin, three loops | >= 45 deg | 93.5 deg (replica, fast_cold) | schematic |
 | bias loop gain margin, three loops | >= 10 dB | 21.7 dB (replica, fast_hot) | schematic |
 | branch and pair currents | within 5 and 20 percent of tt | met | schematic |
 
-The crossing runs (`make crossings`, doc/crossings.md) meet every row at the four crossings, with
-the least headroom 65.4 mV at ff, worst-case passives, 85 C and 1.08 V. The mismatch runs beyond
-CI (`make mismatch`, doc/mismatch.md, extracted) give a lowest gain of 14.61 dB (slow_hot, 16
-seeds) and a highest CMDR of -35.86 dB (slow_hot), with 64 seeds at tt. How the operating point was chosen is
+The crossing runs (`make crossings`, doc/crossings.md, schematic) meet every row at the four
+crossings, with the least headroom 58.9 mV (MCG) at ff, worst-case passives, 85 C and 1.08 V.
+How the operating point was chosen is
 in doc/operating_point.md. signoff/pending lists every row that is not met and every part that
 is not built yet.
 
@@ -160,17 +159,21 @@ The macro runs for (pd, en) = (0, 1). With pd = 1 every bias line is held at vss
 
 ## Use
 
-The main job at the typical corner (ac, noise and twotone benches, printing gain, S11, NF and
-IIP3):
+The main job at the typical corner (ac, noise and twotone benches on the extracted core,
+printing gain, S11, NF, IIP3 and IIP2):
 
     make typical
+
+On a fresh clone it first draws rfcore (build/gds/rfcore.gds, installing gdstk into $PYTHON_EXE
+where it is missing), and the whole target takes about six minutes on one core, most of it the
+two-tone transients.
 
 The tests of the measurement code:
 
     make test
 
 Other targets: `make signoff` (the whole sign-off run), `make sweep` (doc/operating_point_sweep.md),
-`make crossings` (doc/crossings.md), `make branches` (doc/specified_branches.md), `make mismatch` (doc/mismatch.md), `make pairless`,
+`make crossings` (doc/crossings.md), `make balance` (doc/balance_attempts.md), `make branches` (doc/specified_branches.md), `make mismatch` (doc/mismatch.md), `make pairless`,
 `make loops` (the bias-loop margins at tt, doc/bias_loops.md), `make model-records` (NF, IIP3 and
 IIP2 from the model over the band, temperature and mismatch, doc/model_records.md), `make
 iip2-records` (transistor IIP2 over the tone spacing and mismatch, doc/iip2_records.md), `make layout`

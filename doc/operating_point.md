@@ -70,7 +70,7 @@ branch's current into a load 0.6 times as large, and the outputs sit at differen
 | RL | rppd, RL1 102 ohm (20 um / 7.6 um), RL2 172 ohm (20 um / 13 um) | equal branch gain at 1 GHz; outp at 0.78 V and outn at 0.75 V at tt |
 | Cc | 9.4 pF, two 56 um MIMs, Rb 10.8 kohm | 17 times the MCS gate, divider about 0.95 |
 | Cb1 | 1.35 pF | the MCG gate follows more of rfin, which lowers the CG branch's g2 over gm |
-| MF | 10 um / 0.13 um, 0.15 mA, gate driven from outp through Cf 31 fF, Rf 203 kohm | the gate sees about 0.67 of outp, which keeps MF's IM3 down |
+| MF | 10 um / 0.13 um, 0.15 mA, gate driven from outp through Cf 0.1 pF, Rf 203 kohm in eight bars | the gate sees about 0.87 of outp, which keeps MF's IM3 down and leaves the pair its share |
 | Ma pair | 60 um / 0.13 um each, 28 uA at tt, on Rt = 600 ohm | degenerated, drains on the same-phase outputs, weak inversion at every corner |
 | active power | 9.11 mW at tt | supply bench |
 
