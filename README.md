@@ -148,7 +148,7 @@ signoff/rfcore.toml.
 | pin | direction | description |
 |---|---|---|
 | rfin | input | RF input, 50 ohm. DC is held at ground by the off-chip choke, which is also the CG source return |
-| outp, outn | output | differential output, DC about vdd - I RL (0.85 V and 0.76 V at tt, operating bench). The mixer is AC coupled |
+| outp, outn | output | differential output, DC about vdd - I RL (0.78 V and 0.75 V at tt, operating bench). The mixer is AC coupled |
 | iref | input | 100 uA sunk from the system reference. The pin stays at or below vdd - 0.33 V at every corner |
 | pd | input | power-down, active high, static CMOS level |
 | en | input | enable, active high, the complement of pd, static |

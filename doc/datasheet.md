@@ -3,7 +3,7 @@
 divbalun is a wideband inductorless balun-LNA hard macro for the radio of a wireless
 microcontroller, on IHP SG13G2 sg13_lv devices at 1.2 V. It takes one single-ended 50 ohm antenna
 input from 0.4 to 2.5 GHz and drives the on-chip passive mixer with a balanced differential
-signal, with 14.5 dB of gain or more and NF of 4.6 dB or less over corners. The core is a
+signal, with 14.9 dB of gain or more and NF of 4.3 dB or less over corners. The core is a
 common-gate/common-source noise-cancelling balun: the CG device matches the input and its noise
 cancels at the differential output, and the CS device sets the noise. The branches are balanced
 in gain, not in transconductance: MCS carries 1.8 times MCG's current into a load 0.6 times as
@@ -12,7 +12,7 @@ met). MCG sits in an isolated p-well with its body on rfin, so that the two bran
 second-order products nearly cancel at the output. A small positive-feedback device (MF) holds
 the match, and a weak-inversion NMOS pair on the outputs cancels part of the core's third-order
 term. A cascode mirror biases everything from a 100 uA reference, and a power-down pin turns the
-macro off and back on within WAKEUP us.
+macro off and back on within 0.44 us.
 
 ## Figures and their sources
 
@@ -42,7 +42,7 @@ NF at fast_hot in a schematic run (doc/layout.md).
 | pin | direction | description |
 |---|---|---|
 | rfin | input | RF input, 50 ohm. DC is held at ground by the off-chip choke, which is also the CG source return |
-| outp, outn | output | differential output, DC about vdd - I RL (0.85 V and 0.76 V at tt). The mixer must be AC coupled |
+| outp, outn | output | differential output, DC about vdd - I RL (0.78 V and 0.75 V at tt). The mixer must be AC coupled |
 | iref | input | 100 uA sunk from the system reference. The pin stays at or below vdd - 0.34 V at every corner |
 | pd | input | power-down, active high, static CMOS level |
 | en | input | enable, active high, the complement of pd, static. Low turns the pair's footer off |
@@ -68,36 +68,41 @@ switch and the reference pass device open, and MF's header opens.
 
 | row | condition | limit | tt | worst (corner) | run | source |
 |---|---|---|---|---|---|---|
-| differential gain | lowest, 0.4 to 2.5 GHz | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | ac | extracted |
-| S11 | highest, 0.4 to 2.5 GHz | <= -8 dB | -9.17 dB | -8.98 dB (slow_cold) | ac | extracted |
-| NF | highest, 0.4 to 2.5 GHz | <= 5 dB | 3.86 dB | 4.59 dB (fast_hot) | noise | extracted |
-| IIP3 | 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +5.80 dBm | +4.26 dBm (slow_cold) | twotone | extracted |
-| CMDR | highest over band, 16 mismatch seeds at tt | <= -22 dB | -36.04 dB (worst seed) | | ac | extracted |
-| wake-up | within 1 dB of final amplitude after pd falls | <= 2 us | 0.251 us | 0.324 us (slow_cold) | wakeup | extracted |
-| active power | with the bench reference | <= 10 mW at tt | 9.10 mW | | supply | extracted |
-| power-down current (stretch) | supply and iref pin | <= 1 uA at fast_hot | | 0.474 uA (fast_hot) | supply | extracted |
-| IIP2 (stretch) | 1.00 and 1.01 GHz, 16 mismatch samples at tt | >= +25 dBm | +15.48 dBm (no mismatch) | +15.02 dBm (sample 2), unmet | model | model |
-| 1 GHz gain in transient | whole circuit, bias from iref | >= 13 dB | 17.15 dB | 15.97 dB (fast_hot) | twotone | extracted |
-| stability mu | 10 MHz to 20 GHz | >= 1 | 1.135 | 1.112 (slow_cold) | stability | extracted |
-| model against transistors | gain at 1 GHz | <= 0.5 dB | 0.008 dB | 0.009 dB (slow_cold) | model | model and extracted |
-| drawn core gain | signoff/rfcore.toml, core bench | >= 13 dB | 15.41 dB | 14.53 dB (fast_hot) | core | extracted |
+| differential gain | lowest, 0.4 to 2.5 GHz | >= 13 dB | 15.72 dB | 14.91 dB (fast_hot) | ac | extracted |
+| S11 | highest, 0.4 to 2.5 GHz | <= -8 dB | -8.90 dB | -8.80 dB (fast_cold) | ac | extracted |
+| NF | highest, 0.4 to 2.5 GHz | <= 5 dB | 3.54 dB | 4.26 dB (fast_hot) | noise | extracted |
+| IIP3 | 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +7.23 dBm | +4.31 dBm (slow_hot) | twotone | extracted |
+| CMDR | highest over band, 16 mismatch seeds at tt | <= -22 dB | -32.23 dB (worst seed) | | ac | extracted |
+| wake-up | within 1 dB of final amplitude after pd falls | <= 2 us | 0.338 us | 0.435 us (slow_cold) | wakeup | extracted |
+| active power | with the bench reference | <= 10 mW at tt | 9.14 mW | | supply | extracted |
+| power-down current (stretch) | supply and iref pin | <= 1 uA at fast_hot | | 0.479 uA (fast_hot) | supply | extracted |
+| IIP2 (stretch) | 1.00 and 1.01 GHz, 33 nH choke, 16 mismatch samples at tt | >= +25 dBm | +22.29 dBm (no mismatch) | +21.74 dBm (sample 13), unmet | model | model |
+| 1 GHz gain in transient | whole circuit, bias from iref | >= 13 dB | 17.78 dB | 16.63 dB (fast_hot) | twotone | extracted |
+| stability mu | 10 MHz to 20 GHz | >= 1 | 1.147 | 1.123 (slow_cold) | stability | extracted |
+| model against transistors | gain at 1 GHz | <= 0.5 dB | 0.010 dB | 0.012 dB (slow_cold) | model | model and extracted |
+| drawn core gain | signoff/rfcore.toml, core bench | >= 13 dB | 15.72 dB | 14.91 dB (fast_hot) | core | extracted |
 
 Project rows of the same run:
 
 | row | limit | worst (corner) | source |
 |---|---|---|---|
-| gain over 16 mismatch seeds at fast_cold | >= 13 dB | 15.00 dB (seed 16) | extracted |
-| CMDR without mismatch | <= -30 dB | -33.65 dB (slow_cold) | extracted |
-| stability mu, 10 MHz to 100 GHz | >= 1 | 1.008 (slow_cold) | extracted |
-| IIP3 at -30 and -20 dBm per tone within 1 dB | <= 1 dB | 1.59 dB (slow_hot), unmet | extracted |
-| IM3 benefit of the pair | >= 0 dB | 1.57 dB (fast_cold) | extracted |
+| gain over 16 mismatch seeds at fast_cold | >= 13 dB | 15.57 dB (seed 8) | extracted |
+| CMDR without mismatch | <= -30 dB | -32.74 dB (slow_cold) | extracted |
+| stability mu, 10 MHz to 100 GHz | >= 1 | 1.009 (slow_cold) | extracted |
+| IIP3 at -30 and -20 dBm per tone within 1 dB | <= 1 dB | 2.64 dB (slow_hot), unmet | extracted |
+| IM3 benefit of the pair | >= 0 dB | 1.03 dB (fast_cold) | extracted |
+| IIP2 on the transistors (stretch), f2 - f1 at 10 MHz, 33 nH choke | >= +25 dBm | +21.39 dBm (slow_hot), unmet | extracted |
 | iref pin compliance | >= 0.25 V | 0.341 V (slow_cold) | extracted |
-| footer drop | <= 1 mV | 0.149 mV (slow_hot) | extracted |
+| footer drop | <= 1 mV | 0.144 mV (slow_hot) | extracted |
 | supply current with iref open | <= 10 uA | 2.00 uA (fast_hot) | extracted |
 
+Every IIP2 figure here is the product at f2 - f1 = 10 MHz with the fixture's 33 nH choke (Q = 40
+at 1 GHz). IIP2 falls at wider spacing, because the choke's reactance grows, and the f1 + f2
+product is lower still (doc/iip2_records.md).
+
 From `signoff run signoff/operating.toml` (schematic): VDS - VDsat at least 66.8 mV for every RF
-and bias device at DC (fast_cold), the pair at 0.862 of its own peak gm/ID or more (slow_cold),
-and the three bias loops with 93.4 deg of phase margin and 21.7 dB of gain margin or more. From
+and bias device at DC (fast_cold), the pair at 0.864 of its own peak gm/ID or more (slow_cold),
+and the three bias loops with 93.5 deg of phase margin and 21.7 dB of gain margin or more. From
 `signoff run signoff/rfcore.toml`: DRC clean, LVS match, 558 fF of extracted wiring and an area of
 21252 um2 for rfcore. The bias block and the power-down switches are not drawn.
 
@@ -125,69 +130,63 @@ the other (doc/model.md).
 
 The Python model (model/, doc/model.md) evaluates the reference's eqs. 1, 3, 4 and 5 to 9 on the
 drawn core, with each element's admittance and current series taken from block benches at the
-macro's own operating point. Its agreement per corner, from the model bench of the sign-off run
-(gain) and `signoff sim signoff/divbalun.toml model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
---samples 0` (the other model figures):
+macro's own operating point. Its figures per corner, from the model bench of the sign-off run:
 
-| corner | transistor gain at 1 GHz | model gain | error | model IIP3 | transistor IIP3 | model NF at 1 GHz |
-|---|---|---|---|---|---|---|
-| tt | 17.15 dB | 17.14 dB | 0.008 dB | +6.23 dBm | +5.80 dBm | 3.47 dB |
-| slow_cold | 18.26 dB | 18.26 dB | 0.009 dB | +4.78 dBm | +4.26 dBm | 2.73 dB |
-| slow_hot | 17.24 dB | 17.23 dB | 0.008 dB | +4.52 dBm | +4.38 dBm | 3.82 dB |
-| fast_cold | 16.92 dB | 16.92 dB | 0.007 dB | +6.55 dBm | +5.82 dBm | 3.01 dB |
-| fast_hot | 15.97 dB | 15.96 dB | 0.007 dB | +8.07 dBm | +7.55 dBm | 4.16 dB |
+| corner | transistor gain at 1 GHz | model gain | error | model IIP3 | transistor IIP3 | model NF at 1 GHz | model IIP2 |
+|---|---|---|---|---|---|---|---|
+| tt | 17.78 dB | 17.77 dB | 0.010 dB | +8.09 dBm | +7.23 dBm | 3.05 dB | +22.29 dBm |
+| slow_cold | 18.88 dB | 18.87 dB | 0.012 dB | +6.17 dBm | +4.87 dBm | 2.37 dB | +21.55 dBm |
+| slow_hot | 17.80 dB | 17.79 dB | 0.010 dB | +4.60 dBm | +4.31 dBm | 3.39 dB | +21.80 dBm |
+| fast_cold | 17.63 dB | 17.62 dB | 0.008 dB | +8.85 dBm | +7.17 dBm | 2.60 dB | +23.07 dBm |
+| fast_hot | 16.63 dB | 16.62 dB | 0.008 dB | +10.44 dBm | +9.67 dBm | 3.69 dB | +22.93 dBm |
 
-The model's IIP3 is 0.14 to 0.73 dB above the transistors'. Its records over the band, over
-temperature and over 64 mismatch samples (`make model-records`, doc/model_records.md) give:
-
-| corner | highest NF over the band | lowest IIP3 over the band |
-|---|---|---|
-| tt | 3.84 dB (2.50 GHz) | +6.21 dBm (1.10 GHz) |
-| slow_cold | 3.07 dB (2.50 GHz) | +4.76 dBm (0.90 GHz) |
-| slow_hot | 4.28 dB (2.50 GHz) | +4.52 dBm (1.05 GHz) |
-| fast_cold | 3.29 dB (2.50 GHz) | +6.52 dBm (0.85 GHz) |
-| fast_hot | 4.55 dB (2.50 GHz) | +8.00 dBm (1.25 GHz) |
-
-NF at 2.5 GHz rises from 3.17 dB at -40 C to 4.41 dB at 85 C at the tt process and supply. IIP2
-over 64 mismatch samples at tt lies between +15.02 and +15.82 dBm (median +15.50 dBm), below the
-+25 dBm stretch row in every sample. These are model figures, with the model's IIP3 about 0.5 dB
-optimistic as above.
+The model's IIP3 is 0.3 to 1.7 dB above the transistors'. Its gain agreement holds by
+construction, because it stamps every extracted element at its measured admittance. The records
+of doc/model_records.md were last made on release one's core and were not rerun.
 
 ## The pair
 
-The weak-inversion pair lowers IM3 at -30 dBm per tone by 1.81 dB at tt, 2.63 dB at slow_cold,
-1.77 dB at slow_hot, 1.57 dB at fast_cold and 1.89 dB at fast_hot (row pair_benefit, twotone
-bench, IM3 with en low less IM3 with the pair running, extracted). It draws about 57 uA in all and
-costs 0.22 dB of gain at tt. With en low the footer opens and the pair is off, which the bench
-uses for the comparison. Its bias tracks process and temperature through the replica Mar in the
-bias block.
+The weak-inversion pair lowers IM3 at -30 dBm per tone by 2.53 dB at tt, 2.68 dB at slow_cold,
+1.91 dB at slow_hot, 1.03 dB at fast_cold and 3.38 dB at fast_hot (row pair_benefit, twotone
+bench, IM3 with en low less IM3 with the pair running, extracted). It draws about 56 uA in all.
+With en low the footer opens and the pair is off, which the bench uses for the comparison. Its
+bias tracks process and temperature through the replica Mar in the bias block. The pair cancels
+part of MF's third-order term, so MF's gate is driven through a 0.1 pF Cf rather than a smaller
+one (doc/operating_point.md).
 
 ## Power-down and wake-up
 
-With pd high the macro draws 0.474 uA from the supply and the reference pin at fast_hot, 85 C
+With pd high the macro draws 0.479 uA from the supply and the reference pin at fast_hot, 85 C
 (stretch row, supply bench). After pd falls the differential output is within 1 dB of its final
-amplitude after 0.251 us at tt and 0.324 us at slow_cold, the slowest corner (wakeup bench, a
+amplitude after 0.338 us at tt and 0.435 us at slow_cold, the slowest corner (wakeup bench, a
 0.5 GHz tone, final amplitude from a settled run at the same corner). With the iref pin left
 open and the macro enabled, it stays off and draws 2.00 uA at most (fast_hot).
 
 ## Not met
 
-- IIP2 from the model is +15.0 to +15.8 dBm over 16 mismatch samples at tt (stretch row, +25 dBm).
-  The CG branch's second-order product is 1.36 times the CS branch's, so they do not cancel in
-  the differential output even without mismatch. Balancing them needs about 25 percent more g2
-  over gm on one side at the same gm (doc/model.md).
-- IIP3 at -30 and -20 dBm per tone differ by 1.59 dB at slow_hot and 1.34 dB at slow_cold (project
-  row iip3_levels, limit 1 dB). At 1.08 V the -20 dBm two-tone peak swings outn by about 0.24 V and
-  takes MC1 out of saturation (operating row headroom_peak, -86.6 mV at slow_hot on the schematic).
-  Three recorded attempts on the schematic missed, each costing NF or gain that the drawn core
-  needs (doc/operating_point.md). The locked IIP3 row, at -30 dBm, has 13 dB of margin.
-- S11 on the extracted core is -8.98 dB at slow_cold. It meets the -8 dB limit but not the -9 dB
-  that the schematic aimed for to leave room for the layout.
+- IIP2 is +21.74 to +23.27 dBm in the model over 16 mismatch samples at tt and +21.39 dBm on the
+  transistors at slow_hot (stretch rows, +25 dBm), up from +15 dBm in release one. MCG sits in an
+  isolated p-well and the branches' products agree within 3 to 13 percent, but the CG branch's
+  product returns through the 33 nH choke, and the 10 MHz voltage that it builds on rfin is
+  amplified as signal. Five recorded attempts are in doc/balance_attempts.md.
+- IIP3 at -30 and -20 dBm per tone differ by 2.64 dB at slow_hot, 2.46 dB at slow_cold, 1.57 dB
+  at fast_hot and 1.07 dB at tt (project row iip3_levels, limit 1 dB). At 1.08 V the -20 dBm
+  two-tone peak takes MC1 out of saturation (operating row headroom_peak, -124.5 mV at slow_hot on
+  the schematic). The recorded attempts are in doc/operating_point.md. The locked IIP3 row, at
+  -30 dBm, has 13 dB of margin.
+- The branches depart from the specification's identical gm and equal rsil loads. MCS carries
+  1.8 times MCG's current into RL1 (102 ohm) against RL2 (172 ohm). With equal rsil loads, the
+  mirror holding the current misses gain, NF and S11, and a current that follows the rsil loads
+  misses S11 at fast_cold. A third attempt with that current law clamped at the reference and a
+  2.5 um MF holds the floors on the schematic with 0.1 dB of S11 room, but it has not been drawn
+  or run on the extracted core (doc/specified_branches.md).
+- S11 on the extracted core is -8.80 dB at fast_cold. It meets the -8 dB limit with 0.8 dB left.
 
 ## Integration
 
-- rfin needs the off-chip choke to ground for the CG device's DC current (2.5 mA at tt). Its
-  series resistance and self-resonance enter the match at the band edges.
-- outp and outn sit at about 0.76 to 0.85 V and must be AC coupled to the mixer.
+- rfin needs the off-chip choke to ground for the CG device's DC current (2.4 mA at tt). Its
+  series resistance and self-resonance enter the match at the band edges, and its reactance at
+  the tone spacing sets IIP2.
+- outp and outn sit at about 0.78 and 0.75 V at tt and must be AC coupled to the mixer.
 - The reference must sink 100 uA with at least 0.25 V of compliance below vdd.
 - pd and en are static. There is no logic in the macro.
