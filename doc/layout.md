@@ -121,15 +121,15 @@ cells/feedback.spice and ran `signoff sim signoff/divbalun.toml noise --corner f
 --schematic`. NF max went from 4.30 to 4.54 dB at 0.4 GHz, and the core bench gained 0.02 to
 0.04 dB. The noise bench on the extracted core (`signoff sim signoff/divbalun.toml noise --corner
 fast_hot`) gives 4.44 dB, because its wiring adds to the gate capacitance. The schematic figure is
-therefore optimistic by about 0.14 dB at fast_hot. Netlisting Rf and Rd as the drawn bars in
-cells/feedback.spice would close that gap on the schematic.
+therefore optimistic by about 0.14 dB at fast_hot. cells/feedback.spice therefore holds Rf and Rd
+as the drawn bars.
 
 ## Antenna
 
 The top plates of XCc1 and XCc2 are on gcs and the bottom plates on rfin, which reaches diffusion
 at the MCG and MF sources. The MIM sits between Metal5 and TopMetal1 through Vmim, which the
 kit's antenna deck does not join, and the rppd bodies are PolyRes, not GatPoly, so Rb, Rf, Rd and
-Ra end the gate nets. Cf and Cd are 4.5 um, and no gate net needs a diode, so cells/feedback.spice
+Ra end the gate nets. Cf and Cd are 8 um, and no gate net needs a diode, so cells/feedback.spice
 holds no XDf and XDd and the layout draws none.
 
 We summed the metal of each gate net with a scratch KLayout script that joins the layers as the
@@ -233,8 +233,8 @@ All from `make layout` and then `signoff run signoff/rfcore.toml` on the committ
 |---|---|
 | drc | no violation in the kit's KLayout deck (density and antenna rules are not run) |
 | lvs | match (Magic and netgen), 24 devices and 11 ports, rfcore.area_um2 = 27634 |
-| pex | rfcore.wiring_fF = 729.0 fF, one MOS for each finger and dummy |
-| core_gain | 14.97 dB at fast_hot, at least 13 dB |
+| pex | rfcore.wiring_fF = 735.1 fF, one MOS for each finger and dummy |
+| core_gain | 14.91 dB at fast_hot, at least 13 dB |
 | faults | pair_drains_crossed is caught by lvs |
 | antenna | no marker (`make antenna`) |
 
@@ -244,13 +244,15 @@ at 2.5 GHz.
 
 | corner | schematic | extracted | loss |
 |---|---|---|---|
-| tt | 16.57 dB | 15.80 dB | 0.77 dB |
-| slow_cold | 17.40 dB | 16.54 dB | 0.86 dB |
-| slow_hot | 16.25 dB | 15.33 dB | 0.92 dB |
-| fast_cold | 16.69 dB | 16.07 dB | 0.61 dB |
-| fast_hot | 15.64 dB | 14.97 dB | 0.67 dB |
+| tt | 16.57 dB | 15.72 dB | 0.85 dB |
+| slow_cold | 17.40 dB | 16.45 dB | 0.95 dB |
+| slow_hot | 16.25 dB | 15.24 dB | 1.01 dB |
+| fast_cold | 16.69 dB | 16.01 dB | 0.68 dB |
+| fast_hot | 15.64 dB | 14.91 dB | 0.73 dB |
 
-The loss meets the 1 dB budget of the drawn core at every corner, with 0.08 dB left at slow_hot.
+The extracted column is from `signoff run signoff/rfcore.toml` with Cf and Cd at 8 um, and the
+schematic column is the ac bench's lowest gain of attempt 5 in doc/balance_attempts.md. The loss
+exceeds the 1 dB budget of the drawn core by 0.01 dB at slow_hot and meets it elsewhere.
 Part of it comes from the extraction writing one device per finger, and part from the wiring, of
 which the drain-to-source strip coupling of the cascodes is the largest single term. About
 0.03 dB goes the other way, because the eight bars of Rf and Rd put less of their capacitance on
@@ -265,11 +267,9 @@ the extracted rfcore. The circuit faults cc_undersized and rl1_copied_from_rl2 t
 their part in the size tables of the layout as well as in the cell, and rebuild the layout. Both
 faulted layouts pass DRC and match their patched cells, so the benches run on them.
 
-The ac bench at tt on the committed script (`signoff sim signoff/divbalun.toml ac --corner tt
---samples 0`) gives a lowest gain of 15.80 dB, S11 of -9.31 dB and CMDR of -34.1 dB. The same run
-on a copy with each fault applied gives CMDR -18.0 dB (cc_undersized) and -19.0 dB
-(rl1_copied_from_rl2), against -30 dB for cmdr_nominal. The other corners and the whole sign-off
-run were not repeated.
+In the sign-off run of signoff/divbalun.toml both circuit faults are caught by cmdr_nominal. An ac
+run at tt on copies with Cf and Cd at 4.5 um gave CMDR -18.0 dB (cc_undersized) and -19.0 dB
+(rl1_copied_from_rl2), against -30 dB for cmdr_nominal.
 
 ## Run time
 
