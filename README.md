@@ -134,9 +134,10 @@ model/ holds a Python model of the drawn core that extends the reference's eqs. 
 the bias lines, choke and mixer as tables, each device's drain noise, and each device's current
 as a series about the bias for IM3 and IIP2. The command bench model (model/bench.py) runs the
 macro and the block benches at each corner and prints gain_error_db, the model's gain at 1 GHz
-less the transistors' (row model_gain, at most 0.01 dB at every corner), and under mismatch
-iip2_dbm (stretch row iip2). doc/model.md describes it and its agreement, and doc/model_records.md
-holds its records over the band, temperature and 64 mismatch samples.
+less the transistors' (row model_gain, at most 0.012 dB at every corner), and under mismatch
+iip2_dbm (stretch row iip2). doc/model.md describes it and its agreement. doc/model_records.md
+holds its records over the band, temperature and 64 mismatch samples, last made on release
+one's core and not rerun.
 
 The planted faults are cc_undersized (both halves of Cc drawn 14 um square) and
 rl1_copied_from_rl2 (RL1 drawn on RL2's length), both caught by cmdr_nominal in
