@@ -105,3 +105,12 @@ S11 at 2.5 GHz is -9.15 dB against -9.17 dB from the ac bench.
 
 Records beyond CI (IIP3 and NF over the band at every corner, NF over temperature, IIP2 over 64
 mismatch samples) are made by `make model-records` and kept in doc/model_records.md.
+
+## On the balanced core
+
+The figures above were made on release one's core. On the balanced core (MCG in the isolated
+p-well, the larger Cc, Cf 0.1 pF), the sign-off run gives model_gain at most 0.012 dB
+(slow_cold), model IIP3 0.3 to 1.7 dB above the transistors' and model IIP2 +21.74 to +23.27 dBm
+over the 16 mismatch samples at tt, +22.29 dBm without mismatch (datasheet, section Model). The
+model decks now give every node 1 Tohm to ground, because the extracted bodies of the eight Rf
+and Rd bars made one mismatch sample's operating point singular.
