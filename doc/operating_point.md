@@ -146,7 +146,8 @@ slow_cold (MC1), +10.1 to +19.5 mV at the other corners (MCS), and an IIP3 sprea
 slow_hot and 1.47 dB at slow_cold. Both rows stay unmet in signoff/pending. Reaching zero at
 slow_hot needs about 0.8 times the loads, which puts the worst gain near 13.9 dB and NF near
 4.9 dB before the layout, so we kept the room for the drawn core instead.
-The balanced core (section Second-order balance) has 0.4 dB more gain at slow_hot, and the same
+The balanced core (section Second-order balance) has more gain at 1 GHz (17.79 against 17.24 dB at
+slow_hot in the two-tone run, extracted), and the same
 rows read -124.5 mV at slow_hot and -96.4 mV at slow_cold (`signoff run signoff/operating.toml`)
 and an IIP3 spread of 2.64 dB at slow_hot on the extracted core.
 
