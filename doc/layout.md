@@ -170,13 +170,13 @@ on the net, and the Cf and Cd plates are outp and outn above and the MF and MD g
 
 | nets | total | to vss | between the two |
 |---|---|---|---|
-| outp, outn | 44.4, 81.5 fF | 12.0, 12.4 fF | 1.8 fF |
-| ncg, ncs | 50.7, 106.8 fF | 7.2, 44.2 fF | 0.1 fF |
-| pair gates (gate1, gate2) | 17.8, 19.6 fF | 9.4, 10.3 fF | 3.7 fF |
-| MF and MD gates | 10.2, 8.6 fF | 4.8, 6.7 fF | 0.0 fF |
+| outp, outn | 47.8, 82.1 fF | 12.1, 12.6 fF | 1.8 fF |
+| ncg, ncs | 53.9, 106.5 fF | 7.2, 44.1 fF | 0.1 fF |
+| pair gates (gate1, gate2) | 17.8, 19.6 fF | 9.3, 10.2 fF | 3.7 fF |
+| MF and MD gates | 11.2, 9.8 fF | 5.3, 7.3 fF | 0.0 fF |
 
-The differences follow the scaled branches. The cascode drain and source strips couple 15.8 fF
-(MC2, 22 fingers) and 48.2 fF (MC1, 72 fingers) between ncg and outp and between ncs and outn,
+The differences follow the scaled branches. The cascode drain and source strips couple 18.5 fF
+(MC2, 26 fingers) and 48.2 fF (MC1, 72 fingers) between ncg and outp and between ncs and outn,
 and the drain strips of MCG couple 19.9 fF to its source, rfin, where those of MCS couple 44.2 fF
 to vss. vb2 couples 2.5 fF to outp and 5.8 fF to outn. The MF gate couples 1.5 fF to its own
 source (rfin) and 0.8 fF to its drain (fbd), where the terminals of MD are all on vss. It also
