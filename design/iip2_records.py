@@ -226,8 +226,16 @@ def simulate(limit, samples):
                    "transistors")
     model_run = start([str(CONFIG.relative_to(ROOT)), "model", "--corner", "tt", "--samples", str(samples)],
                       "model")
-    commands = [finish(*model_run, "model")]
-    commands.append(finish(*start([records, *others, "--corner", "tt", "--samples", "0"], "spacing"), "spacing"))
+    # A failed run stops the records, and the paired run must not go on under a folder that the
+    # next attempt would find in use.
+    try:
+        commands = [finish(*model_run, "model")]
+        commands.append(finish(*start([records, *others, "--corner", "tt", "--samples", "0"], "spacing"),
+                               "spacing"))
+    except RecordError:
+        paired[1].kill()
+        paired[1].wait()
+        raise
     commands.insert(0, finish(*paired, "transistors"))
     (OUT / "commands.txt").write_text("\n".join(commands) + "\n")
     return commands
