@@ -97,8 +97,9 @@ Project rows of the same run:
 | supply current with iref open | <= 10 uA | 2.00 uA (fast_hot) | extracted |
 
 Every IIP2 figure here is the product at f2 - f1 = 10 MHz with the fixture's 33 nH choke (Q = 40
-at 1 GHz). IIP2 falls at wider spacing, because the choke's reactance grows, and the f1 + f2
-product is lower still (doc/iip2_records.md).
+at 1 GHz). IIP2 falls at wider spacing, because the choke's reactance grows (+15.61 dBm at 30 MHz and
++7.69 dBm at 100 MHz at tt), and the f1 + f2 product gives +7.8 dBm at every spacing
+(doc/iip2_records.md).
 
 From `signoff run signoff/operating.toml` (schematic): VDS - VDsat at least 66.8 mV for every RF
 and bias device at DC (fast_cold), the pair at 0.864 of its own peak gm/ID or more (slow_cold),

@@ -26,14 +26,14 @@ Without mismatch. The sum product of every spacing is read in the same run.
 
 | spacing | f2 | product | at | choke | IIP2 | outp over outn | phase | change between windows |
 |---|---|---|---|---|---|---|---|---|
-| 10 MHz | 1.01 GHz | f2 - f1 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.49 dBm | 1.393 | -8.9 deg | +0.003 dB |
-| 10 MHz | 1.01 GHz | f1 + f2 | 2.01 GHz | 33 nH, Q 40 at 1 GHz | +7.57 dBm | 0.498 | +40.4 deg | +0.000 dB |
-| 30 MHz | 1.03 GHz | f2 - f1 | 30 MHz | 33 nH, Q 40 at 1 GHz | +12.64 dBm | 1.244 | -22.6 deg | +0.001 dB |
-| 30 MHz | 1.03 GHz | f1 + f2 | 2.03 GHz | 33 nH, Q 40 at 1 GHz | +7.62 dBm | 0.502 | +40.4 deg | +0.000 dB |
-| 100 MHz | 1.10 GHz | f2 - f1 | 100 MHz | 33 nH, Q 40 at 1 GHz | +7.33 dBm | 0.718 | -42.4 deg | +0.000 dB |
-| 100 MHz | 1.10 GHz | f1 + f2 | 2.10 GHz | 33 nH, Q 40 at 1 GHz | +7.81 dBm | 0.516 | +40.5 deg | +0.000 dB |
+| 10 MHz | 1.01 GHz | f2 - f1 | 10 MHz | 33 nH, Q 40 at 1 GHz | +22.24 dBm | 1.088 | -6.6 deg | +0.018 dB |
+| 10 MHz | 1.01 GHz | f1 + f2 | 2.01 GHz | 33 nH, Q 40 at 1 GHz | +7.76 dBm | 0.456 | +35.6 deg | +0.000 dB |
+| 30 MHz | 1.03 GHz | f2 - f1 | 30 MHz | 33 nH, Q 40 at 1 GHz | +15.61 dBm | 1.008 | -17.5 deg | +0.003 dB |
+| 30 MHz | 1.03 GHz | f1 + f2 | 2.03 GHz | 33 nH, Q 40 at 1 GHz | +7.81 dBm | 0.460 | +35.7 deg | +0.000 dB |
+| 100 MHz | 1.10 GHz | f2 - f1 | 100 MHz | 33 nH, Q 40 at 1 GHz | +7.69 dBm | 0.652 | -35.7 deg | +0.000 dB |
+| 100 MHz | 1.10 GHz | f1 + f2 | 2.10 GHz | 33 nH, Q 40 at 1 GHz | +8.02 dBm | 0.471 | +35.8 deg | +0.000 dB |
 
-At f2 - f1, IIP2 is +14.49 dBm at 10 MHz, +12.64 dBm at 30 MHz and +7.33 dBm at 100 MHz of
+At f2 - f1, IIP2 is +22.24 dBm at 10 MHz, +15.61 dBm at 30 MHz and +7.69 dBm at 100 MHz of
 spacing.
 
 ## Mismatch samples
@@ -46,39 +46,39 @@ The model's devices stay nominal and each sample enters it through its outp and 
 GHz (doc/model.md).
 
 The pairing was checked on the operating point, which both runs print. The DC voltages of outp
-and outn of the two runs agree within 49 nV for the same seed, and differ by at least 0.86 mV
+and outn of the two runs agree within 2077 nV for the same seed, and differ by at least 1.80 mV
 between a transistor sample and any other sample of the model bench, so each row below holds one
 sample.
 
 | sample | spacing | choke | transistor IIP2 | model IIP2 | transistors less model | outp over outn | phase |
 |---|---|---|---|---|---|---|---|
-| none | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.49 dBm | +15.48 dBm | -0.98 dB | 1.393 | -8.9 deg |
-| 1 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.15 dBm | +15.49 dBm | -1.34 dB | 1.413 | -8.7 deg |
-| 2 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.10 dBm | +15.02 dBm | -0.92 dB | 1.437 | -9.1 deg |
-| 3 | 10 MHz | 33 nH, Q 40 at 1 GHz | +15.11 dBm | +15.81 dBm | -0.70 dB | 1.332 | -8.4 deg |
-| 4 | 10 MHz | 33 nH, Q 40 at 1 GHz | +15.01 dBm | +15.49 dBm | -0.48 dB | 1.379 | -9.6 deg |
-| 5 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.66 dBm | +15.59 dBm | -0.93 dB | 1.408 | -9.4 deg |
-| 6 | 10 MHz | 33 nH, Q 40 at 1 GHz | +13.94 dBm | +15.54 dBm | -1.61 dB | 1.411 | -8.4 deg |
-| 7 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.68 dBm | +15.70 dBm | -1.03 dB | 1.370 | -8.6 deg |
-| 8 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.26 dBm | +15.24 dBm | -0.98 dB | 1.428 | -9.3 deg |
-| 9 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.00 dBm | +15.51 dBm | -1.50 dB | 1.422 | -8.7 deg |
-| 10 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.38 dBm | +15.31 dBm | -0.93 dB | 1.401 | -9.0 deg |
-| 11 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.77 dBm | +15.69 dBm | -0.92 dB | 1.343 | -8.0 deg |
-| 12 | 10 MHz | 33 nH, Q 40 at 1 GHz | +15.40 dBm | +15.39 dBm | +0.01 dB | 1.318 | -8.5 deg |
-| 13 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.72 dBm | +15.78 dBm | -1.06 dB | 1.365 | -8.4 deg |
-| 14 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.72 dBm | +15.34 dBm | -0.62 dB | 1.377 | -8.9 deg |
-| 15 | 10 MHz | 33 nH, Q 40 at 1 GHz | +15.02 dBm | +15.56 dBm | -0.53 dB | 1.353 | -8.8 deg |
-| 16 | 10 MHz | 33 nH, Q 40 at 1 GHz | +14.13 dBm | +15.70 dBm | -1.57 dB | 1.386 | -8.0 deg |
+| none | 10 MHz | 33 nH, Q 40 at 1 GHz | +22.24 dBm | +22.29 dBm | -0.05 dB | 1.088 | -6.6 deg |
+| 1 | 10 MHz | 33 nH, Q 40 at 1 GHz | +21.71 dBm | +22.37 dBm | -0.67 dB | 1.104 | -6.5 deg |
+| 2 | 10 MHz | 33 nH, Q 40 at 1 GHz | +22.41 dBm | +22.81 dBm | -0.40 dB | 1.084 | -7.2 deg |
+| 3 | 10 MHz | 33 nH, Q 40 at 1 GHz | +21.14 dBm | +21.76 dBm | -0.63 dB | 1.123 | -6.4 deg |
+| 4 | 10 MHz | 33 nH, Q 40 at 1 GHz | +21.82 dBm | +22.37 dBm | -0.55 dB | 1.100 | -6.4 deg |
+| 5 | 10 MHz | 33 nH, Q 40 at 1 GHz | +23.42 dBm | +22.72 dBm | +0.70 dB | 1.039 | -6.7 deg |
+| 6 | 10 MHz | 33 nH, Q 40 at 1 GHz | +22.12 dBm | +22.58 dBm | -0.47 dB | 1.091 | -6.2 deg |
+| 7 | 10 MHz | 33 nH, Q 40 at 1 GHz | +22.65 dBm | +22.33 dBm | +0.32 dB | 1.075 | -6.3 deg |
+| 8 | 10 MHz | 33 nH, Q 40 at 1 GHz | +23.45 dBm | +23.27 dBm | +0.17 dB | 1.048 | -5.9 deg |
+| 9 | 10 MHz | 33 nH, Q 40 at 1 GHz | +22.98 dBm | +21.88 dBm | +1.10 dB | 1.064 | -6.2 deg |
+| 10 | 10 MHz | 33 nH, Q 40 at 1 GHz | +21.54 dBm | +22.23 dBm | -0.68 dB | 1.111 | -6.7 deg |
+| 11 | 10 MHz | 33 nH, Q 40 at 1 GHz | +21.68 dBm | +22.24 dBm | -0.55 dB | 1.105 | -6.2 deg |
+| 12 | 10 MHz | 33 nH, Q 40 at 1 GHz | +21.95 dBm | +22.44 dBm | -0.49 dB | 1.096 | -6.8 deg |
+| 13 | 10 MHz | 33 nH, Q 40 at 1 GHz | +21.53 dBm | +21.74 dBm | -0.21 dB | 1.109 | -6.3 deg |
+| 14 | 10 MHz | 33 nH, Q 40 at 1 GHz | +22.35 dBm | +22.15 dBm | +0.19 dB | 1.084 | -6.5 deg |
+| 15 | 10 MHz | 33 nH, Q 40 at 1 GHz | +21.76 dBm | +22.48 dBm | -0.72 dB | 1.104 | -6.7 deg |
+| 16 | 10 MHz | 33 nH, Q 40 at 1 GHz | +20.85 dBm | +22.21 dBm | -1.36 dB | 1.134 | -6.6 deg |
 
 Over the 16 samples (10 MHz spacing, choke 33 nH, Q 40 at 1 GHz):
 
 | run | lowest | median | highest | below the limit |
 |---|---|---|---|---|
-| transistors | +13.94 dBm | +14.67 dBm | +15.40 dBm | 16 of 16 |
-| model | +15.02 dBm | +15.52 dBm | +15.81 dBm | 16 of 16 |
+| transistors | +20.85 dBm | +21.89 dBm | +23.45 dBm | 16 of 16 |
+| model | +21.74 dBm | +22.35 dBm | +23.27 dBm | 16 of 16 |
 
-The transistors read -1.61 to +0.01 dB from the model over the samples (median -0.93 dB), and
--0.98 dB without mismatch.
+The transistors read -1.36 to +1.10 dB from the model over the samples (median -0.48 dB), and
+-0.05 dB without mismatch.
 
 The specification's IIP2 is at least +25 dBm (row iip2 from the model, row iip2_transistor on
 the transistors, both stretch rows).
