@@ -13,8 +13,12 @@ Xref irefout vref reference
 Viref irefout iref 0
 Vpd pdsrc 0 {vdd*pdon}
 Ven ensrc 0 {vdd*(1-pdon)}
+Vgstep gstep_drive 0 {low_gain * vdd}
+Vgstep_b gstep_b_drive 0 {(1 - low_gain) * vdd}
 Rpd pdsrc pd 1k
 Ren ensrc en 1k
+Rgstep gstep_drive gstep 1k
+Rgstep_b gstep_b_drive gstep_b 1k
 
 * FIXTURE
 Vsrc src 0 0
@@ -23,7 +27,7 @@ XLB rfin 0 choke
 Xpad rfin vdd 0 rfpad
 Xmix outp outn vdd 0 mixer
 
-Xdut rfin outp outn iref pd en vddpin 0 divbalun
+Xdut rfin outp outn iref pd en gstep gstep_b vddpin 0 divbalun
 
 .control
 set num_threads=1

@@ -8,10 +8,16 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 
 * CONTROL PINS
+* low_gain = 1 drives (gstep, gstep_b) to (1, 0)
+.param low_gain=0
 Vpd pd_drive 0 0
 Ven en_drive 0 {vdd}
+Vgstep gstep_drive 0 {low_gain * vdd}
+Vgstep_b gstep_b_drive 0 {(1 - low_gain) * vdd}
 Rpd pd_drive pd 1k
 Ren en_drive en 1k
+Rgstep gstep_drive gstep 1k
+Rgstep_b gstep_b_drive gstep_b 1k
 
 * PORTS
 * each port is a 2 V EMF in 50 ohm behind an ideal DC block, so a matched port sees 1 V
@@ -28,7 +34,7 @@ Cblock3 p3 outn 1
 * MACRO, CHOKE, PAD AND REFERENCE
 Xchoke rfin 0 choke
 Xpad rfin vdd 0 rfpad
-Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xdut rfin outp outn iref pd en gstep gstep_b vdd 0 divbalun
 Xreference iref vref reference
 
 .control

@@ -13,11 +13,17 @@ Vref vref 0 {vdd}
 Vlo lo 0 {vdd}
 
 * CONTROL PINS
+* low_gain = 1 drives (gstep, gstep_b) to (1, 0)
+.param low_gain=0
 * power-down is asserted at t_pd
 Vpd pd_drive 0 PWL(0 0 {t_pd} 0 {t_pd + 200p} {vdd})
 Ven en_drive 0 PWL(0 {vdd} {t_pd} {vdd} {t_pd + 200p} 0)
+Vgstep gstep_drive 0 {low_gain * vdd}
+Vgstep_b gstep_b_drive 0 {(1 - low_gain) * vdd}
 Rpd pd_drive pd 1k
 Ren en_drive en 1k
+Rgstep gstep_drive gstep 1k
+Rgstep_b gstep_b_drive gstep_b 1k
 
 * SOURCE PORT
 Vsource source 0 dc 0
@@ -27,7 +33,7 @@ Xpad rfin vpad 0 rfpad
 
 * MACRO, REFERENCE AND LOAD
 * Vpin measures the iref pin current
-Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xdut rfin outp outn iref pd en gstep gstep_b vdd 0 divbalun
 Xreference iref_source vref reference
 Vpin iref_source iref 0
 Xmixer outp outn lo 0 mixer

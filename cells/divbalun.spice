@@ -1,6 +1,6 @@
-.subckt divbalun rfin outp outn iref pd en vdd vss
+.subckt divbalun rfin outp outn iref pd en gstep gstep_b vdd vss
 
-Xrfcore rfin outp outn vb1 vb2 vb3 vb4 fbd tail vdd vss rfcore
+Xrfcore rfin outp outn vb1 vb2 vb3 vb4 fbd tail gstep gstep_b vdd vss rfcore
 Xbias iref_int vb1 vb2 vb3 vb4 pd vdd vss bias
 Xpowerdown iref iref_int vb1 vb2 vb3 vb4 tail fbd pd en vdd vss powerdown
 

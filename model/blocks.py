@@ -39,10 +39,16 @@ Vref vref 0 {vdd}
 Vlo lo 0 {vdd}
 
 * CONTROL PINS
+* low_gain = 1 drives (gstep, gstep_b) to (1, 0)
+.param low_gain=0
 Vpd pd_drive 0 0
 Ven en_drive 0 {vdd}
+Vgstep gstep_drive 0 {low_gain * vdd}
+Vgstep_b gstep_b_drive 0 {(1 - low_gain) * vdd}
 Rpd pd_drive pd 1k
 Ren en_drive en 1k
+Rgstep gstep_drive gstep 1k
+Rgstep_b gstep_b_drive gstep_b 1k
 """
 
 MACRO = """\
@@ -60,7 +66,7 @@ Xchoke rfin 0 choke
 Xpad rfin vdd 0 rfpad
 
 * MACRO, REFERENCE AND LOAD
-Xdut rfin outp outn iref pd en vdd 0 divbalun
+Xdut rfin outp outn iref pd en gstep gstep_b vdd 0 divbalun
 Xreference iref vref reference
 Xmixer outp outn lo 0 mixer
 
