@@ -200,3 +200,40 @@ from 0.12 to 0.03 of the CG product with a 0.1 ohm path to ground at 10 MHz on r
 choke nor the tone spacing is the macro's to set, so +25 dBm at 10 MHz spacing is out of reach
 with balance alone. The transistor figures against the spacing are in doc/iip2_records.md.
 
+
+## Gain step
+
+Low gain puts an rppd shunt Rsh from each output to vdd through a PMOS switch whose gate is
+gstep_b (cells/gainstep.spice). The switch sits at the vdd end, its source and n-well on vdd, so
+the off switch loads the output through Rsh with its drain capacitance. That load is the first
+figure of the block. On-resistance and drain capacitance of an sg13_lv PMOS both scale with
+width, so their product is fixed (about 2.1 kohm um and 1 fF per um at tt), and a switch that
+adds only 15 fF to an output would have more on-resistance than the whole Rsh. The shunt
+resistor (20 to 33 ohm) is small against the reactance of the drain capacitance at 2.5 GHz, so
+the output sees nearly all of it. The width is therefore a trade between the high-gain cost at
+2.5 GHz and the corner spread of the step, because the switch's on-resistance spreads 0.66 to
+1.44 times its tt value over the corners while the rppd loads and shunts track each other.
+
+Each variant below was run at the five corners on a scratch copy of the cells with `signoff sim
+signoff/divbalun.toml ac --corner CORNER --samples 0 --schematic`. The switch on outp is 0.6
+times the width of the switch on outn, so that both shunts hold the same share of on-resistance.
+Variants b to e kept the drain areas of the 72 um switch in the netlist, so their cost is
+understated. The schematic without the block reads 15.65 dB of lowest gain at fast_hot.
+
+| variant | Msw1 / Msw2 | Rsh1 / Rsh2 resistor | step, lowest | step, highest | lowest gain, fast_hot |
+|---|---|---|---|---|---|
+| a | 72 / 42 um | 1.10 / 2.05 um | 7.35 dB (slow_hot) | 10.34 dB (fast_cold) | 15.40 dB |
+| b | 140 / 84 um | 1.60 / 2.80 um | 9.40 dB (slow_hot) | 11.18 dB (fast_cold) | 15.25 dB |
+| c | 110 / 65 um | 1.20 / 2.20 um | 9.15 dB (slow_hot) | 11.51 dB (fast_cold) | 15.32 dB |
+| d | 140 / 84 um | 1.80 / 3.10 um | 9.09 dB (slow_hot) | 10.76 dB (fast_cold) | 15.24 dB |
+| e | 120 / 72 um | 1.70 / 2.90 um | 8.80 dB (slow_hot) | 10.69 dB (fast_cold) | 15.29 dB |
+| f | 100 / 60 um | 1.42 / 2.48 um | 8.49 dB (slow_hot) | 10.80 dB (fast_cold) | 15.31 dB |
+| g, chosen | 100 / 60 um | 1.25 / 2.25 um | 8.70 dB (slow_hot) | 11.14 dB (fast_cold) | 15.32 dB |
+
+The 72 um switch leaves the step under 8 dB at both slow corners. The 100 um switch centres the
+step in its 8 to 12 dB window with 0.7 dB to spare at each end, and costs 0.33 dB of the lowest
+gain at fast_hot on the schematic, against 0.40 dB for the 140 um switch. The step is a little
+under the first-order 20 log((RL + Rsh) / Rsh), because the mixer, the pair's drains and MF's
+gate load the outputs in both modes. The on-resistance then makes about half of Rsh (21 of
+41 ohm on outn, 35 of 68 ohm on outp at tt). In low gain the input match improves (S11 at most
+-10.76 dB on the schematic), because MF's term falls with the outp swing.
