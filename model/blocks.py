@@ -30,7 +30,7 @@ VARIABLES = {
 }
 
 # nets the bench holds at AC ground, with the reason in doc/model.md
-AC_GROUND = ("vss", "vdd", "vb3", "vb4", "fbd", "tail")
+AC_GROUND = ("vss", "vdd", "vb3", "vb4", "fbd", "tail", "gstep", "gstep_b")
 
 FIXTURE = """\
 * SUPPLIES

@@ -32,7 +32,9 @@ costs 0.31 dB, and the cascodes' finite input admittance (18 ohm for MC1, 31 ohm
 0.88 dB (slow_hot: 7.4 percent and 0.28 dB, 0.86 dB).
 
 Held at AC ground: vss, vdd, vb3 and vb4 (MF's and the pair's gates are fed through 20 kohm),
-fbd (the header in triode and 5 fF) and tail (the 300 um footer beside Rt of 600 ohm). The bias
+fbd (the header in triode and 5 fF), tail (the 300 um footer beside Rt of 600 ohm), and gstep and
+gstep_b, static pins that reach only the gates of the gain-step switches, whose drain-gate
+capacitances on outp and outn meet on gstep_b in opposite phase. The bias
 lines' noise is taken from the real part of their tables, which is only an estimate for an active
 network, and any negative part is left out.
 
