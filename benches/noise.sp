@@ -59,6 +59,30 @@ if abs(source_kelvin - 290) < 0.1
 else
   echo "source resistor noise at $&source_kelvin K, not 290 K"
 end
+
+* LOW GAIN
+* reset loads the circuit again, so the source gets its dtemp again
+alterparam low_gain=1
+reset
+op
+let circuit_celsius = @rsource[temp]
+alter @rsource[dtemp] = 16.85 - circuit_celsius
+
+noise v(outp, outn) Vsource lin 1 1e9 1e9 1
+let low_source_kelvin = (onoise_rsource * inoise_spectrum / onoise_spectrum)^2 / (4 * 1.380649e-23 * 50)
+let low_nf_1g_db = db(inoise_spectrum / sqrt(4 * 1.380649e-23 * 290 * 50))
+print low_nf_1g_db low_source_kelvin
+set low_check = $curplot
+
+* noise_low.raw is left unwritten, so the row fails, when the source is not at 290 K
+noise v(outp, outn) Vsource lin 211 0.4e9 2.5e9
+setplot previous
+let low_source_kelvin = {$low_check}.low_source_kelvin
+if abs(low_source_kelvin - 290) < 0.1
+  write noise_low.raw inoise_spectrum
+else
+  echo "source resistor noise at $&low_source_kelvin K, not 290 K"
+end
 .endc
 
 .end

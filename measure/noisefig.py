@@ -30,7 +30,9 @@ def worst(frequency, inoise, rs, source_kelvin, fmin, fmax):
 
 
 def main():
-    options = parser("Noise figure from noise.raw (frequency, inoise_spectrum).")
+    options = parser("Noise figure from a raw file of frequency and inoise_spectrum.")
+    options.add_argument("--raw", default="noise.raw", help="raw file in the run folder")
+    options.add_argument("--prefix", default="", help="put before each printed name")
     options.add_argument("--rs", type=float, default=50.0)
     options.add_argument("--source-kelvin", type=float, default=T0,
                          help="temperature of the source resistor in the simulation")
@@ -38,9 +40,10 @@ def main():
     options.add_argument("--fmax", type=float, default=2.5e9)
     args = parse(options)
 
-    vectors = read(args, "noise.raw", ["frequency", "inoise_spectrum"])
-    report(worst(vectors["frequency"], vectors["inoise_spectrum"], args.rs, args.source_kelvin,
-                 args.fmin, args.fmax))
+    vectors = read(args, args.raw, ["frequency", "inoise_spectrum"])
+    figures = worst(vectors["frequency"], vectors["inoise_spectrum"], args.rs, args.source_kelvin,
+                    args.fmin, args.fmax)
+    report({args.prefix + name: value for name, value in figures.items()})
 
 
 if __name__ == "__main__":

@@ -73,3 +73,19 @@ def test_command_line_failures(tmp_path):
               plotname="Noise Spectral Density Curves")
     result = run_measure("noisefig", tmp_path)
     assert result.returncode != 0 and not result.stdout and "inoise_spectrum" in result.stderr
+
+
+def test_other_raw_file_and_prefix(ngspice_noise, tmp_path):
+    # the source alone under the default name, a matched load under the other
+    (tmp_path / "noise.raw").write_bytes((ngspice_noise / "noise.raw").read_bytes())
+    (tmp_path / "noise_low.raw").write_bytes((ngspice_noise / "noise_matched.raw").read_bytes())
+    result = run_measure("noisefig", tmp_path, "--raw", "noise_low.raw", "--prefix", "low_",
+                         "--source-kelvin", str(SIMULATED_KELVIN))
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert list(values) == ["low_nf_max_db", "low_nf_max_freq_hz"]
+    assert values["low_nf_max_db"] == pytest.approx(10 * math.log10(1 + SIMULATED_KELVIN / T0), abs=0.01)
+
+    (tmp_path / "noise_low.raw").unlink()
+    result = run_measure("noisefig", tmp_path, "--raw", "noise_low.raw", "--prefix", "low_")
+    assert result.returncode != 0 and not result.stdout and "noise_low.raw" in result.stderr
