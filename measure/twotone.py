@@ -1,3 +1,4 @@
+import argparse
 import math
 
 import numpy as np
@@ -141,6 +142,9 @@ def main():
     options.add_argument("--rs", type=float, default=50.0)
     options.add_argument("--pair-off", action="store_true",
                          help="also read twotone_pairoff.raw, taken at the lower level with the pair off")
+    options.add_argument("--iip2", action=argparse.BooleanOptionalAction, default=True,
+                         help="read IIP2 from twotone_lo.raw, which then needs a second record")
+    options.add_argument("--prefix", default="", help="put before each printed name")
     args = parse(options)
 
     levels = [float(text) for text in args.levels.split(",")]
@@ -157,7 +161,7 @@ def main():
         result = two_tone(vectors["time"], vectors["v(outp)"] - vectors["v(outn)"], vectors["v(rfin)"],
                           args.f1, args.f2, args.start, args.record, pin_dbm)
         check_input_level(tag, result["vin_peak"], pin_dbm, args.rs)
-        if tag == "lo":
+        if tag == "lo" and args.iip2:
             try:
                 second = second_order(vectors["time"], vectors["v(outp)"], vectors["v(outn)"],
                                       args.f1, args.f2, args.start, args.record, pin_dbm)
@@ -172,14 +176,15 @@ def main():
         "iip3_hi_dbm": results["hi"]["iip3_dbm"],
         "iip3_spread_db": abs(results["hi"]["iip3_dbm"] - results["lo"]["iip3_dbm"]),
         "im3_lo_dbc": results["lo"]["im3_dbc"],
-        "iip2_dbm": second["iip2_dbm"],
-        "iip2_branch_ratio": second["branch_ratio"],
-        "iip2_branch_phase_deg": second["branch_phase_deg"],
     }
+    if args.iip2:
+        figures["iip2_dbm"] = second["iip2_dbm"]
+        figures["iip2_branch_ratio"] = second["branch_ratio"]
+        figures["iip2_branch_phase_deg"] = second["branch_phase_deg"]
     if args.pair_off:
         # positive when the pair lowers IM3
         figures["pair_im3_gain_db"] = results["pairoff"]["im3_dbc"] - results["lo"]["im3_dbc"]
-    report(figures)
+    report({args.prefix + name: value for name, value in figures.items()})
 
 
 if __name__ == "__main__":

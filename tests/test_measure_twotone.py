@@ -257,6 +257,24 @@ def test_command_line(tmp_path):
     assert values["gain_db"] == pytest.approx(20, abs=0.1)
 
 
+def test_command_line_prefix_without_iip2(tmp_path):
+    # one window in each run, as the low-gain bench writes them
+    for tag, pin_dbm in (("lo", -30), ("hi", -20)):
+        t, vod, vin, _ = cubic_case(pin_dbm)
+        write_raw(tmp_path / f"twotone_{tag}.raw", {"time": t, "v(outp)": 0.6 + vod / 2,
+                                                    "v(outn)": 0.6 - vod / 2, "v(rfin)": vin})
+    result = run_measure("twotone", tmp_path, "--levels", "-30,-20", "--no-iip2", "--prefix", "low_")
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert list(values) == ["low_gain_db", "low_iip3_dbm", "low_iip3_lo_dbm", "low_iip3_hi_dbm",
+                            "low_iip3_spread_db", "low_im3_lo_dbc"]
+    assert values["low_iip3_hi_dbm"] == pytest.approx(expected_iip3(-20, cubic_case(-20)[3]), abs=1e-3)
+    assert values["low_iip3_dbm"] == values["low_iip3_lo_dbm"]
+
+    result = run_measure("twotone", tmp_path, "--levels", "-30,-20", "--prefix", "low_")
+    assert result.returncode != 0 and not result.stdout and "second window" in result.stderr
+
+
 def test_command_line_failures(tmp_path):
     write_case(tmp_path, (-30, -20))
 
