@@ -6,6 +6,11 @@ divbalun wake-up bench
 * asleep = 1 holds power-down until t_release, asleep = 0 runs active throughout
 .param asleep=1 t_release=200n
 
+* The gain changes after the wake-up record, to low gain at t_low and back at t_high, and the
+* run stops 1.05 us after t_high. Each span holds its settling limit (2 us after the release, 1 us
+* after each change) and the twelve tone periods that the measurement needs after it.
+.param t_low=2.3u t_high=3.35u
+
 * The power-down operating point fails at slow_cold, where the idle nodes see pA of leakage, and
 * ngspice then falls back to a transient start. A shunt from every node lets it converge, and the
 * extracted core also needs more Newton iterations for the operating point and each source step.
@@ -24,8 +29,10 @@ Vlo lo 0 {vdd}
 .param low_gain=0
 Vpd pd_drive 0 PWL(0 {asleep * vdd} {t_release} {asleep * vdd} {t_release + 200p} 0)
 Ven en_drive 0 PWL(0 {(1 - asleep) * vdd} {t_release} {(1 - asleep) * vdd} {t_release + 200p} {vdd})
-Vgstep gstep_drive 0 {low_gain * vdd}
-Vgstep_b gstep_b_drive 0 {(1 - low_gain) * vdd}
+Vgstep gstep_drive 0 PWL(0 {low_gain * vdd} {t_low} {low_gain * vdd} {t_low + 200p} {vdd}
++ {t_high} {vdd} {t_high + 200p} {low_gain * vdd})
+Vgstep_b gstep_b_drive 0 PWL(0 {(1 - low_gain) * vdd} {t_low} {(1 - low_gain) * vdd} {t_low + 200p} 0
++ {t_high} 0 {t_high + 200p} {(1 - low_gain) * vdd})
 Rpd pd_drive pd 1k
 Ren en_drive en 1k
 Rgstep gstep_drive gstep 1k
@@ -44,15 +51,25 @@ Xmixer outp outn lo 0 mixer
 
 .control
 set num_threads=1
-save outp outn pd
+save outp outn pd gstep gstep_b
 
-tran 40p 2.3u 0 40p
-write wakeup.raw v(outp) v(outn) v(pd)
+tran 40p 4.4u 0 40p
+write wakeup.raw v(outp) v(outn) v(pd) v(gstep) v(gstep_b)
 
+* REFERENCE RUNS
+* active from the start, in high gain and then in low gain, both ending before t_low; reset
+* drops the save list, so it is given again
 alterparam asleep=0
 reset
+save outp outn
 tran 40p 300n 0 40p
 write wakeup_ref.raw v(outp) v(outn)
+
+alterparam low_gain=1
+reset
+save outp outn
+tran 40p 300n 0 40p
+write wakeup_low_ref.raw v(outp) v(outn)
 .endc
 
 .end

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 from harness import figures, run_measure, run_ngspice, write_raw  # noqa: E402
 
 from measure.common import MeasureError  # noqa: E402
-from measure.wakeup import NotSettled, release_time, settle  # noqa: E402
+from measure.wakeup import NotSettled, final_amplitude, mode_change, mode_edges, release_time, settle  # noqa: E402
 
 TONE = 0.5e9
 STEP = 1 / TONE / 40
@@ -185,3 +185,168 @@ def test_command_line_on_ngspice_rc(tmp_path):
     assert values["settle_us"] * 1e-6 == pytest.approx(300e-9 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=3e-9)
     assert values["final_amplitude_mv"] == pytest.approx(120, rel=3e-3)
     assert values["end_error_db"] == pytest.approx(20 * math.log10(1 - math.exp(-1.3e-6 / 300e-9)), abs=0.01)
+
+
+# MODE CHANGE
+
+T_LOW, T_HIGH, T_STOP = 2.3e-6, 3.35e-6, 4.4e-6
+PIN_EDGE = 200e-12
+LOW_FINAL = 0.025  # settled differential amplitude in low gain, V
+
+
+def gstep_pins(t, high=1.2):
+    gstep = np.interp(t, (T_LOW, T_LOW + PIN_EDGE, T_HIGH, T_HIGH + PIN_EDGE), [0.0, high, high, 0.0])
+    return gstep, high - gstep
+
+
+def to_low_from_above(time_constant):
+    return lambda after: LOW_FINAL * (1 + (FINAL / LOW_FINAL - 1) * np.exp(-after / time_constant))
+
+
+def to_high_from_below(time_constant):
+    return lambda after: FINAL * (1 - (1 - LOW_FINAL / FINAL) * np.exp(-after / time_constant))
+
+
+def to_low_closed(time_constant):
+    return time_constant * math.log((FINAL / LOW_FINAL - 1) / (10 ** (1 / 20) - 1))
+
+
+def to_high_closed(time_constant):
+    return time_constant * math.log((1 - LOW_FINAL / FINAL) / (1 - 10 ** (-1 / 20)))
+
+
+def mode_case(to_low, to_high, stop=T_STOP):
+    # the amplitude changes where each pin passes half its swing
+    t = time_axis(stop)
+    amplitude = np.where(t < RELEASE, 0.02 * FINAL, rising_from_below(np.clip(t - RELEASE, 0, None)))
+    for edge, shape in ((T_LOW, to_low), (T_HIGH, to_high)):
+        after = t - edge - PIN_EDGE / 2
+        amplitude = np.where(after >= 0, shape(np.clip(after, 0, None)), amplitude)
+    return t, tone(t, amplitude), pd_falling(t), *gstep_pins(t)
+
+
+def mode_figures(case):
+    # finals from reference runs, so that both sides carry the same interpolation loss
+    t, vod, pd, gstep, gstep_b = case
+    edges = mode_edges(t, gstep, gstep_b, pd[0], TONE)
+    high, low = (final_amplitude(*reference_case(stop=300e-9, final=final), TONE, 1.0)
+                 for final in (FINAL, LOW_FINAL))
+    return mode_change(t, vod, edges, high, low, TONE, 1.0, shortest=1e-6)
+
+
+def test_mode_edges_at_half_swing():
+    t, _, pd, gstep, gstep_b = mode_case(to_low_from_above(100e-9), to_high_from_below(100e-9))
+    edges = mode_edges(t, gstep, gstep_b, pd[0], TONE)
+    assert edges == pytest.approx([T_LOW + PIN_EDGE / 2, T_HIGH + PIN_EDGE / 2], abs=1e-13)
+
+
+def test_mode_change_known_answers():
+    result = mode_figures(mode_case(to_low_from_above(100e-9), to_high_from_below(100e-9)))
+    assert to_low_closed(100e-9) == pytest.approx(289.2e-9, abs=0.1e-9)
+    assert to_high_closed(100e-9) == pytest.approx(184.4e-9, abs=0.1e-9)
+    assert result["to_low_us"] * 1e-6 == pytest.approx(to_low_closed(100e-9), abs=3e-9)
+    assert result["to_high_us"] * 1e-6 == pytest.approx(to_high_closed(100e-9), abs=3e-9)
+    assert result["mode_change_us"] == result["to_low_us"]
+
+
+@pytest.mark.parametrize("low_constant, high_constant, worse", [
+    (150e-9, 60e-9, "to_low"),
+    (40e-9, 250e-9, "to_high"),
+])
+def test_mode_change_picks_the_worse(low_constant, high_constant, worse):
+    result = mode_figures(mode_case(to_low_from_above(low_constant), to_high_from_below(high_constant)))
+    closed = {"to_low": to_low_closed(low_constant), "to_high": to_high_closed(high_constant)}
+    assert result["to_low_us"] * 1e-6 == pytest.approx(closed["to_low"], abs=3e-9)
+    assert result["to_high_us"] * 1e-6 == pytest.approx(closed["to_high"], abs=3e-9)
+    assert result["mode_change_us"] == result[f"{worse}_us"]
+    assert result["mode_change_us"] * 1e-6 == pytest.approx(max(closed.values()), abs=3e-9)
+
+
+def test_mode_change_without_settling_fails():
+    # the return to high gain is still 2 dB short when the record ends
+    with pytest.raises(NotSettled, match="to high gain") as failure:
+        mode_figures(mode_case(to_low_from_above(100e-9), lambda after: FINAL * 0.8 + 0 * after))
+    assert "mode_change_us" not in failure.value.figures
+    assert failure.value.figures["to_low_us"] * 1e-6 == pytest.approx(to_low_closed(100e-9), abs=3e-9)
+
+
+def test_mode_segment_shorter_than_its_limit_fails():
+    case = mode_case(to_low_from_above(100e-9), to_high_from_below(100e-9), stop=T_HIGH + 0.9e-6)
+    with pytest.raises(MeasureError, match="too short"):
+        mode_figures(case)
+
+
+@pytest.mark.parametrize("pins", [
+    lambda t: (np.zeros_like(t), np.full_like(t, 1.2)),  # never changes
+    lambda t: (np.interp(t, (T_LOW, T_LOW + PIN_EDGE), [0.0, 1.2]), np.interp(t, (T_LOW, T_LOW + PIN_EDGE), [1.2, 0.0])),
+    lambda t: (gstep_pins(t)[0], np.full_like(t, 1.2)),  # gstep_b left high
+    lambda t: (gstep_pins(t)[1], gstep_pins(t)[0]),  # starts in low gain
+])
+def test_mode_pins_that_do_not_change_twice_fail(pins):
+    t, _, pd, _, _ = mode_case(to_low_from_above(100e-9), to_high_from_below(100e-9))
+    with pytest.raises(MeasureError, match="gstep"):
+        mode_edges(t, *pins(t), pd[0], TONE)
+
+
+def write_mode_case(folder, to_low, to_high, stop=T_STOP):
+    t, vod, pd, gstep, gstep_b = mode_case(to_low, to_high, stop)
+    write_raw(folder / "wakeup.raw", {"time": t, "v(outp)": 0.6 + vod / 2, "v(outn)": 0.6 - vod / 2,
+                                      "v(pd)": pd, "v(gstep)": gstep, "v(gstep_b)": gstep_b})
+    for name, final in (("wakeup_ref.raw", FINAL), ("wakeup_low_ref.raw", LOW_FINAL)):
+        t, vod = reference_case(stop=300e-9, final=final)
+        write_raw(folder / name, {"time": t, "v(outp)": 0.6 + vod / 2, "v(outn)": 0.6 - vod / 2})
+
+
+MODE_OPTIONS = ("--tone", "0.5e9", "--tolerance-db", "1", "--mode-change", "--wakeup-limit", "2e-6",
+                "--mode-limit", "1e-6")
+
+
+def test_command_line_mode_change(tmp_path):
+    write_mode_case(tmp_path, to_low_from_above(40e-9), to_high_from_below(250e-9))
+    result = run_measure("wakeup", tmp_path, *MODE_OPTIONS)
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert list(values) == ["settle_us", "final_amplitude_mv", "end_error_db", "low_final_amplitude_mv",
+                            "to_low_us", "to_low_end_error_db", "to_high_us", "to_high_end_error_db",
+                            "mode_change_us"]
+    assert values["settle_us"] * 1e-6 == pytest.approx(crossing(rising_from_below, 1.0), abs=3e-9)
+    assert values["low_final_amplitude_mv"] == pytest.approx(25, rel=3e-3)
+    assert values["mode_change_us"] * 1e-6 == pytest.approx(to_high_closed(250e-9), abs=3e-9)
+
+
+def test_command_line_mode_change_unsettled_prints_the_rest(tmp_path):
+    write_mode_case(tmp_path, lambda after: LOW_FINAL * 1.5 + 0 * after, to_high_from_below(100e-9))
+    result = run_measure("wakeup", tmp_path, *MODE_OPTIONS)
+    assert result.returncode != 0 and "to low gain" in result.stderr
+    values = figures(result)
+    assert "mode_change_us" not in values and "to_low_us" not in values
+    assert values["to_high_us"] * 1e-6 == pytest.approx(to_high_closed(100e-9), abs=3e-9)
+    assert values["settle_us"] * 1e-6 == pytest.approx(crossing(rising_from_below, 1.0), abs=3e-9)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda data: data[:len(data) // 2], "truncated"),
+    (lambda data: data.replace(b"No. Points:", b"No. Pionts:", 1), "No. Points"),
+    (lambda data: data.replace(b"v(gstep_b)", b"v(gstep_x)", 1), "v(gstep_b)"),
+])
+def test_command_line_damaged_mode_record_fails(tmp_path, damage, message):
+    write_mode_case(tmp_path, to_low_from_above(100e-9), to_high_from_below(100e-9))
+    path = tmp_path / "wakeup.raw"
+    path.write_bytes(damage(path.read_bytes()))
+    result = run_measure("wakeup", tmp_path, *MODE_OPTIONS)
+    assert result.returncode != 0 and not result.stdout
+    assert "wakeup.raw" in result.stderr and message in result.stderr
+
+
+def test_command_line_mode_record_stopped_early_fails(tmp_path):
+    # a record that stops 0.5 us after the return to high gain cannot show a 1 us settling time
+    write_mode_case(tmp_path, to_low_from_above(100e-9), to_high_from_below(100e-9), stop=T_HIGH + 0.5e-6)
+    result = run_measure("wakeup", tmp_path, *MODE_OPTIONS)
+    assert result.returncode != 0 and not result.stdout and "too short" in result.stderr
+
+
+def test_command_line_mode_change_missing_low_reference(tmp_path):
+    write_mode_case(tmp_path, to_low_from_above(100e-9), to_high_from_below(100e-9))
+    (tmp_path / "wakeup_low_ref.raw").unlink()
+    result = run_measure("wakeup", tmp_path, *MODE_OPTIONS)
+    assert result.returncode != 0 and not result.stdout and "wakeup_low_ref.raw" in result.stderr
