@@ -13,20 +13,23 @@ Vref vref 0 {vdd}
 Vlo lo 0 {vdd}
 
 * CONTROL PINS
-* low_gain = 1 drives (gstep, gstep_b) to (1, 0)
+* low_gain = 1 drives (gstep, gstep_b) to (1, 0), and gstep_level and gstep_b_level set the two
+* states that are not legal
 .param low_gain=0
+.param gstep_level={low_gain} gstep_b_level={1 - low_gain}
 * power-down is asserted at t_pd
 Vpd pd_drive 0 PWL(0 0 {t_pd} 0 {t_pd + 200p} {vdd})
 Ven en_drive 0 PWL(0 {vdd} {t_pd} {vdd} {t_pd + 200p} 0)
-Vgstep gstep_drive 0 {low_gain * vdd}
-Vgstep_b gstep_b_drive 0 {(1 - low_gain) * vdd}
+Vgstep gstep_drive 0 {gstep_level * vdd}
+Vgstep_b gstep_b_drive 0 {gstep_b_level * vdd}
 Rpd pd_drive pd 1k
 Ren en_drive en 1k
 Rgstep gstep_drive gstep 1k
 Rgstep_b gstep_b_drive gstep_b 1k
 
 * SOURCE PORT
-Vsource source 0 dc 0
+* the AC source gives the 1 GHz gain that tells the gain modes apart
+Vsource source 0 dc 0 ac 2
 Rsource source rfin 50
 Xchoke rfin 0 choke
 Xpad rfin vpad 0 rfpad
@@ -42,7 +45,7 @@ Xmixer outp outn lo 0 mixer
 set num_threads=1
 * Only nets and devices outside rfcore are probed, because rfcore may be an extracted,
 * renumbered netlist here. Its device currents and margins are in the operating bench.
-save vdd vref iref outp outn xdut.tail xdut.fbd vdd#branch vpad#branch vref#branch vpin#branch
+save vdd vref iref rfin outp outn xdut.tail xdut.fbd vdd#branch vpad#branch vref#branch vpin#branch
 save @n.xreference.xout.nsg13_lv_pmos[vds] @n.xreference.xout.nsg13_lv_pmos[vdss]
 save @n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ide] @n.xdut.xbias.xmsw1.nsg13_lv_pmos[ide] @n.xdut.xpowerdown.xmpass.nsg13_lv_pmos[ide]
 tran 10n 50u 0 100n
@@ -72,6 +75,64 @@ meas tran pad_ua find pad_leak_ua at=50u
 meas tran pd_mhead_na find drain_mhead at=50u
 meas tran pd_msw1_na find drain_msw1 at=50u
 meas tran pd_mpass_na find drain_mpass at=50u
+
+* GAIN AT 1 GHZ
+ac lin 1 1e9 1e9
+let gain_1g_db = db((v(outp) - v(outn)) / v(rfin))
+print gain_1g_db
+
+* LOW GAIN
+* The run goes on into power-down, where gstep is high and gstep_b low. reset drops the save
+* list, so it is given again.
+alterparam low_gain=1
+reset
+save vdd vref iref rfin outp outn vdd#branch vref#branch vpin#branch
+tran 10n 50u 0 100n
+let power_mw = -1e3 * (v(vdd) * i(vdd) + v(vref) * i(vref))
+let pd_total_ua = 1e6 * (i(vpin) - i(vdd))
+meas tran low_active_mw find power_mw at=190n
+meas tran low_outp_dc_v find v(outp) at=190n
+meas tran low_outn_dc_v find v(outn) at=190n
+meas tran pd_gstep_ua find pd_total_ua at=50u
+meas tran pd_gstep_half_ua find pd_total_ua at=25u
+let low_power_ratio_pct = 100 * (low_active_mw / tran1.active_mw - 1)
+print low_power_ratio_pct
+
+ac lin 1 1e9 1e9
+let low_gain_1g_db = db((v(outp) - v(outn)) / v(rfin))
+let low_step_db = ac1.gain_1g_db - low_gain_1g_db
+print low_gain_1g_db low_step_db
+
+* PIN STATES THAT ARE NOT LEGAL
+* (gstep, gstep_b) = (1, 1) and (0, 0), active only; the step is each state's gain below high
+* gain, near 0 for a state that acts as high gain and near low_step_db for one that acts as low
+alterparam gstep_level=1
+alterparam gstep_b_level=1
+reset
+save vdd vref rfin outp outn vdd#branch vref#branch
+tran 10n 195n 0 100n
+let power_mw = -1e3 * (v(vdd) * i(vdd) + v(vref) * i(vref))
+meas tran both_high_active_mw find power_mw at=190n
+meas tran both_high_outp_dc_v find v(outp) at=190n
+meas tran both_high_outn_dc_v find v(outn) at=190n
+ac lin 1 1e9 1e9
+let both_high_gain_1g_db = db((v(outp) - v(outn)) / v(rfin))
+let both_high_step_db = ac1.gain_1g_db - both_high_gain_1g_db
+print both_high_gain_1g_db both_high_step_db
+
+alterparam gstep_level=0
+alterparam gstep_b_level=0
+reset
+save vdd vref rfin outp outn vdd#branch vref#branch
+tran 10n 195n 0 100n
+let power_mw = -1e3 * (v(vdd) * i(vdd) + v(vref) * i(vref))
+meas tran both_low_active_mw find power_mw at=190n
+meas tran both_low_outp_dc_v find v(outp) at=190n
+meas tran both_low_outn_dc_v find v(outn) at=190n
+ac lin 1 1e9 1e9
+let both_low_gain_1g_db = db((v(outp) - v(outn)) / v(rfin))
+let both_low_step_db = ac1.gain_1g_db - both_low_gain_1g_db
+print both_low_gain_1g_db both_low_step_db
 .endc
 
 .end
