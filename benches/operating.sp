@@ -13,13 +13,15 @@ Vref vref 0 {vdd}
 Vlo lo 0 {vdd}
 
 * CONTROL PINS
-* low_gain = 1 drives (gstep, gstep_b) to (1, 0)
+* low_gain = 1 drives (gstep, gstep_b) to (1, 0), and gstep_level and gstep_b_level set the two
+* states that are not legal
 .param low_gain=0
+.param gstep_level={low_gain} gstep_b_level={1 - low_gain}
 * power-down is asserted at t_pd
 Vpd pd_drive 0 PWL(0 0 {t_pd} 0 {t_pd + 200p} {vdd})
 Ven en_drive 0 PWL(0 {vdd} {t_pd} {vdd} {t_pd + 200p} 0)
-Vgstep gstep_drive 0 {low_gain * vdd}
-Vgstep_b gstep_b_drive 0 {(1 - low_gain) * vdd}
+Vgstep gstep_drive 0 {gstep_level * vdd}
+Vgstep_b gstep_b_drive 0 {gstep_b_level * vdd}
 Rpd pd_drive pd 1k
 Ren en_drive en 1k
 Rgstep gstep_drive gstep 1k
@@ -159,6 +161,88 @@ meas tran pd_ma1_na find drain_ma1 at=50u
 meas tran pd_ma2_na find drain_ma2 at=50u
 meas tran pd_msw1_na find drain_msw1 at=50u
 meas tran pd_mpass_na find drain_mpass at=50u
+
+* OTHER PIN STATES
+* The low-gain state and the two states that are not legal, (gstep, gstep_b) = (1, 1) and
+* (0, 0), active only, each with the smallest margin of the same devices as headroom_min_mv.
+* reset drops the save list, so it is given in each pass.
+foreach state 1 2 3
+  if $state eq 1
+    alterparam low_gain=1
+    set prefix = "low_"
+  end
+  if $state eq 2
+    alterparam gstep_level=1
+    alterparam gstep_b_level=1
+    set prefix = "both_high_"
+  end
+  if $state eq 3
+    alterparam gstep_level=0
+    alterparam gstep_b_level=0
+    set prefix = "both_low_"
+  end
+  reset
+  save outp outn
+  save @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss]
+  save @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss]
+  save @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss]
+  save @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss]
+  save @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss]
+  save @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss]
+  save @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss]
+  save @n.xdut.xbias.xmmr.nsg13_lv_nmos[vds] @n.xdut.xbias.xmmr.nsg13_lv_nmos[vdss]
+  save @n.xdut.xbias.xmcr.nsg13_lv_nmos[vds] @n.xdut.xbias.xmcr.nsg13_lv_nmos[vdss]
+  save @n.xdut.xbias.xmt1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmt1.nsg13_lv_nmos[vdss]
+  save @n.xdut.xbias.xmt2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmt2.nsg13_lv_nmos[vdss]
+  save @n.xdut.xbias.xmxc.nsg13_lv_nmos[vds] @n.xdut.xbias.xmxc.nsg13_lv_nmos[vdss]
+  save @n.xdut.xbias.xmpf.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpf.nsg13_lv_pmos[vdss]
+  save @n.xdut.xbias.xmsh.nsg13_lv_pmos[vds] @n.xdut.xbias.xmsh.nsg13_lv_pmos[vdss]
+  save @n.xdut.xbias.xmps.nsg13_lv_pmos[vds] @n.xdut.xbias.xmps.nsg13_lv_pmos[vdss]
+  save @n.xdut.xbias.xmar.nsg13_lv_nmos[vds] @n.xdut.xbias.xmar.nsg13_lv_nmos[vdss]
+  save @n.xdut.xbias.xmpc.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpc.nsg13_lv_pmos[vdss]
+  save @n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss]
+  tran 10n 195n 0 100n
+
+  let margin_mcg = 1e3 * (@n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmcg.nsg13_lv_nmos[vdss])
+  let margin_mcs = 1e3 * (@n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmcs.nsg13_lv_nmos[vdss])
+  let margin_mc1 = 1e3 * (@n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmc1.nsg13_lv_nmos[vdss])
+  let margin_mc2 = 1e3 * (@n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xcore.xmc2.nsg13_lv_nmos[vdss])
+  let margin_mf = 1e3 * (@n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xfeedback.xmf.nsg13_lv_nmos[vdss])
+  let margin_ma1 = 1e3 * (@n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xlinearizer.xma1.nsg13_lv_nmos[vdss])
+  let margin_ma2 = 1e3 * (@n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vds] - @n.xdut.xrfcore.xlinearizer.xma2.nsg13_lv_nmos[vdss])
+  let margin_mmr = 1e3 * (@n.xdut.xbias.xmmr.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmmr.nsg13_lv_nmos[vdss])
+  let margin_mcr = 1e3 * (@n.xdut.xbias.xmcr.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmcr.nsg13_lv_nmos[vdss])
+  let margin_mt1 = 1e3 * (@n.xdut.xbias.xmt1.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmt1.nsg13_lv_nmos[vdss])
+  let margin_mt2 = 1e3 * (@n.xdut.xbias.xmt2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmt2.nsg13_lv_nmos[vdss])
+  let margin_mxc = 1e3 * (@n.xdut.xbias.xmxc.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmxc.nsg13_lv_nmos[vdss])
+  let margin_mpf = 1e3 * (abs(@n.xdut.xbias.xmpf.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpf.nsg13_lv_pmos[vdss]))
+  let margin_msh = 1e3 * (abs(@n.xdut.xbias.xmsh.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmsh.nsg13_lv_pmos[vdss]))
+  let margin_mps = 1e3 * (abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmps.nsg13_lv_pmos[vdss]))
+  let margin_mar = 1e3 * (@n.xdut.xbias.xmar.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmar.nsg13_lv_nmos[vdss])
+  let margin_mpc = 1e3 * (abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpc.nsg13_lv_pmos[vdss]))
+  let margin_mn2 = 1e3 * (@n.xdut.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn2.nsg13_lv_nmos[vdss])
+  let margin_min = margin_mcg
+  let margin_min = 0.5 * (margin_min + margin_mcs - abs(margin_min - margin_mcs))
+  let margin_min = 0.5 * (margin_min + margin_mc1 - abs(margin_min - margin_mc1))
+  let margin_min = 0.5 * (margin_min + margin_mc2 - abs(margin_min - margin_mc2))
+  let margin_min = 0.5 * (margin_min + margin_mf - abs(margin_min - margin_mf))
+  let margin_min = 0.5 * (margin_min + margin_ma1 - abs(margin_min - margin_ma1))
+  let margin_min = 0.5 * (margin_min + margin_ma2 - abs(margin_min - margin_ma2))
+  let margin_min = 0.5 * (margin_min + margin_mmr - abs(margin_min - margin_mmr))
+  let margin_min = 0.5 * (margin_min + margin_mcr - abs(margin_min - margin_mcr))
+  let margin_min = 0.5 * (margin_min + margin_mt1 - abs(margin_min - margin_mt1))
+  let margin_min = 0.5 * (margin_min + margin_mt2 - abs(margin_min - margin_mt2))
+  let margin_min = 0.5 * (margin_min + margin_mxc - abs(margin_min - margin_mxc))
+  let margin_min = 0.5 * (margin_min + margin_mpf - abs(margin_min - margin_mpf))
+  let margin_min = 0.5 * (margin_min + margin_msh - abs(margin_min - margin_msh))
+  let margin_min = 0.5 * (margin_min + margin_mps - abs(margin_min - margin_mps))
+  let margin_min = 0.5 * (margin_min + margin_mar - abs(margin_min - margin_mar))
+  let margin_min = 0.5 * (margin_min + margin_mpc - abs(margin_min - margin_mpc))
+  let margin_min = 0.5 * (margin_min + margin_mn2 - abs(margin_min - margin_mn2))
+  meas tran {$prefix}headroom_min_mv find margin_min at=190n
+  meas tran {$prefix}outp_dc_v find v(outp) at=190n
+  meas tran {$prefix}outn_dc_v find v(outn) at=190n
+end
 .endc
 
 .end
