@@ -51,8 +51,10 @@ tran 7.8125p 300n 0 7.8125p
 linearize v(outp) v(outn) v(rfin)
 write twotone_lo.raw v(outp) v(outn) v(rfin)
 
+* reset drops the save list, so it is given again
 alterparam tone_emf=0.063246
 reset
+save rfin outp outn
 tran 7.8125p 200n 0 7.8125p
 linearize v(outp) v(outn) v(rfin)
 write twotone_hi.raw v(outp) v(outn) v(rfin)
@@ -62,6 +64,7 @@ write twotone_hi.raw v(outp) v(outn) v(rfin)
 alterparam tone_emf=0.02
 alterparam en_level=0
 reset
+save rfin outp outn
 tran 7.8125p 200n 0 7.8125p
 linearize v(outp) v(outn) v(rfin)
 write twotone_pairoff.raw v(outp) v(outn) v(rfin)
