@@ -104,8 +104,8 @@ let low_step_db = ac1.gain_1g_db - low_gain_1g_db
 print low_gain_1g_db low_step_db
 
 * PIN STATES THAT ARE NOT LEGAL
-* (gstep, gstep_b) = (1, 1) and (0, 0), active only; the step is each state's gain below high
-* gain, near 0 for a state that acts as high gain and near low_step_db for one that acts as low
+* (gstep, gstep_b) = (1, 1) and (0, 0), active only. The step is each state's gain below high
+* gain, near 0 for a state that acts as high gain and near low_step_db for one that acts as low.
 alterparam gstep_level=1
 alterparam gstep_b_level=1
 reset

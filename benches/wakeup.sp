@@ -57,8 +57,8 @@ tran 40p 4.4u 0 40p
 write wakeup.raw v(outp) v(outn) v(pd) v(gstep) v(gstep_b)
 
 * REFERENCE RUNS
-* active from the start, in high gain and then in low gain, both ending before t_low; reset
-* drops the save list, so it is given again
+* Both run active from the start, first in high gain and then in low gain, and end before
+* t_low. reset drops the save list, so it is given again.
 alterparam asleep=0
 reset
 save outp outn
