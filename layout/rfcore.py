@@ -20,7 +20,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # DEVICE SIZES
-# um, as in cells/cgcs_core.spice, cells/feedback.spice and cells/linearizer.spice
+# um, as in cells/cgcs_core.spice, cells/feedback.spice, cells/linearizer.spice and cells/gainstep.spice
 LENGTH = 0.13
 MOS = {  # total width, fingers
     "MCG": (150, 30), "MCS": (260, 52), "MC2": (130, 26), "MC1": (360, 72),
@@ -36,6 +36,9 @@ CMIM = {  # width, length
     "Cc1": (56, 56), "Cc2": (56, 56), "Cb1": (30, 30), "Cb2": (36, 36),
     "Cf": (8, 8), "Cd": (8, 8), "Ca1": (18, 18), "Ca2": (18, 18),
 }
+
+SWITCHES = {"Msw1": (100, 20), "Msw2": (60, 12)}  # sg13_lv_pmos total width, fingers
+SHUNTS = {"Rsh1": (20, 1.25), "Rsh2": (20, 2.25)}  # rppd width, length
 
 # SPACING
 CENTRE = 3.0  # between the CG and CS devices
@@ -56,17 +59,22 @@ RING_SPACE = 0.5  # nBuLay to a substrate tie (NBL.f)
 RING_TO_ACTIVE = 1.0  # nBuLay to n+ active outside it (NBL.e)
 BODY = 0.3  # body tie inside the well
 BODY_SPACE = 0.21  # body tie to the device
+SHUNT_SPACE = 1.0  # dummy load strip to a shunt
+TIE_SPACE = 0.7  # switch active to its n-well tie
+PORT = 30.0  # vdd and vss ports
 
 # LAYERS
 ACTIV, POLY, NWELL, NBULAY = (1, 0), (5, 0), (31, 0), (32, 0)
 HEATRES, EXTBLOCK, POLYRES = (52, 0), (111, 0), (128, 0)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
+CUTS = {(19, 0): "Via1", (29, 0): "Via2", (49, 0): "Via3", (66, 0): "Via4", (125, 0): "TopVia1", (133, 0): "TopVia2"}
 STACK = {POLY: "GatPoly", M1: "Metal1", M2: "Metal2", M3: "Metal3", M4: "Metal4", M5: "Metal5",
          TM1: "TopMetal1", TM2: "TopMetal2"}
 ORDER = list(STACK)
 
 library = gdstk.Library("rfcore", unit=1e-6, precision=1e-9)
 top = library.new_cell("rfcore")
+returns = {}
 scratch = tempfile.TemporaryDirectory()
 made = {}
 
@@ -100,7 +108,8 @@ def extent(cell):
 
 def boxes(cell, layer):
     found = [p.bounding_box() for p in cell.get_polygons(layer=layer[0], datatype=layer[1], depth=0)]
-    return sorted((x0, y0, x1, y1) for (x0, y0), (x1, y1) in found)
+    # the pmos PCell draws its first strip and gate twice
+    return sorted({(x0, y0, x1, y1) for (x0, y0), (x1, y1) in found})
 
 
 # DRAWING
@@ -127,12 +136,20 @@ def label(text, layer, x, y):
     top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=25))
 
 
+def record(name, part, length=None, width=None):
+    """One strap (layer, um along the current, um across) or one via stack's cuts on a return path."""
+    if length is None:
+        returns.setdefault(name, []).extend({"via": layer, "cuts": count} for layer, count in part.items())
+    else:
+        returns.setdefault(name, []).append({"layer": STACK[part], "length_um": round(length, 3), "width_um": round(width, 3)})
+
+
 def cuts(length, size, space, enclosure):
     return max(1, int((length - 2 * enclosure + space) / (size + space) + 1e-6))
 
 
 def via(bottom, upper, x0, y0, x1, y1):
-    """A via_stack from bottom to upper with as many cuts as fit the box, centred on it."""
+    """A via_stack from bottom to upper with as many cuts as fit the box, centred on it; its cuts by layer."""
     x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
     turn = (y1 - y0) > (x1 - x0)
     along, across = (y1 - y0, x1 - x0) if turn else (x1 - x0, y1 - y0)
@@ -144,7 +161,8 @@ def via(bottom, upper, x0, y0, x1, y1):
         params |= {"vt1_columns": cuts(along, 0.42, 0.42, 0.42), "vt1_rows": cuts(across, 0.42, 0.42, 0.42)}
     if TM2 in layers:
         params |= {"vt2_columns": cuts(along, 0.9, 1.06, 0.5), "vt2_rows": cuts(across, 0.9, 1.06, 0.5)}
-    place(pcell("via_stack", **params), (x0 + x1) / 2, (y0 + y1) / 2, rotation=pi / 2 if turn else 0)
+    stack = pcell("via_stack", **params)
+    place(stack, (x0 + x1) / 2, (y0 + y1) / 2, rotation=pi / 2 if turn else 0)
 
     # Every metal of the stack fills the box, so that no pad in between is under the minimum area.
     grow = max(0.0, 0.4 - (x1 - x0)) / 2, max(0.0, 0.4 - (y1 - y0)) / 2
@@ -152,6 +170,8 @@ def via(bottom, upper, x0, y0, x1, y1):
         grow = (0.0, 0.0)
     for layer in layers if bottom != POLY else ():
         rect(layer, x0 - grow[0], y0 - grow[1], x1 + grow[0], y1 + grow[1])
+    found = [CUTS.get((polygon.layer, polygon.datatype)) for polygon in stack.get_polygons()]
+    return {name: found.count(name) for name in CUTS.values() if name in found}
 
 
 def well_contact(x0, y0, x1, y1):
@@ -172,19 +192,21 @@ def tie(x0, y0, x1, y1):
 
 # DEVICES
 class Row:
-    """nmos PCells side by side, their strips and gates wired to the nets given from left to right.
+    """MOS PCells side by side, their strips and gates wired to the nets given from left to right.
 
     A finger whose gate net is also the net of both its strips is a dummy, tied on the side away
     from the gate contacts. Each band (bottom to top) holds an M2 bar for each of its nets.
     """
 
     def __init__(self, name, segments, bands, gate_side, gap=1.0, both_ends=False):
-        width, fingers = MOS[name]
+        kind = "pmos" if name in SWITCHES else "nmos"
+        width, fingers = (MOS | SWITCHES)[name]
         self.both_ends = both_ends
         self.finger_width, self.segments, self.bands, self.gate_side = width / fingers, segments, bands, gate_side
-        self.devices = [pcell("nmos", model="sg13_lv_nmos", w=f"{self.finger_width * len(gates):.3f}u",
+        self.devices = [pcell(kind, model=f"sg13_lv_{kind}", w=f"{self.finger_width * len(gates):.3f}u",
                               l=f"{LENGTH}u", ng=str(len(gates))) for strips, gates in segments]
-        widths = [extent(device)[2] - extent(device)[0] for device in self.devices]
+        # the active sets the pitch, because the pmos PCell draws its n-well beyond it
+        widths = [max(b[2] for b in boxes(device, ACTIV)) - min(b[0] for b in boxes(device, ACTIV)) for device in self.devices]
         self.offsets = [sum(widths[:n]) + gap * n for n in range(len(widths))]
         self.width = self.offsets[-1] + widths[-1]
         self.below = 0.9 if gate_side == "bottom" or both_ends else 0.5
@@ -262,7 +284,7 @@ class Row:
 
 
 def alternate(name, source, drain, gate, dummies=0):
-    fingers = MOS[name][1]
+    fingers = (MOS | SWITCHES)[name][1]
     assert fingers % 2 == 0, f"{name} needs an even finger count, so that both ends are its source"
     strips = [source] * dummies + [source if n % 2 == 0 else drain for n in range(fingers + 1)] + [source] * dummies
     return strips, [source] * dummies + [gate] * fingers + [source] * dummies
@@ -441,9 +463,25 @@ def build():
     res["Rf"].place(x_rf, y_bars, -1)
     res["Rd"].place(cd.bottom[2] + reach_r - SERIES["Rd"][0], y_bars, 1)
 
-    # the supply bar and the bias lines run above the loads and the bias resistors
-    y_vdd = max(part.high[3] for part in (*rl.values(), res["Rf"], res["Rd"], res["Ra1"], res["Ra2"])) + 0.6
-    y_vb3 = y_vdd + 1.0 + 1.5
+    # GAIN-STEP SHUNTS
+    # Rsh2 with Msw2 on the outp side and Rsh1 with Msw1 mirrored on the outn side, in a band above
+    # the loads and outside the dummy strips. Each switch stands over its shunt, so that its drain
+    # drops straight onto the far end of the resistor.
+    shunt = {name: Part("rppd", *size) for name, size in SHUNTS.items()}
+    switch = {name: Row(name, [alternate(name, "vdd", net, "gstep_b")], [[net], ["vdd"]], "bottom")
+              for name, net in (("Msw1", "sh1"), ("Msw2", "sh2"))}
+    x_sh = x_rl + LOAD_SPACE + DUMMY + SHUNT_SPACE
+    y_sh = max(part.y + part.box[3] for part in (*rl.values(), res["Ra1"], res["Ra2"])) + 1.0 - shunt["Rsh1"].box[1]
+    shunt["Rsh2"].place(-x_sh - SHUNTS["Rsh2"][0], y_sh)
+    shunt["Rsh1"].place(x_sh, y_sh)
+    y_sw = max(part.high[3] for part in shunt.values()) + 0.25 + 0.9
+    for name, resistor in (("Msw2", shunt["Rsh2"]), ("Msw1", shunt["Rsh1"])):
+        switch[name].place(resistor.x + resistor.width / 2 - switch[name].width / 2, y_sw)
+    y_tie = y_sw + SWITCHES["Msw1"][0] / SWITCHES["Msw1"][1] + TIE_SPACE
+    y_supply = (switch["Msw1"].bars["vdd"][1], y_tie + TIE + 2.0)
+
+    # the bias lines run above the supply strap
+    y_vb3 = y_supply[1] + 1.5
     y_vb4 = y_vb3 + LINE + 1.5
     y_top = y_vb4 + LINE + 1.5
     # vb2 climbs clear of the Cd top plate, which is outn, and its Metal1 run at the cascode gates
@@ -618,19 +656,86 @@ def build():
         if device is mcs or not covered[0] <= box[0] <= box[2] <= covered[2]:
             via(M1, M2, box[0], tap[1], box[2], tap[3])
 
+    # GROUND RETURN
+    # MCS's source bar reaches the vss port beside rfin on TopMetal2, the one metal free over the
+    # top plate of Cc2, since lower metals there would load rfin through its bottom plate. The stack
+    # over the bar keeps TM1.b from the TopMetal1 feed of the MCS gate.
+    y_bottom = y_vb1 - LINE / 2 - 1.5 - TIE
+    stack = (covered[0], min(covered[1], tap[1]), min(covered[2], x_gcs - 1.5 - 1.64), covered[3])
+    x_port = (x_strap[1] + 2.1, stack[2])
+    assert x_port[1] - x_port[0] <= PORT
+    rect(TM2, x_port[0], y_bottom, x_port[1], stack[1])
+    label("vss", TM2, (x_port[0] + x_port[1]) / 2, y_bottom + 0.5)
+    record("vss", TM2, stack[1] - y_bottom, x_port[1] - x_port[0])
+    record("vss", via(M2, TM2, *stack))
+
     # SUPPLY
-    for resistor in rl.values():
-        via(M1, M2, *resistor.high)
-    rect(M2, rl["RL2"].high[0], min(rl["RL2"].high[1], rl["RL1"].high[1]), rl["RL1"].high[2], y_vdd + 1.0)
-    label("vdd", M2, 0, y_vdd + 0.5)
+    # vdd is one Metal2 body: a port tongue on the top edge, a plate between the output rails down
+    # to the load pads, and a strap over both switches. Via1 is 20 ohm a cut at the worst corner, so
+    # Metal1 grows above each load pad to hold four rows of cuts.
+    y_edge = y_top + TIE
+    x_plate = rails["outn"][0] - 2.0
+    rect(M2, -PORT / 2, y_supply[1], PORT / 2, y_edge)
+    label("vdd", M2, 0, y_edge - 0.5)
+    rect(M2, -x_plate, rl["RL1"].high[1], x_plate, y_supply[1])
+    for name, resistor, side in (("vdd_rl2", rl["RL2"], -1), ("vdd_rl1", rl["RL1"], 1)):
+        x0, x1 = (-x_plate, resistor.high[2]) if side < 0 else (resistor.high[0], x_plate)
+        pad = (x0, resistor.high[1], x1, resistor.high[1] + 2.0)
+        rect(M1, *pad)
+        record(name, M2, y_edge - pad[3], x1 - x0)
+        record(name, via(M1, M2, *pad))
+    x_far = switch["Msw1"].x1 + 1.0
+    x_vdd = x_vb1 + 2.0
+    rect(M2, x_vdd - 0.5, y_supply[0], x_far, y_supply[1])
+
+    for name, device, side in (("Msw2", switch["Msw2"], -1), ("Msw1", switch["Msw1"], 1)):
+        path_name = f"vdd_shunt{name[-1]}"
+        record(path_name, M2, y_edge - (y_supply[0] + y_supply[1]) / 2, PORT)
+        record(path_name, M2, (device.x1 if side > 0 else -device.x0) - PORT / 2, y_supply[1] - y_supply[0])
+
+        # n-well and its tie, on the strap
+        tie_box = (device.x0, y_tie, device.x1, y_tie + TIE)
+        place(pcell("via_stack", b_layer="Activ", t_layer="Metal1", vn_columns=cuts(device.width, 0.16, 0.18, 0.07),
+                    vn_rows=cuts(TIE, 0.16, 0.18, 0.07)), device.x0 + device.width / 2, y_tie + TIE / 2)
+        rect(M1, *tie_box)
+        via(M1, M2, *tie_box)
+        rect(NWELL, device.x0 - 0.5, device.y0 - 0.31, device.x1 + 0.5, tie_box[3] + 0.5)
 
     # the well ring of MCG takes vdd on Metal2 down the left edge, clear of the vb1 stack
     y_ring = (y_vb1_top + 0.4, y_vb1_top + 1.2)
     via(M1, M2, x_ring - 0.15, y_ring[0], x_ring + 0.15, y_ring[1])
-    x_vdd = x_vb1 + 2.0
     rect(M2, x_vdd - 0.5, y_ring[0], x_ring + 0.15, y_ring[1])
-    rect(M2, x_vdd - 0.5, y_ring[0], x_vdd + 0.5, y_vdd + 1.0)
-    rect(M2, x_vdd - 0.5, y_vdd, rl["RL2"].high[0], y_vdd + 1.0)
+    rect(M2, x_vdd - 0.5, y_ring[0], x_vdd + 0.5, y_supply[1])
+
+    # SHUNT WIRING
+    # each output rail climbs 3 um wide past its load to a link onto the near end of its shunt
+    for resistor, load, device, net, drain, side in ((shunt["Rsh2"], rl["RL2"], switch["Msw2"], "outp", "sh2", -1),
+                                                     (shunt["Rsh1"], rl["RL1"], switch["Msw1"], "outn", "sh1", 1)):
+        x0, x1 = rails[net]
+        x0, x1 = (x0 - 1.0, x1) if side < 0 else (x0, x1 + 1.0)
+        low = resistor.low
+        y_link = (low[1] - 0.7, low[3] + 0.7)
+        rect(M2, x0, load.low[3], x1, y_link[1])
+        inner = low[2] if side < 0 else low[0]
+        rect(M2, min(inner, x0), y_link[0], max(inner, x1), y_link[1])
+        via(M1, M2, *low)
+
+        # the drain bar drops onto the far end of the shunt
+        bar, high = device.bars[drain], resistor.high
+        rect(M2, bar[0], high[1], bar[2], bar[3])
+        via(M1, M2, *high)
+
+        # gate, from its inner end
+        box = device.gates["gstep_b"][0]
+        x_gate = device.x1 + 0.9 if side < 0 else device.x0 - 0.9
+        rect(M1, min(box[0], x_gate - 0.5), box[1], max(box[2], x_gate + 0.5), box[3])
+        via(M1, M3, x_gate - 0.5, box[1], x_gate + 0.5, box[3])
+    y_gate = (box[1] + box[3]) / 2
+    path(M3, LINE, (ring_left, y_gate), (switch["Msw1"].x0 - 0.9, y_gate))
+    label("gstep_b", M3, ring_left + 0.5, y_gate)
+    # gstep reaches no device inside the core
+    path(M3, LINE, (ring_left, y_gate - 2.5), (ring_left + 3.0, y_gate - 2.5))
+    label("gstep", M3, ring_left + 0.5, y_gate - 2.5)
 
     # PAIR
     gate1 = pair.gates["gate1"]
