@@ -1,4 +1,6 @@
 import atexit
+import hashlib
+import json
 import os
 import shutil
 import sys
@@ -815,7 +817,21 @@ def build():
 def main(target):
     build()
     target.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(target))
+
+    # only the tree under rfcore, without the PCells that the dummy strips are copied from
+    tree = gdstk.Library("rfcore", unit=1e-6, precision=1e-9)
+    tree.add(top, *top.dependencies(True))
+    tree.write_gds(str(target))
+
+    # RETURN PATHS
+    # the straps and via stacks recorded above, for layout/returns.py
+    ends = {"vss": ("vss", "vss port", "MCS source bar"), "vdd_rl1": ("vdd", "vdd port", "RL1 end pad"),
+            "vdd_rl2": ("vdd", "vdd port", "RL2 end pad"), "vdd_shunt1": ("vdd", "vdd port", "Msw1 source bar"),
+            "vdd_shunt2": ("vdd", "vdd port", "Msw2 source bar")}
+    paths = {name: {"net": net, "from": start, "to": end, "parts": returns[name]} for name, (net, start, end) in ends.items()}
+    records = {"written_by": "layout/rfcore.py", "gds": target.name,
+               "gds_sha256": hashlib.sha256(target.read_bytes()).hexdigest(), "paths": paths}
+    target.with_suffix(".returns.json").write_text(json.dumps(records, indent=1) + "\n")
 
 
 if __name__ == "__main__":
