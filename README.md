@@ -115,15 +115,20 @@ is not built yet.
 
 ## Layout
 
-rfcore (the CG/CS core with its cascodes and loads, MF with its dummy, and the pair with Rt) is
-drawn by layout/rfcore.py, a gdstk script that places the kit's PCells and draws the wiring at
+rfcore (the CG/CS core with its cascodes and loads, MF with its dummy, the pair with Rt, and the
+gain-step shunts with their switches) is drawn by layout/rfcore.py, a gdstk script that places the kit's PCells and draws the wiring at
 explicit coordinates. MCG sits in an isolated p-well with its body on rfin. `make layout` writes
 build/gds/rfcore.gds, and `signoff run signoff/rfcore.toml` runs DRC (the kit's KLayout deck), LVS
 (Magic and netgen), the extraction and the core_gain row at every corner. `make antenna` runs the
 kit's antenna deck, which the sign-off does not run. doc/layout.md covers the floorplan, the
-isolated well and its junction (held by cells/divbalun.spice), Rf and Rd, antenna ratios,
-matching, gate resistance and the loss against the schematic. The bias block and the power-down switches are
-not drawn.
+isolated well and its junction (held by cells/divbalun.spice), Rf and Rd, the shunts, the supply
+and ground returns, antenna ratios, matching, gate resistance and the loss against the schematic.
+The extraction holds capacitance only, so the resistance of the returns is computed from the
+drawing: layout/rfcore.py records their straps and via stacks in build/gds/rfcore.returns.json,
+and the command bench returns (layout/returns.py) prints each path at the kit's worst-case sheet
+and via resistance for the rows return_vss (at most 0.5 ohm) and return_vdd_rl1, return_vdd_rl2,
+return_vdd_shunt1 and return_vdd_shunt2 (at most 1 ohm each) of signoff/divbalun.toml. The bias
+block and the power-down switches are not drawn.
 
 ![rfcore layout](doc/rfcore_layout.png)
 
@@ -141,7 +146,8 @@ one's core and not rerun.
 
 The planted faults are cc_undersized (both halves of Cc drawn 14 um square) and
 rl1_copied_from_rl2 (RL1 drawn on RL2's length), both caught by cmdr_nominal in
-signoff/divbalun.toml, and pair_drains_crossed in the layout, caught by LVS in
+signoff/divbalun.toml, shunt_gate_on_gstep (the shunt switches' gates on gstep in the cell and the
+layout), caught by the gain row there, and pair_drains_crossed in the layout, caught by LVS in
 signoff/rfcore.toml.
 
 ## Pins

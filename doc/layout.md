@@ -1,21 +1,29 @@
 # rfcore layout
 
 rfcore is the drawn core of divbalun: the CG/CS core with its cascodes and loads, MF with its load
-dummy MD, and the weak-inversion pair with Rt, Ca and Ra. layout/rfcore.py draws it from the kit's
-PCells (library SG13_dev, made one at a time in the klayout module and read back with gdstk) and
-draws the wiring, the isolated p-well of MCG and the dummy load strips at explicit coordinates.
-`make layout` writes build/gds/rfcore.gds, which is never committed. Every device size sits in the
-tables at the top of the script, copied from the cell files. Placement follows the PCell bounding
-boxes, so a new width, cap size or resistor length moves its neighbours without new coordinates.
-`make plot` renders doc/rfcore_layout.png from the GDS, and `make antenna` runs the kit's antenna
-deck on it.
+dummy MD, the weak-inversion pair with Rt, Ca and Ra, and the gain-step shunts with their switches
+(cells/gainstep.spice). layout/rfcore.py draws it from the kit's PCells (library SG13_dev, made one
+at a time in the klayout module and read back with gdstk) and draws the wiring, the isolated p-well
+of MCG and the dummy load strips at explicit coordinates. `make layout` writes
+build/gds/rfcore.gds, which is never committed. Every device size sits in the tables at the top of
+the script, copied from the cell files. Placement follows the PCell bounding boxes, so a new width,
+cap size or resistor length moves its neighbours without new coordinates. `make plot` renders
+doc/rfcore_layout.png from the GDS, and `make antenna` runs the kit's antenna deck on it.
+
+The script writes only the cell tree under rfcore, so the GDS has one top cell. The kit PCells
+from which the dummy load strips are copied stayed in the file as two more top cells before,
+which KLayout's Layout.top_cell() and most abstract flows refuse. tests/test_layout.py builds the
+GDS into a temporary folder and counts one top cell named rfcore. Beside the GDS the script writes
+build/gds/rfcore.returns.json, the straps and via stacks of the supply and ground returns as it
+draws them (section Supply and ground returns).
 
 ![rfcore](rfcore_layout.png)
 
 ## Floorplan
 
 The signal runs from the bottom edge to the top edge. The CG branch is left of the centre line
-and the CS branch is on the right. The cell is 205.2 by 134.7 um.
+and the CS branch is on the right. The cell is 205.2 by 147.4 um (rfcore.area_um2 = 30244 in the
+sign-off run of signoff/rfcore.toml), 12.7 um taller than before the gain step.
 
 - The bottom band holds Cc as two 56 um MIMs (XCc1 left, XCc2 right) with a 6.0 um gap on the
   centre line, Rb and Cb1 left of XCc1 and Cb2 right of XCc2. The top plates (gcs) meet across the
@@ -45,7 +53,13 @@ and the CS branch is on the right. The cell is 205.2 by 134.7 um.
   as far from its own coupling capacitor as the other, so the MF and MD gates reach their first
   bars over alike 37.3 um Metal5 links. Both ends of each chain are at the bottom, and the vb3 end
   climbs on Metal4 to the vb3 line, because fbd and tail cross on Metal3.
-- vdd, vb3 (Metal3) and vb4 (Metal4) cross the cell above the loads and the resistors.
+- The gain-step shunts stand in a band above the loads and the bias resistors, outside the dummy
+  strips (section Gain-step shunts).
+- vdd is one Metal2 body: a 30 um port on the top edge, a plate between the output rails down to
+  the vdd pads of RL1 and RL2, and a 5.9 um strap over the sources of both switches. vb3 (Metal3)
+  and vb4 (Metal4) cross the cell above it.
+- MCS's source bar reaches a vss port on the bottom edge, right of rfin, through a via stack from
+  Metal2 to TopMetal2 over the whole bar and a 16.5 um TopMetal2 strap over Cc2.
 - vb1 reaches the MCG gate on a 4 um TopMetal1 run that drops straight onto the inner corner of
   Cb1, 10 um below Cf. vb2 climbs from Cb2 7 um right of Cd, and its Metal1 run along the MC1 gate
   is drawn again along the MC2 gate, so that vb2 sees outp and the MF gate as it sees outn and MD.
@@ -62,8 +76,15 @@ and the CS branch is on the right. The cell is 205.2 by 134.7 um.
 | vb2 | TopMetal1 | over Cb2, bottom right |
 | vb3, vb4 | Metal3, Metal4 | left edge, top |
 | tail | Metal3 | right edge |
-| vdd | Metal2 | bar over the load tops |
-| vss | Metal1 | substrate ring |
+| gstep_b | Metal3 | left edge, level with the switch gates |
+| gstep | Metal3 | left edge, a 3 um stub below gstep_b that reaches no device |
+| vdd | Metal2 | top edge, centre, 30 um wide |
+| vss | TopMetal2 | bottom edge, right of rfin, 16.5 um wide |
+| vss | Metal1 | substrate ring, on the same net |
+
+gstep reaches no device inside the core (cells/gainstep.spice takes it only as a pin). Magic
+extracts the labelled stub as the port gstep, and netgen matches it with the schematic's pin with
+no warning, so the sign-off accepts a port that connects to nothing.
 
 ## Isolated p-well
 
@@ -98,10 +119,11 @@ dummy strips beside the loads keep the poly, pSD and SalBlock of the PCell but a
 GatPoly without PolyRes, EXTBlock and HeatRes, so they are no resistor and sit on vss through
 their end contacts.
 
-The extracted netlist holds 22 nets that touch no device (eight before Rf and Rd were split).
-They are the bodies of the working resistors, which no drawing can tie: RL2 (30.3 fF), RL1
-(17.6 fF), Ra1 and Ra2 (5.5 and 5.8 fF), Rb (3.1 fF), Rt (0.5 fF) and the 16 bars of Rf and Rd
-(about 7 fF each, 5.6 fF of it to vss). This capacitance reaches the circuit only through the
+The extracted netlist holds 24 nets that touch no device (eight before Rf and Rd were split),
+besides the port gstep. They are the bodies of the working resistors, which no drawing can tie:
+RL2 (30.5 fF), RL1 (17.8 fF), Rsh2 and Rsh1 (6.7 and 4.1 fF), Ra1 and Ra2 (5.5 and 5.8 fF), Rb
+(3.1 fF), Rt (0.5 fF) and the 16 bars of Rf and Rd (about 7 fF each, 6 fF of it to vss), from
+`signoff extract signoff/rfcore.toml rfcore` on the committed script. This capacitance reaches the circuit only through the
 floating node instead of being spread along the resistor, so the extracted figures leave it out.
 
 ## Rf and Rd
@@ -124,6 +146,83 @@ fast_hot`) gives 4.44 dB, because its wiring adds to the gate capacitance. The s
 therefore optimistic by about 0.14 dB at fast_hot. cells/feedback.spice therefore holds Rf and Rd
 as the drawn bars.
 
+## Gain-step shunts
+
+Rsh2 (rppd, 20 by 2.25 um) with Msw2 (sg13_lv_pmos, 12 fingers of 5 um) serves outp on the left,
+and Rsh1 (20 by 1.25 um) with Msw1 (20 fingers) serves outn on the right, mirrored about the
+centre line. Each shunt stands 1 um outside the dummy strip of its load, 1 um above the tops of
+the loads and of Ra1 and Ra2, and its switch stands centred over it. Both shunts have their near
+end at the same height, so the two output links are alike.
+
+- The output rail climbs 3 um wide on Metal2 past the outer edge of its load and turns onto the
+  near end pad of its shunt in a 1.7 um link, 15.9 um from the load's end pad to the top of the
+  link.
+- The drain bar of the switch drops straight onto the far end pad of its shunt over the width of
+  the device.
+- The gates are contacted between the shunt and the switch. From the inner end of each gate bar a
+  1 um Metal3 line, gstep_b, runs to the left edge.
+- Each switch sits in its own n-well, tied by a strip of n+ contacts 0.7 um above its active,
+  under the vdd strap, which covers the source bar.
+
+Only the shunts and the switches hold Metal1 in the band, so the dummy strips' ties to the ring,
+the output rails and the Metal4 lines from Ra1 and Ra2 to vb4 cross it.
+
+`signoff sim signoff/divbalun.toml ac --corner tt --samples 0` on the committed script gives a step
+of 9.77 dB at 1 GHz on the extracted core, with the lowest gain 15.07 dB in high gain and 7.43 dB in
+low gain, and S11 at most -8.81 and -9.85 dB. The drains carry 21.0 fF of wiring on sh1 and 16.4
+fF on sh2, of it 13.5 and 8.3 fF to vdd, most of it the coupling of each drain strip to the source
+strips beside it.
+
+Each end pad of a shunt takes 41 Via1 cuts, 0.49 ohm at the worst corner, and the climbing rail is
+0.55 ohm, so the wiring adds about 1.5 ohm in series with the 68 and 41 ohm of the shunts with their
+switches. The extraction holds none of it. Metal1 grown 0.9 um below the near end pads would have
+held three rows of cuts, but Magic counts the Metal1 of an rppd end pad, and the Metal1 drawn onto
+it, as source area of the shorted dummy on the same net. The extracted outputs then carried
+18.0 um2 more junction (as of that dummy from 31.98p to 49.94p on outp), and in that scratch
+build the core bench lost 0.13 dB at tt (15.07 to 14.94 dB, `signoff sim signoff/rfcore.toml core
+--corner tt`), so the pads stay as the PCell draws them.
+
+## Supply and ground returns
+
+The extraction holds capacitance only, so the netlist that every bench simulates holds none of the
+resistance of these paths. Each path carries the core's DC current and its signal return.
+layout/rfcore.py records each strap (layer, length along the current, width) and each via stack
+(cuts on each via layer) of these paths as it draws them, and writes them to
+build/gds/rfcore.returns.json with the digest of the GDS. layout/returns.py, the command bench
+returns of signoff/divbalun.toml, checks that each path's net is a port of the extracted rfcore,
+and sums the squares and cuts at the kit's worst-case sheet and via resistance (the high-resistance
+variant of the kit's Magic extraction rules): 0.135 ohm per square on Metal1, 0.103 on Metal2 to
+Metal5, 0.021 on TopMetal1 and 0.015 on TopMetal2, 20 ohm a cut of Via1 to Via4, 4 ohm of TopVia1
+and 2.2 ohm of TopVia2. The figures below are from `signoff sim signoff/divbalun.toml returns
+--corner tt` on the committed script.
+
+| path | straps | via stacks | sum | limit |
+|---|---|---|---|---|
+| vss port to the MCS source bar (return_vss) | TopMetal2, 73.8 um by 16.5 um, 0.067 ohm | Via2, Via3 and Via4 616 cuts each, TopVia1 155, TopVia2 26, 0.208 ohm | 0.275 ohm | 0.5 ohm |
+| vdd port to the vdd pad of RL1 (return_vdd_rl1) | Metal2, 25.5 um by 16.0 um, 0.165 ohm | Via1 132 cuts, 0.152 ohm | 0.316 ohm | 1 ohm |
+| vdd port to the vdd pad of RL2 (return_vdd_rl2) | Metal2, 20.1 um by 16.0 um, 0.130 ohm | Via1 132 cuts, 0.152 ohm | 0.281 ohm | 1 ohm |
+| vdd port to the source bar of Msw1 (return_vdd_shunt1) | Metal2, 10.5 um by 30 um and 24.8 um by 5.9 um, 0.468 ohm | none | 0.468 ohm | 1 ohm |
+| vdd port to the source bar of Msw2 (return_vdd_shunt2) | Metal2, 10.5 um by 30 um and 22.7 um by 5.9 um, 0.432 ohm | none | 0.432 ohm | 1 ohm |
+
+- vss: a via stack from Metal2 to TopMetal2 covers the source bar of MCS, 26.9 by 5.1 um, and a
+  TopMetal2 strap runs from it to the vss port on the bottom edge, right of rfin. TopMetal2 is the
+  one metal free over the top plate of Cc2, since a lower metal there would sit under its Metal5
+  bottom plate and load rfin. The stack keeps 1.64 um (TM1.b) from the TopMetal1 feed of the MCS
+  gate. The substrate ring and the tie bars stay, on the same net, and the ring keeps its own vss
+  label.
+- vdd: the port is 30 um of Metal2 on the top edge, which widens into a 33 um plate between the
+  output rails down to the load pads. Metal1 covers 2 um from each load's vdd pad up, which holds
+  four rows of Via1. A 5.9 um Metal2 strap runs from the plate over the source bars of both
+  switches and on to the left, where vdd goes down to the well ring of MCG.
+- Each vdd strap is counted at the width of the load's via field or of the strap, not of the
+  whole plate, and each switch's strap to the far end of its source bar.
+
+Each path ends at the device's own bar or pad. The Via1 cuts between a transistor's source bar
+and its fingers, four to a strip, are part of the device as in every multi-finger device of the
+core and are counted in no row: 116 cuts for MCS (0.17 ohm at the worst corner), 44 for Msw1
+(0.45 ohm) and 28 for Msw2 (0.71 ohm). Before this change the source bar of MCS reached vss only
+through the 1 um Metal1 tie bars and ring, about 5 ohm by the estimate of design review H4.
+
 ## Antenna
 
 The top plates of XCc1 and XCc2 are on gcs and the bottom plates on rfin, which reaches diffusion
@@ -133,7 +232,8 @@ Ra end the gate nets. Cf and Cd are 8 um, and no gate net needs a diode, so cell
 holds no XDf and XDd and the layout draws none.
 
 We summed the metal of each gate net with a scratch KLayout script that joins the layers as the
-deck does. The deck itself reports only markers.
+deck does. The deck itself reports only markers. The gstep_b row is from the committed script,
+the others from the script before the gain step, which left those nets as they were.
 
 | gate net | gate area | metal, Metal1 to TopMetal2 | ratio |
 |---|---|---|---|
@@ -143,6 +243,7 @@ deck does. The deck itself reports only markers.
 | vb1 (MCG) | 19.5 um2 | 1412 um2 | 72 |
 | vb2 (MC1, MC2) | 61.1 um2 | 1483 um2 | 24 |
 | gate1, gate2 (pair) | 7.8 um2 each | 413 and 424 um2 | 53, 54 |
+| gstep_b (Msw1, Msw2) | 20.8 um2 | 144 um2, of it 130 um2 in the Metal3 line | 7 |
 
 Ant.b allows 200 without a diode. gcs keeps 6 percent, about 410 um2 of metal, so any further
 metal on gcs (a wider feed, a third plate) must be checked with `make antenna`.
@@ -163,6 +264,9 @@ antenna rules.
   each side. The loads differ in length (13 and 7.6 um) because the CG and CS currents differ.
 - XCc1 and XCc2 are alike and mirrored about the centre line.
 - MF and MD, Cf and Cd, and Rf and Rd are drawn alike, and so are their lines.
+- Rsh2 and Rsh1 with their switches are mirrored about the centre line, with alike links to the
+  output rails. They differ in length and width (2.25 and 1.25 um, 12 and 20 fingers) because
+  they shunt different loads.
 
 The mirrored nets carry the wiring capacitance below, from `signoff extract signoff/rfcore.toml
 rfcore` on the committed script (build/extracted/rfcore.spice). The total counts every capacitor
@@ -170,19 +274,23 @@ on the net, and the Cf and Cd plates are outp and outn above and the MF and MD g
 
 | nets | total | to vss | between the two |
 |---|---|---|---|
-| outp, outn | 47.8, 82.1 fF | 12.1, 12.6 fF | 1.8 fF |
-| ncg, ncs | 53.9, 106.5 fF | 7.2, 44.1 fF | 0.1 fF |
-| pair gates (gate1, gate2) | 17.8, 19.6 fF | 9.3, 10.2 fF | 3.7 fF |
-| MF and MD gates | 11.2, 9.8 fF | 5.3, 7.3 fF | 0.0 fF |
+| outp, outn | 57.1, 91.7 fF | 17.7, 18.8 fF | 1.8 fF |
+| ncg, ncs | 53.9, 109.3 fF | 7.2, 46.8 fF | 0.1 fF |
+| pair gates (gate1, gate2) | 17.9, 19.6 fF | 9.3, 10.2 fF | 3.7 fF |
+| MF and MD gates | 11.2, 10.2 fF | 5.3, 7.7 fF | 0.0 fF |
+| shunt drains (sh2, sh1) | 16.4, 21.0 fF | 2.5, 2.8 fF | 0.0 fF |
 
-The differences follow the scaled branches. The cascode drain and source strips couple 18.5 fF
-(MC2, 26 fingers) and 48.2 fF (MC1, 72 fingers) between ncg and outp and between ncs and outn,
-and the drain strips of MCG couple 19.9 fF to its source, rfin, where those of MCS couple 44.2 fF
-to vss. vb2 couples 2.5 fF to outp and 5.8 fF to outn. The MF gate couples 1.5 fF to its own
+The differences follow the scaled branches. The cascode drain and source strips couple 18.7 fF
+(MC2, 26 fingers) and 48.4 fF (MC1, 72 fingers) between ncg and outp and between ncs and outn,
+and the drain strips of MCG couple 19.9 fF to its source, rfin, where those of MCS couple 46.8 fF
+to vss, 2.7 fF more than before the vss stack covered the MCS source bar. vb2 couples 2.6 fF to
+outp and 5.9 fF to outn. The gain-step band added 9.3 and 9.6 fF to outp and outn, 5.6 and 6.2 fF
+of it to vss, with the climbing rails, the links and the near end pads. The MF gate couples 1.5 fF to its own
 source (rfin) and 0.8 fF to its drain (fbd), where the terminals of MD are all on vss. It also
 couples 2.0 fF to vb1, where the vb1 run crosses the MF gate line and the Rf link, and the MD gate
 0.6 fF to gcs, where the MCS gate feed crosses the MD gate line. To the AC grounds (vss, vb1, vb2
-and vdd) the two gates carry 7.1 and 7.2 fF.
+and vdd) the two gates carry 7.8 and 8.3 fF. The MD gate gained 0.4 fF to vss when the vss return
+was drawn over its Metal5 line.
 
 ## Gate resistance
 
@@ -232,31 +340,32 @@ All from `make layout` and then `signoff run signoff/rfcore.toml` on the committ
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck (density and antenna rules are not run) |
-| lvs | match (Magic and netgen), 24 devices and 11 ports, rfcore.area_um2 = 27634 |
-| pex | rfcore.wiring_fF = 735.1 fF, one MOS for each finger and dummy |
-| core_gain | 14.91 dB at fast_hot, at least 13 dB |
+| lvs | match (Magic and netgen), 40 devices and 13 ports as netgen counts them, rfcore.area_um2 = 30244 |
+| pex | rfcore.wiring_fF = 869.3 fF, one MOS for each finger and dummy |
+| core_gain | 14.32 dB at fast_hot, at least 13 dB |
 | faults | pair_drains_crossed is caught by lvs |
 | antenna | no marker (`make antenna`) |
 
-The core bench at each corner (values.csv of that run, and `signoff sim signoff/rfcore.toml core
---corner CORNER --schematic` for the schematic column) gives the lowest gain from 0.4 to 2.5 GHz,
-at 2.5 GHz.
+The core bench at each corner (values.csv of that run for the extracted column, and `signoff sim
+signoff/rfcore.toml core --corner CORNER --schematic` on the same tree for the schematic column)
+gives the lowest gain from 0.4 to 2.5 GHz, at 2.5 GHz.
 
 | corner | schematic | extracted | loss |
 |---|---|---|---|
-| tt | 16.57 dB | 15.72 dB | 0.85 dB |
-| slow_cold | 17.40 dB | 16.45 dB | 0.95 dB |
-| slow_hot | 16.25 dB | 15.24 dB | 1.01 dB |
-| fast_cold | 16.69 dB | 16.01 dB | 0.68 dB |
-| fast_hot | 15.64 dB | 14.91 dB | 0.73 dB |
+| tt | 16.20 dB | 15.07 dB | 1.13 dB |
+| slow_cold | 16.98 dB | 15.74 dB | 1.25 dB |
+| slow_hot | 15.84 dB | 14.52 dB | 1.31 dB |
+| fast_cold | 16.36 dB | 15.43 dB | 0.93 dB |
+| fast_hot | 15.32 dB | 14.32 dB | 1.00 dB |
 
-The extracted column is from `signoff run signoff/rfcore.toml` with Cf and Cd at 8 um, and the
-schematic column is the ac bench's lowest gain of attempt 5 in doc/balance_attempts.md. The loss
-exceeds the 1 dB budget of the drawn core by 0.01 dB at slow_hot and meets it elsewhere.
-Part of it comes from the extraction writing one device per finger, and part from the wiring, of
-which the drain-to-source strip coupling of the cascodes is the largest single term. About
-0.03 dB goes the other way, because the eight bars of Rf and Rd put less of their capacitance on
-the MF and MD gates than the single bars of the schematic.
+Both columns hold the gain-step shunts with their switches off. The loss exceeds the 1 dB budget
+of the drawn core by up to 0.31 dB at slow_hot, and by 0.13 and 0.25 dB at tt and slow_cold. Before
+the gain step it was 0.68 to 1.01 dB. It grew by 0.25 to 0.30 dB with the shunt band, which adds
+9 fF of wiring on each output and 16 to 21 fF on the switch drains (section Matching), none of it
+in the schematic. Part of the rest comes from the extraction writing one device per finger, and part from
+the wiring, of which the drain-to-source strip coupling of the cascodes is the largest single
+term. About 0.03 dB goes the other way, because the eight bars of Rf and Rd put less of their
+capacitance on the MF and MD gates than the single bars of the schematic.
 
 ## The whole macro on the extracted core
 
@@ -270,6 +379,12 @@ faulted layouts pass DRC and match their patched cells, so the benches run on th
 In the sign-off run of signoff/divbalun.toml both circuit faults are caught by cmdr_nominal. An ac
 run at tt on copies with Cf and Cd at 4.5 um gave CMDR -18.0 dB (cc_undersized) and -19.0 dB
 (rl1_copied_from_rl2), against -30 dB for cmdr_nominal.
+
+The planted fault shunt_gate_on_gstep draws the gates of both switches on gstep instead of gstep_b,
+in cells/gainstep.spice and in the layout alike, so LVS still matches. In high gain the switches
+are then on. `signoff sim signoff/divbalun.toml ac --corner tt --samples 0` on a patched copy gave
+the low-gain figure, 7.43 dB lowest from 0.4 to 2.5 GHz, against the 13 dB of the gain row, which
+catches it.
 
 ## Run time
 
