@@ -40,7 +40,7 @@ CMIM = {  # width, length
 }
 
 SWITCHES = {"Msw1": (100, 20), "Msw2": (60, 12)}  # sg13_lv_pmos total width, fingers
-SHUNTS = {"Rsh1": (20, 1.25), "Rsh2": (20, 2.25)}  # rppd width, length
+SHUNTS = {"Rsh1": (20, 1.1), "Rsh2": (20, 2.0)}  # rppd width, length
 
 # SPACING
 CENTRE = 3.0  # between the CG and CS devices
