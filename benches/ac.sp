@@ -58,6 +58,7 @@ meas ac yin_im_hi_ms find yin_im at=2.5e9
 * LOW GAIN
 alterparam low_gain=1
 reset
+save rfin outp outn
 ac lin 211 0.4e9 2.5e9
 write ac_low.raw v(rfin) v(outp) v(outn)
 let vod = v(outp) - v(outn)

@@ -42,7 +42,7 @@ save rfin outp outn
 * STEP
 * The grid, step and 100 ns record from 100 ns are those of the twotone bench, whose comments
 * give the reasons. No IIP2 is read here, so both runs stop at 200 ns.
-tran 7.8125p 200n 0 7.8125p
+tran 15.625p 200n 0 15.625p
 linearize v(outp) v(outn) v(rfin)
 write twotone_lo.raw v(outp) v(outn) v(rfin)
 
@@ -50,7 +50,7 @@ write twotone_lo.raw v(outp) v(outn) v(rfin)
 alterparam tone_emf=0.063246
 reset
 save rfin outp outn
-tran 7.8125p 200n 0 7.8125p
+tran 15.625p 200n 0 15.625p
 linearize v(outp) v(outn) v(rfin)
 write twotone_hi.raw v(outp) v(outn) v(rfin)
 .endc

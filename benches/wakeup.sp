@@ -53,7 +53,9 @@ Xmixer outp outn lo 0 mixer
 set num_threads=1
 save outp outn pd gstep gstep_b
 
-tran 40p 4.4u 0 40p
+* 25 steps a tone period. At slow_cold on the extracted core the settle and mode-change times
+* read within 0.1 ns of a 40 ps step.
+tran 80p 4.4u 0 80p
 write wakeup.raw v(outp) v(outn) v(pd) v(gstep) v(gstep_b)
 
 * REFERENCE RUNS
@@ -62,13 +64,13 @@ write wakeup.raw v(outp) v(outn) v(pd) v(gstep) v(gstep_b)
 alterparam asleep=0
 reset
 save outp outn
-tran 40p 300n 0 40p
+tran 80p 300n 0 80p
 write wakeup_ref.raw v(outp) v(outn)
 
 alterparam low_gain=1
 reset
 save outp outn
-tran 40p 300n 0 40p
+tran 80p 300n 0 80p
 write wakeup_low_ref.raw v(outp) v(outn)
 .endc
 

@@ -238,3 +238,37 @@ what was done.
   missing raw files.
 - Cause: each `signoff sim` empties its bench's run folder first.
 - Fix: one run folder for each worker (design/balance.py gives each corner its own `--out`).
+
+## Gain step under 8 dB at the slow corners
+
+- Seen: with 72 and 42 um switches, each about 60 percent of its Rsh, the step was 7.35 dB at
+  slow_hot and 10.34 dB at fast_cold on the schematic (ac bench, low_gain = 1).
+- Cause: the switch's on-resistance spreads 0.66 to 1.44 times its tt value over the corners,
+  while the rppd loads and shunt resistors track each other.
+- Fix: 100 and 60 um switches (about half of Rsh) and shorter resistors, which put the step at
+  8.70 to 11.14 dB on the schematic (doc/operating_point.md, section Gain step).
+
+## Gain step off centre on the extracted core
+
+- Seen: the extracted core read a step of 8.38 dB at slow_hot against 8.70 dB on the schematic,
+  with the resistors chosen on the schematic (ac bench, extracted).
+- Cause: the drawn output rails and switch drains add capacitance at both modes' outputs, and
+  the extraction simulates each switch finger by finger.
+- Fix: Rsh1 1.1 um and Rsh2 2.0 um long instead of 1.25 and 2.25 um, about 5 percent less Rsh.
+
+## High-gain cost of the off switches above its estimate
+
+- Seen: the lowest high-gain gain at fast_hot fell from 14.91 to 14.32 dB on the extracted core
+  (0.58 to 0.72 dB at 2.5 GHz over the corners), against an estimate of about 0.1 dB.
+- Cause: the off switch's drain reaches the output through only 18 to 30 ohm of resistor, and
+  on-resistance times drain capacitance of an sg13_lv PMOS is fixed, so a switch small enough to
+  add 15 fF would be larger than the whole Rsh. The drawn rails and drains add the rest.
+- Fix: none within this topology. The cost is recorded (doc/operating_point.md), and every
+  locked high-gain row still holds.
+
+## Saves lost at reset
+
+- Seen: the twotone bench's second and third transients saved every node and ran 12 to 14 s
+  longer a corner than needed.
+- Cause: ngspice 45 drops the save list at `reset`.
+- Fix: every deck that runs more than one analysis gives its save list again after each reset.
