@@ -703,11 +703,19 @@ def build():
         via(M1, M2, *tie_box)
         rect(NWELL, device.x0 - 0.5, device.y0 - 0.31, device.x1 + 0.5, tie_box[3] + 0.5)
 
-    # the well ring of MCG takes vdd on Metal2 down the left edge, clear of the vb1 stack
+    # The well ring of MCG takes vdd on Metal2 down the left side, clear of the vb1 stack. It
+    # crosses the shunt band on Metal4, because with a narrower Cc its column runs through the
+    # Metal2 links of outp.
     y_ring = (y_vb1_top + 0.4, y_vb1_top + 1.2)
     via(M1, M2, x_ring - 0.15, y_ring[0], x_ring + 0.15, y_ring[1])
     rect(M2, x_vdd - 0.5, y_ring[0], x_ring + 0.15, y_ring[1])
-    rect(M2, x_vdd - 0.5, y_ring[0], x_vdd + 0.5, y_supply[1])
+    y_cross = shunt["Rsh2"].low[1] - 0.7 - 1.5
+    assert all(abs(x_vdd - (part.high[0] + part.high[2]) / 2) > 2.0 for part in (res["Ra1"], res["Rf"].bars[-1])), \
+        "the vdd column meets a Metal4 line to vb3 or vb4"
+    rect(M2, x_vdd - 0.5, y_ring[0], x_vdd + 0.5, y_cross + 0.5)
+    via(M2, M4, x_vdd - 0.5, y_cross - 0.5, x_vdd + 0.5, y_cross + 0.5)
+    path(M4, LINE, (x_vdd, y_cross), (x_vdd, y_supply[0] + 0.5))
+    via(M2, M4, x_vdd - 0.5, y_supply[0], x_vdd + 0.5, y_supply[0] + 1.0)
 
     # SHUNT WIRING
     # each output rail climbs 3 um wide past its load to a link onto the near end of its shunt
@@ -716,10 +724,10 @@ def build():
         x0, x1 = rails[net]
         x0, x1 = (x0 - 1.0, x1) if side < 0 else (x0, x1 + 1.0)
         low = resistor.low
-        y_link = (low[1] - 0.7, low[3] + 0.7)
-        rect(M2, x0, load.low[3], x1, y_link[1])
+        y_reach = (low[1] - 0.7, low[3] + 0.7)
+        rect(M2, x0, load.low[3], x1, y_reach[1])
         inner = low[2] if side < 0 else low[0]
-        rect(M2, min(inner, x0), y_link[0], max(inner, x1), y_link[1])
+        rect(M2, min(inner, x0), y_reach[0], max(inner, x1), y_reach[1])
         via(M1, M2, *low)
 
         # the drain bar drops onto the far end of the shunt
