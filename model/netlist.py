@@ -17,7 +17,7 @@ NET_NAMES = {
 PORT_PROBES = {
     "rfin": "rfin", "outp": "outp", "outn": "outn", "vdd": "vdd",
     "vb1": "xdut.vb1", "vb2": "xdut.vb2", "vb3": "xdut.vb3", "vb4": "xdut.vb4",
-    "fbd": "xdut.fbd", "tail": "xdut.tail",
+    "fbd": "xdut.fbd", "tail": "xdut.tail", "gstep": "gstep", "gstep_b": "gstep_b",
 }
 
 # drain, gate and source of the devices that the equations name
