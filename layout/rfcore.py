@@ -39,8 +39,8 @@ CMIM = {  # width, length
     "Cf": (8, 8), "Cd": (8, 8), "Ca1": (18, 18), "Ca2": (18, 18),
 }
 
-SWITCHES = {"Msw1": (100, 20), "Msw2": (60, 12)}  # sg13_lv_pmos total width, fingers
-SHUNTS = {"Rsh1": (20, 1.1), "Rsh2": (20, 2.0)}  # rppd width, length
+SWITCHES = {"Msw1": (150, 30), "Msw2": (90, 18)}  # sg13_lv_pmos total width, fingers
+SHUNTS = {"Rsh1": (20, 1.79), "Rsh2": (20, 3.15)}  # rppd width, length
 
 # SPACING
 CENTRE = 3.0  # between the CG and CS devices
