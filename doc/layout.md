@@ -65,7 +65,9 @@ sign-off run of signoff/rfcore.toml), 12.7 um taller than before the gain step.
   is drawn again along the MC2 gate, so that vb2 sees outp and the MF gate as it sees outn and MD.
 - The MCS gate reaches the top plate of XCc2 on a 3 um TopMetal1 line straight down from a stack at
   the end of its gate bar.
-- vdd reaches the well ring of MCG on Metal2 down the left side.
+- vdd reaches the well ring of MCG on Metal2 down the left side, and crosses the shunt band on
+  Metal4. With Cc at 14 um (the fault cc_undersized) that column runs through the Metal2 links of
+  outp, and a Metal2 crossing shorted outp to vdd.
 
 | port | metal | place |
 |---|---|---|
@@ -376,15 +378,16 @@ the extracted rfcore. The circuit faults cc_undersized and rl1_copied_from_rl2 t
 their part in the size tables of the layout as well as in the cell, and rebuild the layout. Both
 faulted layouts pass DRC and match their patched cells, so the benches run on them.
 
-In the sign-off run of signoff/divbalun.toml both circuit faults are caught by cmdr_nominal. An ac
-run at tt on copies with Cf and Cd at 4.5 um gave CMDR -18.0 dB (cc_undersized) and -19.0 dB
-(rl1_copied_from_rl2), against -30 dB for cmdr_nominal.
+In the sign-off run of signoff/divbalun.toml on the committed script both circuit faults are
+caught by cmdr_nominal, at -17.29 dB at worst (cc_undersized, fast_hot) and -17.77 dB
+(rl1_copied_from_rl2, fast_cold) against -30 dB. An earlier ac run at tt on copies with Cf and Cd
+at 4.5 um gave -18.0 and -19.0 dB.
 
 The planted fault shunt_gate_on_gstep draws the gates of both switches on gstep instead of gstep_b,
 in cells/gainstep.spice and in the layout alike, so LVS still matches. In high gain the switches
 are then on. `signoff sim signoff/divbalun.toml ac --corner tt --samples 0` on a patched copy gave
-the low-gain figure, 7.43 dB lowest from 0.4 to 2.5 GHz, against the 13 dB of the gain row, which
-catches it.
+the low-gain figure, 7.43 dB lowest from 0.4 to 2.5 GHz, against the 13 dB of the gain row. In the
+sign-off run the gain row catches it at every corner, from 5.63 dB (fast_hot) to 9.22 dB.
 
 ## Run time
 
