@@ -44,6 +44,11 @@ def configuration():
     for row, bound in (("gain", "min"), ("s11", "max"), ("nf", "max"), ("wakeup", "max")):
         if bound not in rows.get(row, {}):
             raise CurveError(f"the locked limits have no {bound} for row {row}")
+    # the low-gain rows are the project's own
+    rows |= {row["name"]: row for row in text["spec"]}
+    for row, bound in (("low_s11", "max"), ("low_nf", "max")):
+        if bound not in rows.get(row, {}):
+            raise CurveError(f"{CONFIG.relative_to(ROOT)} has no {bound} for row {row}")
     return corners, rows, posts
 
 
@@ -112,10 +117,10 @@ def in_band(frequency, *vectors):
 
 # CURVES
 
-def ac_curves(runs, corners):
+def ac_curves(runs, corners, raw="ac.raw"):
     gain, s11 = {}, {}
     for corner in corners:
-        vectors = runs.read("ac", corner, "ac.raw", ["frequency", "v(rfin)", "v(outp)", "v(outn)"])
+        vectors = runs.read("ac", corner, raw, ["frequency", "v(rfin)", "v(outp)", "v(outn)"])
         frequency, rfin, outp, outn = in_band(vectors["frequency"], vectors["v(rfin)"],
                                               vectors["v(outp)"], vectors["v(outn)"])
         gain[corner] = (frequency, 20 * np.log10(np.abs((outp - outn) / rfin)))
@@ -124,12 +129,12 @@ def ac_curves(runs, corners):
     return gain, s11
 
 
-def nf_curves(runs, corners, options):
+def nf_curves(runs, corners, options, raw="noise.raw"):
     rs = options.number("rs", 50.0)
     source_kelvin = options.number("source-kelvin", T0)
     curves = {}
     for corner in corners:
-        vectors = runs.read("noise", corner, "noise.raw", ["frequency", "inoise_spectrum"])
+        vectors = runs.read("noise", corner, raw, ["frequency", "inoise_spectrum"])
         frequency, inoise = in_band(vectors["frequency"], vectors["inoise_spectrum"])
         worst(frequency, inoise, rs, source_kelvin, *BAND)  # stops on a silent source resistor
         curves[corner] = (frequency, noise_figure(inoise, rs, source_kelvin))
@@ -203,7 +208,8 @@ def frequency_plot(path, curves, limit, label, title, source, corners):
     for corner in corners:
         frequency, values = curves[corner]
         axes.plot(frequency / 1e9, values, linewidth=1.2, label=corner)
-    axes.axhline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} dB")
+    if limit is not None:
+        axes.axhline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} dB")
     axes.set_xlim(BAND[0] / 1e9, BAND[1] / 1e9)
     axes.set_xlabel("frequency (GHz)", fontsize=9)
     axes.set_ylabel(label, fontsize=9)
@@ -266,7 +272,9 @@ def main():
 
     # read everything first, so that a missing run leaves the old plots in place
     gain, s11 = ac_curves(runs, corners)
+    low_gain, low_s11 = ac_curves(runs, corners, "ac_low.raw")
     noise = nf_curves(runs, corners, posts["noise"])
+    low_noise = nf_curves(runs, corners, posts["noise"], "noise_low.raw")
     tones = spectrum(runs, posts["twotone"])
     wakeup, tolerance_db = wakeup_curves(runs, wakeup_corners, posts["wakeup"])
     sources = {
@@ -283,6 +291,12 @@ def main():
                    "input reflection S11 in 50 ohm", sources["ac"], corners)
     frequency_plot(args.out / "nf.png", noise, rows["nf"]["max"], "NF (dB)",
                    "noise figure, source at 290 K", sources["noise"], corners)
+    frequency_plot(args.out / "gain_low.png", low_gain, None, "gain (dB)",
+                   "differential gain in low gain, vod over v(rfin)", sources["ac"], corners)
+    frequency_plot(args.out / "s11_low.png", low_s11, rows["low_s11"]["max"], "S11 (dB)",
+                   "input reflection S11 in 50 ohm, low gain", sources["ac"], corners)
+    frequency_plot(args.out / "nf_low.png", low_noise, rows["low_nf"]["max"], "NF (dB)",
+                   "noise figure in low gain, source at 290 K", sources["noise"], corners)
     spectrum_plot(args.out / "twotone.png", tones, sources["twotone"])
     wakeup_plot(args.out / "wakeup.png", wakeup, tolerance_db, rows["wakeup"]["max"], sources["wakeup"],
                 wakeup_corners)
