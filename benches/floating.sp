@@ -4,9 +4,11 @@ divbalun open reference bench
 .include fixture.spice
 
 * With the pin open no DC path sets the reference line, and at slow_cold the operating point
-* then needs ngspice's transient fallback. 1 Tohm from every node gives it a path, and the
+* then needs ngspice's transient fallback. A shunt from every node gives it a path, and the
 * extracted core also needs more Newton iterations for the operating point and each source step.
-.option rshunt=1e12 itl1=500 itl6=500
+* With the gain-step switches drawn, 1 Tohm no longer converges at slow_cold and 10 Gohm does,
+* as in the wake-up bench. It draws 0.12 nA from a node at 1.2 V.
+.option rshunt=1e10 itl1=500 itl6=500
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

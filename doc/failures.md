@@ -272,3 +272,28 @@ what was done.
   longer a corner than needed.
 - Cause: ngspice 45 drops the save list at `reset`.
 - Fix: every deck that runs more than one analysis gives its save list again after each reset.
+
+## Open-reference operating point at slow_cold
+
+- Seen: with the gain-step switches drawn, the floating bench's operating point stopped at
+  slow_cold on the extracted core ("Transient op failed, timestep too small").
+- Cause: with the iref pin open only the 1 Tohm node shunts set the idle bias nets, and the
+  larger extracted core no longer converged from them.
+- Fix: 10 Gohm shunts, as the wake-up bench already has. The row reads 0.005 uA at slow_cold and
+  1.99 uA at fast_hot against 10 uA.
+
+## Resistor end pads counted as dummy source area
+
+- Seen: shunt end pads grown in Metal1 to hold three rows of Via1 cost 0.13 dB of core gain at
+  tt (15.07 to 14.94 dB, extracted).
+- Cause: Magic counts the Metal1 of an rppd end pad, and any Metal1 drawn onto it, as source area
+  of the shorted dummy on the same net. That dummy's area rose by the added 18 um2.
+- Fix: the PCell's own pads with 41 cuts each. This is likely the mechanism behind the excess
+  junction area of review finding K3.
+
+## The well ring's vdd feed across the shunt band
+
+- Seen: with the cc_undersized patch applied, LVS reported "the ports outp and vdd are shorted".
+- Cause: the Metal2 feed from vdd to MCG's well ring crossed the new shunt band, and the smaller
+  Cc moved its column through outp's Metal2 link.
+- Fix: the crossing is on Metal4, with an assert that keeps it clear of the vb3 and vb4 lines.
