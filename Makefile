@@ -19,6 +19,7 @@ typical: build/gds/rfcore.gds
 	$(call tt_bench,ac --samples 0)
 	$(call tt_bench,noise)
 	$(call tt_bench,twotone)
+	$(call tt_bench,twotone_low)
 
 signoff:
 	signoff run $(CONFIG)
