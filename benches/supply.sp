@@ -48,6 +48,7 @@ set num_threads=1
 save vdd vref iref rfin outp outn xdut.tail xdut.fbd vdd#branch vpad#branch vref#branch vpin#branch
 save @n.xreference.xout.nsg13_lv_pmos[vds] @n.xreference.xout.nsg13_lv_pmos[vdss]
 save @n.xdut.xpowerdown.xmhead.nsg13_lv_pmos[ide] @n.xdut.xbias.xmsw1.nsg13_lv_pmos[ide] @n.xdut.xpowerdown.xmpass.nsg13_lv_pmos[ide]
+save vpd#branch ven#branch vgstep#branch vgstep_b#branch
 tran 10n 50u 0 100n
 
 * ACTIVE STATE
@@ -75,6 +76,18 @@ meas tran pad_ua find pad_leak_ua at=50u
 meas tran pd_mhead_na find drain_mhead at=50u
 meas tran pd_msw1_na find drain_msw1 at=50u
 meas tran pd_mpass_na find drain_mpass at=50u
+
+* CONTROL PINS IN POWER-DOWN
+* Gate leakage reaches vss from the control drivers, outside the supply and iref pin current,
+* mostly through Mgs while gstep_b is high.
+let pin_pd_na = 1e9 * abs(i(vpd))
+let pin_en_na = 1e9 * abs(i(ven))
+let pin_gstep_na = 1e9 * abs(i(vgstep))
+let pin_gstep_b_na = 1e9 * abs(i(vgstep_b))
+meas tran pd_pin_pd_na find pin_pd_na at=50u
+meas tran pd_pin_en_na find pin_en_na at=50u
+meas tran pd_pin_gstep_na find pin_gstep_na at=50u
+meas tran pd_pin_gstep_b_na find pin_gstep_b_na at=50u
 
 * GAIN AT 1 GHZ
 ac lin 1 1e9 1e9

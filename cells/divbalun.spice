@@ -2,7 +2,7 @@
 
 Xrfcore rfin outp outn vb1 vb2 vb3 vb4 fbd tail gstep gstep_b vdd vss rfcore
 Xbias iref_int vb1 vb2 vb3 vb4 pd vdd vss bias
-Xpowerdown iref iref_int vb1 vb2 vb3 vb4 tail fbd pd en vdd vss powerdown
+Xpowerdown iref iref_int vb1 vb2 vb3 vb4 tail fbd pd en gstep_b vdd vss powerdown
 
 * ISOLATED P-WELL OF MCG
 * The junction of rfcore's isolated p-well with its n-well ring (17.91 by 5.78 um inside a

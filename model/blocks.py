@@ -101,7 +101,7 @@ Xmixer mixp mixn lo 0 mixer
 
 * BIAS LINES WITHOUT RFCORE
 Xbias iref_int vb1 vb2 vb3 vb4 pd vdd 0 bias
-Xpowerdown iref iref_int vb1 vb2 vb3 vb4 tail fbd pd en vdd 0 powerdown
+Xpowerdown iref iref_int vb1 vb2 vb3 vb4 tail fbd pd en gstep_b vdd 0 powerdown
 Xreference iref vref reference
 Ivb1 0 vb1 dc 0 ac 0
 Ivb2 0 vb2 dc 0 ac 0
