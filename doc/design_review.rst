@@ -362,3 +362,111 @@ moved after the review, and the fix column says how.
      - None. MCG and MCS sit side by side at one height about the centre line; the kit's
        mismatch models are random only, so no run covers a gradient between them.
      - not covered
+
+Review of the plan for release two and of the gain step
+-------------------------------------------------------
+
+The plan for release two was read by one reviewer before the gain step was built (rows G1 and G5
+below, with H4 of the review of the whole-macro plan and K1 and K2 of the review of the balanced
+core). Figures in the fix column name their run; "extracted" is ``signoff run
+signoff/divbalun.toml`` on the committed tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Current steering in split cascodes keeps the load noise while the signal falls, and the
+       steering devices add their own: 10 to 12 dB of low-gain NF at an 8 to 10 dB step.
+     - serious
+     - A PMOS-switched rppd shunt from each output to vdd (cells/gainstep.spice), so the load
+       noise grows only as 1 / alpha. Low-gain NF is at most 7.2 dB on the schematic (fast_hot).
+     - row low_nf (noise bench, every corner)
+   * - G5
+     - In low gain the outputs rise about 0.3 V, and the main devices' and the pair's currents
+       rise through output conductance and DIBL, so the supply current exceeds high gain at every
+       corner.
+     - moderate
+     - The limit is 5 percent above high gain at the same corner and 10 mW at tt. The pair is
+       off in low gain (Mgs), and low gain draws 0.5 to 0.9 percent more than high gain.
+     - rows low_power_ratio and low_power (supply bench)
+   * - H4
+     - MCS's 4.4 mA source bar reached vss through about 5 ohm of 1 um Metal1 tie bars and ring,
+       which the capacitance-only extraction cannot show. 5 ohm takes CMDR from -36.2 to
+       -22.2 dB at tt on the schematic.
+     - serious
+     - A via stack from Metal2 to TopMetal2 over the MCS source bar and a TopMetal2 strap to a
+       vss port on the bottom edge beside rfin, and wide Metal2 from the vdd port to RL1, RL2
+       and both shunt switches. layout/rfcore.py records each strap and via stack, and
+       layout/returns.py sums them at the kit's worst-case sheet and via resistance: 0.275 ohm
+       to vss, 0.28 to 0.47 ohm from vdd (doc/layout.md).
+     - rows return_vss, return_vdd_rl1, return_vdd_rl2, return_vdd_shunt1 and
+       return_vdd_shunt2 (returns bench)
+   * - K1
+     - The datasheet's curves were release one's, and its two-tone plot read IIP3 +5.8 dBm at
+       tt beside +7.23 dBm in the table.
+     - moderate
+     - Every curve and every spectrum statement comes from the sign-off run of the final tree
+       (``make curves``), with the low-gain gain, S11 and NF added.
+     - doc/curves, made from the run named in doc/datasheet.md
+   * - K2
+     - build/gds/rfcore.gds held three top cells (rfcore and two PCells the dummy strips were
+       copied from), which a tool that takes the file's only top cell refuses.
+     - moderate
+     - The script writes the cell tree under rfcore only.
+     - tests/test_layout.py builds the GDS and counts one top cell
+
+Review of the changed gain step
+-------------------------------
+
+The first build of the gain step missed low_iip3 at the slow corners (+3.43 dBm at slow_cold on
+the schematic). The attempts that followed (doc/lowgain_iip3_attempts.md) showed that the
+switches' triode distortion and the pair, which over-cancels once MF's gate swings three times
+less, set the figure. The change widened the switches (Msw1 150 um, Msw2 90 um) and added Mgs
+(gate gstep_b) in series with the pair's footer, so that the pair is off in low gain. One
+reviewer who had only the specification and the changed plan worked 15 cases through it with
+decks of its own at the five corners. Eleven held (footer drop, pins in every state, power-down
+paths, the mode change at the tail and at the outputs, the step over corners, the switches'
+IM3, noise, stability in part, low-gain power and CMDR). The four below are those it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C4
+     - A 300 um Mgs draws 224 nA of gate current from the gstep_b pin at fast_hot with gstep_b
+       high, in power-down too, which the power-down row (supply and iref pins) does not count.
+     - degrades the stretch row
+     - Mgs is 160 um. The supply bench prints each control pin's current in power-down:
+       gstep_b 59.6 nA at fast_hot (extracted, supply bench). The datasheet says to hold
+       gstep_b low in power-down.
+     - figures pd_pin_gstep_b_na, pd_pin_pd_na of the supply bench
+   * - C9
+     - The wider off switches cost 0.44 to 0.59 dB of high-gain gain at 2.5 GHz, which the gain
+       budget does not hold.
+     - risks the gain row
+     - Checked on the extracted core: 14.10 dB at fast_hot against 13 dB (ac bench). The cost
+       is recorded in doc/operating_point.md.
+     - locked row gain
+   * - C12
+     - The plan's pin lists of the top level and of rfcore omit gstep and gstep_b.
+     - risks the gain-step rows
+     - rfcore and cells/divbalun.spice carry both pins, labelled in the layout and matched by
+       LVS. The symbol and the macro's pins follow with the assembled macro.
+     - signoff/rfcore.toml LVS
+   * - C13
+     - The plan gives Rt as 2.1 kohm in one place and 600 ohm in another.
+     - degrades
+     - The cells hold 600 ohm (cells/linearizer.spice), and the footer drop is judged on the
+       circuit.
+     - row footer_drop

@@ -22,8 +22,8 @@ draws them (section Supply and ground returns).
 ## Floorplan
 
 The signal runs from the bottom edge to the top edge. The CG branch is left of the centre line
-and the CS branch is on the right. The cell is 205.2 by 147.4 um (rfcore.area_um2 = 30244 in the
-sign-off run of signoff/rfcore.toml), 12.7 um taller than before the gain step.
+and the CS branch is on the right. The cell is 205.2 by 148.3 um (rfcore.area_um2 = 30429 in the
+sign-off run of signoff/rfcore.toml), 13.6 um taller than before the gain step.
 
 - The bottom band holds Cc as two 56 um MIMs (XCc1 left, XCc2 right) with a 6.0 um gap on the
   centre line, Rb and Cb1 left of XCc1 and Cb2 right of XCc2. The top plates (gcs) meet across the
@@ -150,8 +150,8 @@ as the drawn bars.
 
 ## Gain-step shunts
 
-Rsh2 (rppd, 20 by 2.25 um) with Msw2 (sg13_lv_pmos, 12 fingers of 5 um) serves outp on the left,
-and Rsh1 (20 by 1.25 um) with Msw1 (20 fingers) serves outn on the right, mirrored about the
+Rsh2 (rppd, 20 by 3.15 um) with Msw2 (sg13_lv_pmos, 18 fingers of 5 um) serves outp on the left,
+and Rsh1 (20 by 1.79 um) with Msw1 (30 fingers) serves outn on the right, mirrored about the
 centre line. Each shunt stands 1 um outside the dummy strip of its load, 1 um above the tops of
 the loads and of Ra1 and Ra2, and its switch stands centred over it. Both shunts have their near
 end at the same height, so the two output links are alike.
@@ -169,11 +169,11 @@ end at the same height, so the two output links are alike.
 Only the shunts and the switches hold Metal1 in the band, so the dummy strips' ties to the ring,
 the output rails and the Metal4 lines from Ra1 and Ra2 to vb4 cross it.
 
-`signoff sim signoff/divbalun.toml ac --corner tt --samples 0` on the committed script gives a step
-of 9.77 dB at 1 GHz on the extracted core, with the lowest gain 15.07 dB in high gain and 7.43 dB in
-low gain, and S11 at most -8.81 and -9.85 dB. The drains carry 21.0 fF of wiring on sh1 and 16.4
-fF on sh2, of it 13.5 and 8.3 fF to vdd, most of it the coupling of each drain strip to the source
-strips beside it.
+The sign-off run of the committed tree (ac bench at tt) gives a step of 9.64 dB at 1 GHz on the
+extracted core, with the lowest gain 14.82 dB in high gain and 7.51 dB in low gain, and S11 at
+most -8.84 and -9.86 dB. The drains carry 28.7 fF of wiring on sh1 and 21.6 fF on sh2, of it
+20.2 and 12.3 fF to vdd, most of it the coupling of each drain strip to the source strips beside
+it (`signoff extract signoff/rfcore.toml rfcore`).
 
 Each end pad of a shunt takes 41 Via1 cuts, 0.49 ohm at the worst corner, and the climbing rail is
 0.55 ohm, so the wiring adds about 1.5 ohm in series with the 68 and 41 ohm of the shunts with their
@@ -201,10 +201,10 @@ and 2.2 ohm of TopVia2. The figures below are from `signoff sim signoff/divbalun
 | path | straps | via stacks | sum | limit |
 |---|---|---|---|---|
 | vss port to the MCS source bar (return_vss) | TopMetal2, 73.8 um by 16.5 um, 0.067 ohm | Via2, Via3 and Via4 616 cuts each, TopVia1 155, TopVia2 26, 0.208 ohm | 0.275 ohm | 0.5 ohm |
-| vdd port to the vdd pad of RL1 (return_vdd_rl1) | Metal2, 25.5 um by 16.0 um, 0.165 ohm | Via1 132 cuts, 0.152 ohm | 0.316 ohm | 1 ohm |
-| vdd port to the vdd pad of RL2 (return_vdd_rl2) | Metal2, 20.1 um by 16.0 um, 0.130 ohm | Via1 132 cuts, 0.152 ohm | 0.281 ohm | 1 ohm |
-| vdd port to the source bar of Msw1 (return_vdd_shunt1) | Metal2, 10.5 um by 30 um and 24.8 um by 5.9 um, 0.468 ohm | none | 0.468 ohm | 1 ohm |
-| vdd port to the source bar of Msw2 (return_vdd_shunt2) | Metal2, 10.5 um by 30 um and 22.7 um by 5.9 um, 0.432 ohm | none | 0.432 ohm | 1 ohm |
+| vdd port to the vdd pad of RL1 (return_vdd_rl1) | Metal2, 26.4 um by 16.0 um, 0.170 ohm | Via1 132 cuts, 0.152 ohm | 0.322 ohm | 1 ohm |
+| vdd port to the vdd pad of RL2 (return_vdd_rl2) | Metal2, 21.0 um by 16.0 um, 0.136 ohm | Via1 132 cuts, 0.152 ohm | 0.287 ohm | 1 ohm |
+| vdd port to the source bar of Msw1 (return_vdd_shunt1) | Metal2, 10.5 um by 30 um and 27.3 um by 5.9 um, 0.513 ohm | none | 0.513 ohm | 1 ohm |
+| vdd port to the source bar of Msw2 (return_vdd_shunt2) | Metal2, 10.5 um by 30 um and 24.2 um by 5.9 um, 0.459 ohm | none | 0.459 ohm | 1 ohm |
 
 - vss: a via stack from Metal2 to TopMetal2 covers the source bar of MCS, 26.9 by 5.1 um, and a
   TopMetal2 strap runs from it to the vss port on the bottom edge, right of rfin. TopMetal2 is the
@@ -267,7 +267,7 @@ antenna rules.
 - XCc1 and XCc2 are alike and mirrored about the centre line.
 - MF and MD, Cf and Cd, and Rf and Rd are drawn alike, and so are their lines.
 - Rsh2 and Rsh1 with their switches are mirrored about the centre line, with alike links to the
-  output rails. They differ in length and width (2.25 and 1.25 um, 12 and 20 fingers) because
+  output rails. They differ in length and width (3.15 and 1.79 um, 18 and 30 fingers) because
   they shunt different loads.
 
 The mirrored nets carry the wiring capacitance below, from `signoff extract signoff/rfcore.toml
@@ -280,7 +280,7 @@ on the net, and the Cf and Cd plates are outp and outn above and the MF and MD g
 | ncg, ncs | 53.9, 109.3 fF | 7.2, 46.8 fF | 0.1 fF |
 | pair gates (gate1, gate2) | 17.9, 19.6 fF | 9.3, 10.2 fF | 3.7 fF |
 | MF and MD gates | 11.2, 10.2 fF | 5.3, 7.7 fF | 0.0 fF |
-| shunt drains (sh2, sh1) | 16.4, 21.0 fF | 2.5, 2.8 fF | 0.0 fF |
+| shunt drains (sh2, sh1) | 21.6, 28.7 fF | 2.3, 2.9 fF | 0.0 fF |
 
 The differences follow the scaled branches. The cascode drain and source strips couple 18.7 fF
 (MC2, 26 fingers) and 48.4 fF (MC1, 72 fingers) between ncg and outp and between ncs and outn,
@@ -342,28 +342,29 @@ All from `make layout` and then `signoff run signoff/rfcore.toml` on the committ
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck (density and antenna rules are not run) |
-| lvs | match (Magic and netgen), 40 devices and 13 ports as netgen counts them, rfcore.area_um2 = 30244 |
-| pex | rfcore.wiring_fF = 869.3 fF, one MOS for each finger and dummy |
-| core_gain | 14.32 dB at fast_hot, at least 13 dB |
+| lvs | match (Magic and netgen), 40 devices and 13 ports as netgen counts them, rfcore.area_um2 = 30429 |
+| pex | rfcore.wiring_fF = 888.8 fF, one MOS for each finger and dummy |
+| core_gain | 14.10 dB at fast_hot, at least 13 dB |
 | faults | pair_drains_crossed is caught by lvs |
 | antenna | no marker (`make antenna`) |
 
-The core bench at each corner (values.csv of that run for the extracted column, and `signoff sim
-signoff/rfcore.toml core --corner CORNER --schematic` on the same tree for the schematic column)
-gives the lowest gain from 0.4 to 2.5 GHz, at 2.5 GHz.
+The lowest gain from 0.4 to 2.5 GHz, at 2.5 GHz, comes from the sign-off run of the committed
+tree for the extracted column (core_gain, equal to the ac bench's gain row), and from `signoff
+sim signoff/divbalun.toml ac --corner CORNER --samples 0 --schematic` on the same tree for the
+schematic column.
 
 | corner | schematic | extracted | loss |
 |---|---|---|---|
-| tt | 16.20 dB | 15.07 dB | 1.13 dB |
-| slow_cold | 16.98 dB | 15.74 dB | 1.25 dB |
-| slow_hot | 15.84 dB | 14.52 dB | 1.31 dB |
-| fast_cold | 16.36 dB | 15.43 dB | 0.93 dB |
-| fast_hot | 15.32 dB | 14.32 dB | 1.00 dB |
+| tt | 16.01 dB | 14.82 dB | 1.19 dB |
+| slow_cold | 16.78 dB | 15.47 dB | 1.31 dB |
+| slow_hot | 15.63 dB | 14.26 dB | 1.37 dB |
+| fast_cold | 16.20 dB | 15.21 dB | 0.99 dB |
+| fast_hot | 15.15 dB | 14.10 dB | 1.06 dB |
 
 Both columns hold the gain-step shunts with their switches off. The loss exceeds the 1 dB budget
-of the drawn core by up to 0.31 dB at slow_hot, and by 0.13 and 0.25 dB at tt and slow_cold. Before
-the gain step it was 0.68 to 1.01 dB. It grew by 0.25 to 0.30 dB with the shunt band, which adds
-9 fF of wiring on each output and 16 to 21 fF on the switch drains (section Matching), none of it
+of the drawn core by up to 0.37 dB at slow_hot, and by 0.19, 0.31 and 0.06 dB at tt, slow_cold and
+fast_hot. Before the gain step it was 0.68 to 1.01 dB. It grew with the shunt band, which adds
+9 fF of wiring on each output and 22 to 29 fF on the switch drains (section Matching), none of it
 in the schematic. Part of the rest comes from the extraction writing one device per finger, and part from
 the wiring, of which the drain-to-source strip coupling of the cascodes is the largest single
 term. About 0.03 dB goes the other way, because the eight bars of Rf and Rd put less of their
@@ -386,7 +387,7 @@ at 4.5 um gave -18.0 and -19.0 dB.
 The planted fault shunt_gate_on_gstep draws the gates of both switches on gstep instead of gstep_b,
 in cells/gainstep.spice and in the layout alike, so LVS still matches. In high gain the switches
 are then on. `signoff sim signoff/divbalun.toml ac --corner tt --samples 0` on a patched copy gave
-the low-gain figure, 7.43 dB lowest from 0.4 to 2.5 GHz, against the 13 dB of the gain row. In the
+the low-gain figure against the 13 dB of the gain row. In the
 sign-off run the gain row catches it at every corner, from 5.63 dB (fast_hot) to 9.22 dB.
 
 ## Run time
@@ -406,3 +407,20 @@ The records stay as they are. The twotone record must hold whole cycles of the 1
 spacing, and the wakeup record must reach past the 2 us limit. The whole `signoff run
 signoff/divbalun.toml` then took 7.0 minutes of wall time and 38.8 CPU minutes, at the earlier
 design point.
+
+The gain step added the low-gain two-tone bench and the mode change, which doubles the wake-up
+record to 4.4 us, and the first sign-off run with them took 124.7 CPU minutes. The steps were
+doubled again, 15.625 ps for both two-tone benches (64 points a ns) and 80 ps for the wake-up
+bench (25 steps a period of the 0.5 GHz tone, against the 16 that its measurement requires), each
+checked against the finer step on the extracted core at its worst corner:
+
+| bench | corner | old step | new step |
+|---|---|---|---|
+| twotone | slow_hot | IIP3 +4.7052 dBm, -20 dBm IIP3 +2.0887 dBm, IIP2 +21.3025 dBm | IIP3 +4.7056 dBm, -20 dBm IIP3 +2.0967 dBm, IIP2 +21.2989 dBm |
+| wakeup | slow_cold | settle 0.435866 us, mode change 3.722 ns | settle 0.43594 us, mode change 3.725 ns |
+
+CI prints the run time of each bench and corner after each configuration (design/bench_times.py,
+from the times of the files in each run folder). In the CI run of the committed tree the three
+configurations ran side by side and took 662 s in all, the longest runs being the wake-up bench
+(316 to 364 s a corner), the twotone bench (294 to 304 s) and the twotone_low bench (127 to
+180 s).

@@ -228,12 +228,47 @@ understated. The schematic without the block reads 15.65 dB of lowest gain at fa
 | d | 140 / 84 um | 1.80 / 3.10 um | 9.09 dB (slow_hot) | 10.76 dB (fast_cold) | 15.24 dB |
 | e | 120 / 72 um | 1.70 / 2.90 um | 8.80 dB (slow_hot) | 10.69 dB (fast_cold) | 15.29 dB |
 | f | 100 / 60 um | 1.42 / 2.48 um | 8.49 dB (slow_hot) | 10.80 dB (fast_cold) | 15.31 dB |
-| g, chosen | 100 / 60 um | 1.25 / 2.25 um | 8.70 dB (slow_hot) | 11.14 dB (fast_cold) | 15.32 dB |
+| g | 100 / 60 um | 1.25 / 2.25 um | 8.70 dB (slow_hot) | 11.14 dB (fast_cold) | 15.32 dB |
 
 The 72 um switch leaves the step under 8 dB at both slow corners. The 100 um switch centres the
 step in its 8 to 12 dB window with 0.7 dB to spare at each end, and costs 0.33 dB of the lowest
-gain at fast_hot on the schematic, against 0.40 dB for the 140 um switch. The step is a little
+gain at fast_hot on the schematic, against 0.40 dB for the 140 um switch. Variant g was drawn
+first, and the extracted core then read a step of 8.38 dB at slow_hot, so its resistors were
+shortened to 1.1 and 2.0 um. That core missed low_iip3 at the slow corners (+3.30 dBm at
+slow_cold, extracted), which set the final sizes below. The step is a little
 under the first-order 20 log((RL + Rsh) / Rsh), because the mixer, the pair's drains and MF's
 gate load the outputs in both modes. The on-resistance then makes about half of Rsh (21 of
 41 ohm on outn, 35 of 68 ohm on outp at tt). In low gain the input match improves (S11 at most
 -10.76 dB on the schematic), because MF's term falls with the outp swing.
+
+The switch in triode is the main low-gain distortion at slow_cold, where its gate drive is
+smallest and it makes 56 percent of Rsh (doc/lowgain_iip3_attempts.md, schematic). The pair adds
+to it in low gain, because MF's third-order current, which the pair cancels in high gain, falls
+with the outp swing. The final block has wider switches, Msw1 150 um and Msw2 90 um, with
+resistors of 1.79 and 3.15 um (27 and 45 ohm), so that each switch makes about a third of Rsh at
+tt, and Mgs (160 um, gate gstep_b) in series with the pair's footer, which turns the pair off in
+low gain. Mgs is half the footer's width, because its gate leakage reaches the gstep_b driver
+(row C4 of doc/design_review.rst), and the footer drop stays at 0.41 mV at slow_hot. The step on
+the schematic is 9.03 (slow_hot) to 10.64 dB (fast_cold), from `signoff sim signoff/divbalun.toml
+ac --samples 0 --schematic` on the committed cells.
+
+The cost in high gain, against the last release's sign-off run of the core without the block
+(ac and noise benches, extracted, 2.5 GHz, the top of the band):
+
+| corner | gain before | gain now | change | NF before | NF now | change |
+|---|---|---|---|---|---|---|
+| tt | 15.72 dB | 14.82 dB | -0.90 dB | 3.47 dB | 3.51 dB | +0.04 dB |
+| slow_cold | 16.45 dB | 15.47 dB | -0.97 dB | 2.75 dB | 2.79 dB | +0.05 dB |
+| slow_hot | 15.24 dB | 14.26 dB | -0.98 dB | 3.91 dB | 3.96 dB | +0.05 dB |
+| fast_cold | 16.01 dB | 15.21 dB | -0.80 dB | 2.94 dB | 2.98 dB | +0.04 dB |
+| fast_hot | 14.91 dB | 14.10 dB | -0.81 dB | 4.16 dB | 4.20 dB | +0.04 dB |
+
+The "before" figures come from `signoff sim signoff/divbalun.toml ac --samples 0` and `noise` at
+each corner on a checkout of the last release, and the "now" figures from the sign-off run of
+the committed tree. The gain at 2.5 GHz is the lowest gain of the band at every corner. On the
+schematic the block costs 0.49 to 0.56 dB of the lowest gain (fast_hot, tt), so the drawing of
+the switches, their drains and the wider vdd body add the rest. The expectation of about 0.1 dB
+for this topology cannot be met: an sg13_lv PMOS has a fixed product of on-resistance and drain
+capacitance, so a switch that adds only 15 fF would be larger than the whole Rsh, and the
+resistor between the output and the drain is small against the drain's reactance at 2.5 GHz. The
+locked gain row keeps 1.10 dB of margin at fast_hot.
