@@ -386,9 +386,9 @@ at 4.5 um gave -18.0 and -19.0 dB.
 
 The planted fault shunt_gate_on_gstep draws the gates of both switches on gstep instead of gstep_b,
 in cells/gainstep.spice and in the layout alike, so LVS still matches. In high gain the switches
-are then on. `signoff sim signoff/divbalun.toml ac --corner tt --samples 0` on a patched copy gave
-the low-gain figure against the 13 dB of the gain row. In the
-sign-off run the gain row catches it at every corner, from 5.63 dB (fast_hot) to 9.22 dB.
+are then on and the high-gain run reads about the low-gain figure. In the sign-off run of the
+committed tree the gain row catches it at every corner, from 5.76 dB (fast_hot) to 8.84 dB against
+13 dB.
 
 ## Run time
 
