@@ -385,7 +385,8 @@ signoff/divbalun.toml`` on the committed tree.
        steering devices add their own: 10 to 12 dB of low-gain NF at an 8 to 10 dB step.
      - serious
      - A PMOS-switched rppd shunt from each output to vdd (cells/gainstep.spice), so the load
-       noise grows only as 1 / alpha. Low-gain NF is at most 7.2 dB on the schematic (fast_hot).
+       noise grows only as 1 / alpha. Low-gain NF is at most 6.83 dB on the extracted core
+       (fast_hot).
      - row low_nf (noise bench, every corner)
    * - G5
      - In low gain the outputs rise about 0.3 V, and the main devices' and the pair's currents
@@ -393,7 +394,8 @@ signoff/divbalun.toml`` on the committed tree.
        corner.
      - moderate
      - The limit is 5 percent above high gain at the same corner and 10 mW at tt. The pair is
-       off in low gain (Mgs), and low gain draws 0.5 to 0.9 percent more than high gain.
+       off in low gain (Mgs), and low gain draws 0.1 to 0.9 percent more than high gain
+       (extracted).
      - rows low_power_ratio and low_power (supply bench)
    * - H4
      - MCS's 4.4 mA source bar reached vss through about 5 ohm of 1 um Metal1 tie bars and ring,
