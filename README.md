@@ -222,8 +222,8 @@ in low gain):
     make typical
 
 On a fresh clone it first draws rfcore (build/gds/rfcore.gds, installing gdstk into $PYTHON_EXE
-where it is missing), and the whole target takes about six minutes on one core, most of it the
-two-tone transients. It prints every row's verdict at tt, and stops only when a run gives no
+where it is missing), and the whole target took 5 minutes on a fresh clone, most of it the two
+two-tone benches. It prints every row's verdict at tt, and stops only when a run gives no
 value; a missed row (iip3_levels and the stretch row iip2_transistor at tt are on
 signoff/pending) is printed and does not stop it.
 
