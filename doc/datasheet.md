@@ -87,7 +87,7 @@ meant to happen during reception.
 | reference current | 100 uA into iref, from a PMOS mirror on vdd (the bench's reference) |
 | source | 50 ohm, 0.4 to 2.5 GHz |
 | RF choke (off chip) | 33 nH, Q = 40 at 1 GHz, self-resonance 3.5 GHz (0402 wire-wound) |
-| load | an sg13_lv passive switch quad, AC coupled (about 1 pF each side), held in one phase |
+| load | an sg13_lv passive switch quad, AC coupled (about 1 pF each side), held in one phase; each IF node with 100 fF and 20 kohm to vss (subcircuit mixer of benches/fixture.spice) |
 | pad | the kit's ESD diodes and 100 fF on rfin |
 
 ## Results
@@ -263,6 +263,9 @@ and draws 1.99 uA at most (fast_hot).
   series resistance and self-resonance enter the match at the band edges, and its reactance at
   the tone spacing sets IIP2.
 - outp and outn sit at about 0.78 and 0.75 V at tt and must be AC coupled to the mixer.
+- The gain figures hold for the IF termination of the operating conditions. A larger
+  capacitance on the IF nodes loads outp and outn through the closed switches and lowers the
+  gain.
 - The reference must sink 100 uA with at least 0.25 V of compliance below vdd.
 - pd, en, gstep and gstep_b are static. There is no logic in the macro. Drive gstep_b from a
   CMOS level: it selects the mode, and gstep reaches no device.
