@@ -405,7 +405,7 @@ signoff/divbalun.toml`` on the committed tree.
      - A via stack from Metal2 to TopMetal2 over the MCS source bar and a TopMetal2 strap to a
        vss port on the bottom edge beside rfin, and wide Metal2 from the vdd port to RL1, RL2
        and both shunt switches. layout/rfcore.py records each strap and via stack, and
-       layout/returns.py sums them at the kit's worst-case sheet and via resistance: 0.275 ohm
+       layout/returns.py sums them at the kit's worst-case sheet and via resistance: 0.289 ohm
        to vss, 0.28 to 0.47 ohm from vdd (doc/layout.md).
      - rows return_vss, return_vdd_rl1, return_vdd_rl2, return_vdd_shunt1 and
        return_vdd_shunt2 (returns bench)

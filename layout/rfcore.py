@@ -64,6 +64,7 @@ BODY_SPACE = 0.21  # body tie to the device
 SHUNT_SPACE = 1.0  # dummy load strip to a shunt
 TIE_SPACE = 0.7  # switch active to its n-well tie
 PORT = 30.0  # vdd and vss ports
+WIDE_SPACE = 5.0  # TopMetal2 beside a line over 5 um wide on a run over 50 um (TM2.bR)
 
 # LAYERS
 ACTIV, POLY, NWELL, NBULAY = (1, 0), (5, 0), (31, 0), (32, 0)
@@ -661,10 +662,11 @@ def build():
     # GROUND RETURN
     # MCS's source bar reaches the vss port beside rfin on TopMetal2, the one metal free over the
     # top plate of Cc2, since lower metals there would load rfin through its bottom plate. The stack
-    # over the bar keeps TM1.b from the TopMetal1 feed of the MCS gate.
+    # over the bar keeps TM1.b from the TopMetal1 feed of the MCS gate. The port runs beside the
+    # rfin strap for longer than 50 um and both are wider than 5 um, so it keeps TM2.bR from it.
     y_bottom = y_vb1 - LINE / 2 - 1.5 - TIE
     stack = (covered[0], min(covered[1], tap[1]), min(covered[2], x_gcs - 1.5 - 1.64), covered[3])
-    x_port = (x_strap[1] + 2.1, stack[2])
+    x_port = (x_strap[1] + WIDE_SPACE, stack[2])
     assert x_port[1] - x_port[0] <= PORT
     rect(TM2, x_port[0], y_bottom, x_port[1], stack[1])
     label("vss", TM2, (x_port[0] + x_port[1]) / 2, y_bottom + 0.5)

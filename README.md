@@ -115,7 +115,7 @@ Project rows of signoff/divbalun.toml in high gain, from the same run:
 | iref pin compliance | >= 0.25 V | 0.341 V (slow_cold) | extracted |
 | footer drop, footer and gain-step switch | <= 1 mV | 0.414 mV (slow_hot) | extracted |
 | supply current with the iref pin open | <= 10 uA | 1.99 uA (fast_hot) | extracted |
-| return resistance, MCS source to vss port | <= 0.5 ohm | 0.275 ohm | drawing |
+| return resistance, MCS source to vss port | <= 0.5 ohm | 0.289 ohm | drawing |
 | return resistance, vdd port to RL1, RL2, Msw1, Msw2 | <= 1 ohm | 0.322, 0.287, 0.513, 0.459 ohm | drawing |
 
 The return rows are computed from the drawn straps and via stacks at the kit's worst-case sheet
@@ -161,7 +161,9 @@ gain-step shunts with their switches) is drawn by layout/rfcore.py, a gdstk scri
 explicit coordinates. MCG sits in an isolated p-well with its body on rfin. `make layout` writes
 build/gds/rfcore.gds, and `signoff run signoff/rfcore.toml` runs DRC (the kit's KLayout deck), LVS
 (Magic and netgen), the extraction and the core_gain row at every corner. `make antenna` runs the
-kit's antenna deck, which the sign-off does not run. doc/layout.md covers the floorplan, the
+kit's antenna deck, which the sign-off does not run. The kit's main deck reports no wide-line
+spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) between two separate shapes, so `make test` runs those
+rules as one-layer checks on rfcore (layout/wide_space.drc). doc/layout.md covers the floorplan, the
 isolated well and its junction (held by cells/divbalun.spice), Rf and Rd, the shunts, the supply
 and ground returns, antenna ratios, matching, gate resistance and the loss against the schematic.
 The extraction holds capacitance only, so the resistance of the returns is computed from the

@@ -143,7 +143,7 @@ Project rows of the same run in high gain:
 | iref pin compliance | >= 0.25 V | 0.341 V (slow_cold) | extracted |
 | footer drop, footer and gain-step switch in series | <= 1 mV | 0.414 mV (slow_hot) | extracted |
 | supply current with iref open | <= 10 uA | 1.99 uA (fast_hot) | extracted |
-| MCS source to the vss port | <= 0.5 ohm | 0.275 ohm | drawing, worst-case sheet and via resistance |
+| MCS source to the vss port | <= 0.5 ohm | 0.289 ohm | drawing, worst-case sheet and via resistance |
 | vdd port to RL1, RL2, Msw1 and Msw2 | <= 1 ohm | 0.322, 0.287, 0.513 and 0.459 ohm | drawing, worst-case sheet and via resistance |
 
 The simulated netlist holds none of the return resistance, because the extraction is

@@ -297,3 +297,15 @@ what was done.
 - Cause: the Metal2 feed from vdd to MCG's well ring crossed the new shunt band, and the smaller
   Cc moved its column through outp's Metal2 link.
 - Fix: the crossing is on Metal4, with an assert that keeps it clear of the vb3 and vb4 lines.
+
+## The vss port beside the rfin strap (TM2.bR)
+
+- Seen: a KLayout check of the committed layout reported 1 marker of TM2.bR at (10.93, 30.2)
+  that the sign-off's DRC did not report.
+- Cause: the vss port stood 2.1 um from the rfin strap, which holds TM2.b (2.0 um), but both are
+  TopMetal2 wider than 5 um side by side over 60.4 um, where TM2.bR asks 5.0 um. The kit's main
+  deck checks wide-line spacing of each metal against its own wide part, and on this machine that
+  form reports no two separate shapes (none on a two-line test layout either).
+- Fix: the port keeps WIDE_SPACE (5.0 um) from the strap and is 13.6 um wide, which raises the vss
+  return from 0.275 to 0.289 ohm. layout/wide_space.drc runs the wide-line spacing rules as
+  one-layer checks in make test.

@@ -8,7 +8,11 @@ of MCG and the dummy load strips at explicit coordinates. `make layout` writes
 build/gds/rfcore.gds, which is never committed. Every device size sits in the tables at the top of
 the script, copied from the cell files. Placement follows the PCell bounding boxes, so a new width,
 cap size or resistor length moves its neighbours without new coordinates. `make plot` renders
-doc/rfcore_layout.png from the GDS, and `make antenna` runs the kit's antenna deck on it.
+doc/rfcore_layout.png from the GDS, and `make antenna` runs the kit's antenna deck on it. The kit's
+main deck, which the sign-off runs, checks wide-line spacing (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) of
+each metal against its own wide part and reports no two separate shapes, so tests/test_layout.py
+runs those rules as one-layer checks on the built GDS (layout/wide_space.drc), and on a copy of
+the script patched to draw the vss port 2.1 um from rfin, where it reports TM2.bR at (10.93, 30.2).
 
 The script writes only the cell tree under rfcore, so the GDS has one top cell. The kit PCells
 from which the dummy load strips are copied stayed in the file as two more top cells before,
@@ -59,7 +63,9 @@ sign-off run of signoff/rfcore.toml), 13.6 um taller than before the gain step.
   the vdd pads of RL1 and RL2, and a 5.9 um strap over the sources of both switches. vb3 (Metal3)
   and vb4 (Metal4) cross the cell above it.
 - MCS's source bar reaches a vss port on the bottom edge, right of rfin, through a via stack from
-  Metal2 to TopMetal2 over the whole bar and a 16.5 um TopMetal2 strap over Cc2.
+  Metal2 to TopMetal2 over the whole bar and a 13.6 um TopMetal2 strap over Cc2. The strap and the
+  rfin strap are TopMetal2 wider than 5 um side by side over 60.4 um, so they stand 5.0 um apart
+  (TM2.bR).
 - vb1 reaches the MCG gate on a 4 um TopMetal1 run that drops straight onto the inner corner of
   Cb1, 10 um below Cf. vb2 climbs from Cb2 7 um right of Cd, and its Metal1 run along the MC1 gate
   is drawn again along the MC2 gate, so that vb2 sees outp and the MF gate as it sees outn and MD.
@@ -81,7 +87,7 @@ sign-off run of signoff/rfcore.toml), 13.6 um taller than before the gain step.
 | gstep_b | Metal3 | left edge, level with the switch gates |
 | gstep | Metal3 | left edge, a 3 um stub below gstep_b that reaches no device |
 | vdd | Metal2 | top edge, centre, 30 um wide |
-| vss | TopMetal2 | bottom edge, right of rfin, 16.5 um wide |
+| vss | TopMetal2 | bottom edge, right of rfin, 13.6 um wide, 5.0 um from rfin |
 | vss | Metal1 | substrate ring, on the same net |
 
 gstep reaches no device inside the core (cells/gainstep.spice takes it only as a pin). Magic
@@ -200,7 +206,7 @@ and 2.2 ohm of TopVia2. The figures below are from `signoff sim signoff/divbalun
 
 | path | straps | via stacks | sum | limit |
 |---|---|---|---|---|
-| vss port to the MCS source bar (return_vss) | TopMetal2, 73.8 um by 16.5 um, 0.067 ohm | Via2, Via3 and Via4 616 cuts each, TopVia1 155, TopVia2 26, 0.208 ohm | 0.275 ohm | 0.5 ohm |
+| vss port to the MCS source bar (return_vss) | TopMetal2, 73.8 um by 13.6 um, 0.081 ohm | Via2, Via3 and Via4 616 cuts each, TopVia1 155, TopVia2 26, 0.208 ohm | 0.289 ohm | 0.5 ohm |
 | vdd port to the vdd pad of RL1 (return_vdd_rl1) | Metal2, 26.4 um by 16.0 um, 0.170 ohm | Via1 132 cuts, 0.152 ohm | 0.322 ohm | 1 ohm |
 | vdd port to the vdd pad of RL2 (return_vdd_rl2) | Metal2, 21.0 um by 16.0 um, 0.136 ohm | Via1 132 cuts, 0.152 ohm | 0.287 ohm | 1 ohm |
 | vdd port to the source bar of Msw1 (return_vdd_shunt1) | Metal2, 10.5 um by 30 um and 27.3 um by 5.9 um, 0.513 ohm | none | 0.513 ohm | 1 ohm |
