@@ -406,7 +406,7 @@ signoff/divbalun.toml`` on the committed tree.
        vss port on the bottom edge beside rfin, and wide Metal2 from the vdd port to RL1, RL2
        and both shunt switches. layout/rfcore.py records each strap and via stack, and
        layout/returns.py sums them at the kit's worst-case sheet and via resistance: 0.289 ohm
-       to vss, 0.28 to 0.47 ohm from vdd (doc/layout.md).
+       to vss, 0.29 to 0.51 ohm from vdd (doc/layout.md).
      - rows return_vss, return_vdd_rl1, return_vdd_rl2, return_vdd_shunt1 and
        return_vdd_shunt2 (returns bench)
    * - K1

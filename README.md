@@ -56,27 +56,28 @@ at each of the five locked corners (tt; ss -40 C and 85 C at 1.08 V with worst-c
 source column says extracted. signoff labels such rows "on the schematic" because two of the
 three cells have no layout. The worst column names its corner.
 
-Figures of the run of the committed tree (CI, 662 s on 8 cores).
+Figures of the sign-off run of the committed tree (`signoff run signoff/divbalun.toml`, beside
+signoff/rfcore.toml, about 9.5 minutes on 8 cores).
 
 | row | limit | tt | worst | bench | source |
 |---|---|---|---|---|---|
 | differential gain, 0.4 to 2.5 GHz | >= 13 dB | 14.82 dB | 14.10 dB (fast_hot) | ac | extracted |
-| S11 over band | <= -8 dB | -8.84 dB | -8.69 dB (fast_cold) | ac | extracted |
+| S11 over band | <= -8 dB | -8.85 dB | -8.71 dB (fast_cold) | ac | extracted |
 | NF over band, source at 290 K | <= 5 dB | 3.55 dB | 4.27 dB (fast_hot) | noise | extracted |
 | IIP3, 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +8.04 dBm | +4.88 dBm (slow_hot) | twotone | extracted |
-| CMDR over band, 16 mismatch seeds at tt | <= -22 dB | -30.93 dB (seed 15) | | ac | extracted |
+| CMDR over band, 16 mismatch seeds at tt | <= -22 dB | -30.92 dB (seed 15) | | ac | extracted |
 | wake-up to within 1 dB | <= 2 us | 0.339 us | 0.436 us (slow_cold) | wakeup | extracted |
 | active power | <= 10 mW at tt | 9.14 mW | | supply | extracted |
 | power-down current (stretch) | <= 1 uA at fast_hot | | 0.479 uA (fast_hot) | supply | extracted |
 | stability mu, 10 MHz to 20 GHz | >= 1 | 1.140 | 1.127 (slow_cold) | stability | extracted |
-| 1 GHz gain in transient | >= 13 dB | 17.53 dB | 16.41 dB (fast_hot) | twotone | extracted |
-| IIP2 from the model, 16 mismatch samples (stretch) | >= +25 dBm | +22.14 dBm (no mismatch) | +21.41 dBm (sample 7), unmet | model | model |
+| 1 GHz gain in transient | >= 13 dB | 17.53 dB | 16.42 dB (fast_hot) | twotone | extracted |
+| IIP2 from the model, 16 mismatch samples (stretch) | >= +25 dBm | +22.15 dBm (no mismatch) | +21.42 dBm (sample 7), unmet | model | model |
 | model gain at 1 GHz against transistors | <= 0.5 dB | 0.009 dB | 0.010 dB (slow_cold) | model | model |
 | drawn core gain (signoff/rfcore.toml) | >= 13 dB | 14.82 dB | 14.10 dB (fast_hot) | core | extracted |
 
 Every row above is judged in high gain, with the gain-step switches present and off. Against the
 core before the gain step (the last release's sign-off run), the off switches cost 0.80 to
-0.98 dB of gain and 0.04 to 0.05 dB of NF at 2.5 GHz over the corners (doc/operating_point.md).
+0.98 dB of gain and 0.03 to 0.05 dB of NF at 2.5 GHz over the corners (doc/operating_point.md).
 
 NF holds the gate-resistance term of the kit's device model with its noise, but not the poly,
 contacts and wiring outside it, which the capacitance-only extraction leaves out. A schematic run
@@ -88,12 +89,12 @@ Low gain, (gstep, gstep_b) = (1, 0), project rows of the same run:
 | row | limit | tt | worst | bench | source |
 |---|---|---|---|---|---|
 | gain step, high less low gain at 1 GHz | 8 to 12 dB | 9.64 dB | 8.68 dB (slow_hot), 10.42 dB (fast_cold) | ac | extracted |
-| lowest low-gain gain, 0.4 to 2.5 GHz | | 7.51 dB | 5.94 dB (fast_hot) | ac | extracted |
-| low-gain S11 over band | <= -8 dB | -9.86 dB | -9.70 dB (fast_cold) | ac | extracted |
+| lowest low-gain gain, 0.4 to 2.5 GHz | | 7.52 dB | 5.94 dB (fast_hot) | ac | extracted |
+| low-gain S11 over band | <= -8 dB | -9.88 dB | -9.71 dB (fast_cold) | ac | extracted |
 | low-gain NF over band | <= 8 dB | 5.77 dB | 6.83 dB (fast_hot) | noise | extracted |
 | low-gain IIP3, -20 dBm per tone | >= +5 dBm | +8.28 dBm | +7.16 dBm (slow_cold) | twotone_low | extracted |
 | low-gain IIP3 at -30 and -20 dBm within 1 dB | <= 1 dB | 0.28 dB | 0.30 dB (fast_hot) | twotone_low | extracted |
-| low-gain CMDR, 16 mismatch seeds at tt | <= -22 dB | -32.89 dB (seed 15) | | ac | extracted |
+| low-gain CMDR, 16 mismatch seeds at tt | <= -22 dB | -32.88 dB (seed 15) | | ac | extracted |
 | mode change to within 1 dB, worse way | <= 1 us | 0.0035 us | 0.0042 us (slow_cold) | wakeup | extracted |
 | low-gain power over high-gain power | <= 5 percent | +0.54 percent | +0.93 percent (slow_hot) | supply | extracted |
 | low-gain power | <= 10 mW at tt | 9.19 mW | | supply | extracted |
@@ -107,11 +108,11 @@ Project rows of signoff/divbalun.toml in high gain, from the same run:
 | row | limit | worst | source |
 |---|---|---|---|
 | gain over 16 mismatch seeds at fast_cold | >= 13 dB | 14.49 dB (seed 7) | extracted |
-| CMDR without mismatch | <= -30 dB | -30.99 dB (slow_cold) | extracted |
+| CMDR without mismatch | <= -30 dB | -30.98 dB (slow_cold) | extracted |
 | stability mu, 10 MHz to 100 GHz | >= 1 | 1.022 (slow_cold) | extracted |
 | IIP3 at -30 and -20 dBm per tone within 1 dB | <= 1 dB | 2.67 dB (slow_cold), unmet | extracted |
-| IM3 benefit of the pair (en low against en high) | >= 0 dB | 1.85 dB (fast_cold) | extracted |
-| IIP2 on the transistors, f2 - f1 at 10 MHz (stretch) | >= +25 dBm | +21.30 dBm (slow_hot), unmet | extracted |
+| IM3 benefit of the pair (en low against en high) | >= 0 dB | 1.84 dB (fast_cold) | extracted |
+| IIP2 on the transistors, f2 - f1 at 10 MHz (stretch) | >= +25 dBm | +21.31 dBm (slow_hot), unmet | extracted |
 | iref pin compliance | >= 0.25 V | 0.341 V (slow_cold) | extracted |
 | footer drop, footer and gain-step switch | <= 1 mV | 0.414 mV (slow_hot) | extracted |
 | supply current with the iref pin open | <= 10 uA | 1.99 uA (fast_hot) | extracted |
@@ -123,15 +124,15 @@ and via resistance (layout/returns.py). The simulated netlist holds none of this
 
 IIP2 on the transistors (row iip2_transistor) is read on vod at the macro's pins from the
 -30 dBm run, f2 - f1 at 10 MHz with the fixture's 33 nH choke, in two windows under the tones
-(100 to 200 ns and 200 to 300 ns) that must agree within 1 dB. It is +22.10 dBm at tt, +21.47 at
-slow_cold, +21.30 at slow_hot, +22.92 at fast_cold and +22.64 dBm at fast_hot. The two branches'
+(100 to 200 ns and 200 to 300 ns) that must agree within 1 dB. It is +22.11 dBm at tt, +21.47 at
+slow_cold, +21.31 at slow_hot, +22.93 at fast_cold and +22.65 dBm at fast_hot. The two branches'
 products agree within 5 to 13 percent, but the CG branch's product returns through the choke
 and leaves a part in quadrature on vod (doc/operating_point.md). doc/iip2_records.md gives IIP2
 over the tone spacing, at f1 + f2 and over 16 mismatch samples beside the model, made before the
 gain step and not rerun.
 
-The pair's IM3 benefit in high gain is 3.42 dB at tt, 3.73 dB at slow_cold, 2.16 dB at slow_hot,
-1.85 dB at fast_cold and 4.30 dB at fast_hot (row pair_benefit). In low gain the pair is off.
+The pair's IM3 benefit in high gain is 3.42 dB at tt, 3.72 dB at slow_cold, 2.16 dB at slow_hot,
+1.84 dB at fast_cold and 4.30 dB at fast_hot (row pair_benefit). In low gain the pair is off.
 `make pairless` and `make mismatch` were last run on release one's core and were not rerun.
 
 Device-level rows inside rfcore are in signoff/operating.toml, on the schematic, from `signoff

@@ -95,22 +95,22 @@ meant to happen during reception.
 | row | condition | limit | tt | worst (corner) | run | source |
 |---|---|---|---|---|---|---|
 | differential gain | lowest, 0.4 to 2.5 GHz | >= 13 dB | 14.82 dB | 14.10 dB (fast_hot) | ac | extracted |
-| S11 | highest, 0.4 to 2.5 GHz | <= -8 dB | -8.84 dB | -8.69 dB (fast_cold) | ac | extracted |
+| S11 | highest, 0.4 to 2.5 GHz | <= -8 dB | -8.85 dB | -8.71 dB (fast_cold) | ac | extracted |
 | NF | highest, 0.4 to 2.5 GHz | <= 5 dB | 3.55 dB | 4.27 dB (fast_hot) | noise | extracted |
 | IIP3 | 1.00 and 1.01 GHz, -30 dBm per tone | >= -9 dBm | +8.04 dBm | +4.88 dBm (slow_hot) | twotone | extracted |
-| CMDR | highest over band, 16 mismatch seeds at tt | <= -22 dB | -30.93 dB (worst seed) | | ac | extracted |
+| CMDR | highest over band, 16 mismatch seeds at tt | <= -22 dB | -30.92 dB (worst seed) | | ac | extracted |
 | wake-up | within 1 dB of final amplitude after pd falls | <= 2 us | 0.339 us | 0.436 us (slow_cold) | wakeup | extracted |
 | active power | with the bench reference | <= 10 mW at tt | 9.14 mW | | supply | extracted |
 | power-down current (stretch) | supply and iref pin | <= 1 uA at fast_hot | | 0.479 uA (fast_hot) | supply | extracted |
-| IIP2 (stretch) | 1.00 and 1.01 GHz, 33 nH choke, 16 mismatch samples at tt | >= +25 dBm | +22.14 dBm (no mismatch) | +21.41 dBm (sample 7), unmet | model | model |
-| 1 GHz gain in transient | whole circuit, bias from iref | >= 13 dB | 17.53 dB | 16.41 dB (fast_hot) | twotone | extracted |
+| IIP2 (stretch) | 1.00 and 1.01 GHz, 33 nH choke, 16 mismatch samples at tt | >= +25 dBm | +22.15 dBm (no mismatch) | +21.42 dBm (sample 7), unmet | model | model |
+| 1 GHz gain in transient | whole circuit, bias from iref | >= 13 dB | 17.53 dB | 16.42 dB (fast_hot) | twotone | extracted |
 | stability mu | 10 MHz to 20 GHz | >= 1 | 1.140 | 1.127 (slow_cold) | stability | extracted |
 | model against transistors | gain at 1 GHz | <= 0.5 dB | 0.009 dB | 0.010 dB (slow_cold) | model | model and extracted |
 | drawn core gain | signoff/rfcore.toml, core bench | >= 13 dB | 14.82 dB | 14.10 dB (fast_hot) | core | extracted |
 
 Every row above is in high gain, with the gain-step switches present and off. Their drain
 capacitance reaches the outputs through 27 and 45 ohm, so they cost 0.80 to 0.98 dB of gain and
-0.04 to 0.05 dB of NF at 2.5 GHz over the corners against the core before the gain step
+0.03 to 0.05 dB of NF at 2.5 GHz over the corners against the core before the gain step
 (doc/operating_point.md, section Gain step).
 
 Low gain, (gstep, gstep_b) = (1, 0), project rows of the same run:
@@ -118,12 +118,12 @@ Low gain, (gstep, gstep_b) = (1, 0), project rows of the same run:
 | row | condition | limit | tt | worst (corner) | run | source |
 |---|---|---|---|---|---|---|
 | gain step | high less low gain at 1 GHz | 8 to 12 dB | 9.64 dB | 8.68 dB (slow_hot), 10.42 dB (fast_cold) | ac | extracted |
-| low-gain gain | lowest, 0.4 to 2.5 GHz | none | 7.51 dB | 5.94 dB (fast_hot) | ac | extracted |
-| low-gain S11 | highest, 0.4 to 2.5 GHz | <= -8 dB | -9.86 dB | -9.70 dB (fast_cold) | ac | extracted |
+| low-gain gain | lowest, 0.4 to 2.5 GHz | none | 7.52 dB | 5.94 dB (fast_hot) | ac | extracted |
+| low-gain S11 | highest, 0.4 to 2.5 GHz | <= -8 dB | -9.88 dB | -9.71 dB (fast_cold) | ac | extracted |
 | low-gain NF | highest, 0.4 to 2.5 GHz | <= 8 dB | 5.77 dB | 6.83 dB (fast_hot) | noise | extracted |
 | low-gain IIP3 | 1.00 and 1.01 GHz, -20 dBm per tone | >= +5 dBm | +8.28 dBm | +7.16 dBm (slow_cold) | twotone_low | extracted |
 | low-gain IIP3 levels | -30 against -20 dBm per tone | <= 1 dB | 0.28 dB | 0.30 dB (fast_hot) | twotone_low | extracted |
-| low-gain CMDR | highest over band, 16 mismatch seeds at tt | <= -22 dB | -32.89 dB (worst seed) | | ac | extracted |
+| low-gain CMDR | highest over band, 16 mismatch seeds at tt | <= -22 dB | -32.88 dB (worst seed) | | ac | extracted |
 | low-gain headroom at the two-tone peak | -20 dBm per tone, smallest VDS - VDsat | >= 0 mV | 57.6 mV | 52.8 mV (slow_cold) | headroom_peak | schematic |
 | mode change | within 1 dB of the new final amplitude, the worse way | <= 1 us | 0.0035 us | 0.0042 us (slow_cold) | wakeup | extracted |
 | low-gain power | above high gain at the same corner | <= 5 percent | +0.54 percent | +0.93 percent (slow_hot) | supply | extracted |
@@ -135,11 +135,11 @@ Project rows of the same run in high gain:
 | row | limit | worst (corner) | source |
 |---|---|---|---|
 | gain over 16 mismatch seeds at fast_cold | >= 13 dB | 14.49 dB (seed 7) | extracted |
-| CMDR without mismatch | <= -30 dB | -30.99 dB (slow_cold) | extracted |
+| CMDR without mismatch | <= -30 dB | -30.98 dB (slow_cold) | extracted |
 | stability mu, 10 MHz to 100 GHz | >= 1 | 1.022 (slow_cold) | extracted |
 | IIP3 at -30 and -20 dBm per tone within 1 dB | <= 1 dB | 2.67 dB (slow_cold), unmet | extracted |
-| IM3 benefit of the pair | >= 0 dB | 1.85 dB (fast_cold) | extracted |
-| IIP2 on the transistors (stretch), f2 - f1 at 10 MHz, 33 nH choke | >= +25 dBm | +21.30 dBm (slow_hot), unmet | extracted |
+| IM3 benefit of the pair | >= 0 dB | 1.84 dB (fast_cold) | extracted |
+| IIP2 on the transistors (stretch), f2 - f1 at 10 MHz, 33 nH choke | >= +25 dBm | +21.31 dBm (slow_hot), unmet | extracted |
 | iref pin compliance | >= 0.25 V | 0.341 V (slow_cold) | extracted |
 | footer drop, footer and gain-step switch in series | <= 1 mV | 0.414 mV (slow_hot) | extracted |
 | supply current with iref open | <= 10 uA | 1.99 uA (fast_hot) | extracted |
@@ -158,7 +158,7 @@ From `signoff run signoff/operating.toml` in the same CI run (schematic): VDS - 
 and bias device at DC (fast_cold), the pair at 0.864 of its own peak gm/ID or more (slow_cold),
 and the three bias loops with 93.5 deg of phase margin and 21.7 dB of gain margin or more. The
 DC headroom holds 66.8 mV or more in low gain and in both states that are not legal. From
-`signoff run signoff/rfcore.toml`: DRC clean, LVS match, 888.8 fF of extracted wiring and an area
+`signoff run signoff/rfcore.toml`: DRC clean, LVS match, 886.2 fF of extracted wiring and an area
 of 30429 um2 for rfcore (205.2 by 148.3 um). The bias block and the power-down switches are not
 drawn.
 
@@ -198,11 +198,11 @@ macro's own operating point. Its figures per corner, from the model bench of the
 
 | corner | transistor gain at 1 GHz | model gain | error | model IIP3 | transistor IIP3 | model NF at 1 GHz | model IIP2 |
 |---|---|---|---|---|---|---|---|
-| tt | 17.53 dB | 17.52 dB | 0.009 dB | +8.61 dBm | +8.04 dBm | 3.06 dB | +22.14 dBm |
+| tt | 17.53 dB | 17.52 dB | 0.009 dB | +8.61 dBm | +8.04 dBm | 3.06 dB | +22.15 dBm |
 | slow_cold | 18.58 dB | 18.57 dB | 0.010 dB | +6.94 dBm | +5.77 dBm | 2.38 dB | +21.49 dBm |
-| slow_hot | 17.49 dB | 17.48 dB | 0.009 dB | +5.03 dBm | +4.88 dBm | 3.41 dB | +21.66 dBm |
-| fast_cold | 17.43 dB | 17.42 dB | 0.008 dB | +8.58 dBm | +7.90 dBm | 2.62 dB | +22.92 dBm |
-| fast_hot | 16.42 dB | 16.41 dB | 0.007 dB | +10.89 dBm | +10.49 dBm | 3.70 dB | +22.72 dBm |
+| slow_hot | 17.49 dB | 17.48 dB | 0.009 dB | +5.03 dBm | +4.88 dBm | 3.41 dB | +21.67 dBm |
+| fast_cold | 17.43 dB | 17.42 dB | 0.008 dB | +8.57 dBm | +7.90 dBm | 2.62 dB | +22.92 dBm |
+| fast_hot | 16.42 dB | 16.41 dB | 0.007 dB | +10.90 dBm | +10.49 dBm | 3.70 dB | +22.73 dBm |
 
 The model covers high gain only, with the gain-step pins held at AC ground. Its IIP3 is 0.15 to
 1.17 dB above the transistors'. Its gain agreement holds by construction, because it stamps every
@@ -211,8 +211,8 @@ on release one's core and were not rerun.
 
 ## The pair
 
-In high gain the weak-inversion pair lowers IM3 at -30 dBm per tone by 3.42 dB at tt, 3.73 dB at
-slow_cold, 2.16 dB at slow_hot, 1.85 dB at fast_cold and 4.30 dB at fast_hot (row pair_benefit,
+In high gain the weak-inversion pair lowers IM3 at -30 dBm per tone by 3.42 dB at tt, 3.72 dB at
+slow_cold, 2.16 dB at slow_hot, 1.84 dB at fast_cold and 4.30 dB at fast_hot (row pair_benefit,
 twotone bench, IM3 with en low less IM3 with the pair running, extracted). It draws about 56 uA
 in all. With en low the footer opens and the pair is off, which the bench uses for the
 comparison. Its bias tracks process and temperature through the replica Mar in the bias block.
@@ -234,7 +234,7 @@ and draws 1.99 uA at most (fast_hot).
 
 ## Not met
 
-- IIP2 is +21.41 to +22.86 dBm in the model over 16 mismatch samples at tt and +21.30 dBm on the
+- IIP2 is +21.42 to +22.87 dBm in the model over 16 mismatch samples at tt and +21.31 dBm on the
   transistors at slow_hot (stretch rows, +25 dBm), up from +15 dBm in release one. MCG sits in an
   isolated p-well and the branches' products agree within 5 to 13 percent, but the CG branch's
   product returns through the 33 nH choke, and the 10 MHz voltage that it builds on rfin is
@@ -251,7 +251,7 @@ and draws 1.99 uA at most (fast_hot).
   misses S11 at fast_cold. A third attempt with that current law clamped at the reference and a
   2.5 um MF holds the floors on the schematic with 0.1 dB of S11 room, but it has not been drawn
   or run on the extracted core (doc/specified_branches.md).
-- S11 on the extracted core is -8.69 dB at fast_cold. It meets the -8 dB limit with 0.69 dB left.
+- S11 on the extracted core is -8.71 dB at fast_cold. It meets the -8 dB limit with 0.71 dB left.
 - The drawn core's lowest gain is 0.99 to 1.37 dB below the schematic's over the corners
   (`signoff sim signoff/divbalun.toml ac --samples 0 --schematic` at each corner against the
   sign-off run), above the plan's 1 dB budget for the drawing at four corners. The locked gain

@@ -176,8 +176,8 @@ Only the shunts and the switches hold Metal1 in the band, so the dummy strips' t
 the output rails and the Metal4 lines from Ra1 and Ra2 to vb4 cross it.
 
 The sign-off run of the committed tree (ac bench at tt) gives a step of 9.64 dB at 1 GHz on the
-extracted core, with the lowest gain 14.82 dB in high gain and 7.51 dB in low gain, and S11 at
-most -8.84 and -9.86 dB. The drains carry 28.7 fF of wiring on sh1 and 21.6 fF on sh2, of it
+extracted core, with the lowest gain 14.82 dB in high gain and 7.52 dB in low gain, and S11 at
+most -8.85 and -9.88 dB. The drains carry 28.7 fF of wiring on sh1 and 21.6 fF on sh2, of it
 20.2 and 12.3 fF to vdd, most of it the coupling of each drain strip to the source strips beside
 it (`signoff extract signoff/rfcore.toml rfcore`).
 
@@ -349,7 +349,7 @@ All from `make layout` and then `signoff run signoff/rfcore.toml` on the committ
 |---|---|
 | drc | no violation in the kit's KLayout deck (density and antenna rules are not run) |
 | lvs | match (Magic and netgen), 40 devices and 13 ports as netgen counts them, rfcore.area_um2 = 30429 |
-| pex | rfcore.wiring_fF = 888.8 fF, one MOS for each finger and dummy |
+| pex | rfcore.wiring_fF = 886.2 fF, one MOS for each finger and dummy |
 | core_gain | 14.10 dB at fast_hot, at least 13 dB |
 | faults | pair_drains_crossed is caught by lvs |
 | antenna | no marker (`make antenna`) |
@@ -386,7 +386,7 @@ their part in the size tables of the layout as well as in the cell, and rebuild 
 faulted layouts pass DRC and match their patched cells, so the benches run on them.
 
 In the sign-off run of signoff/divbalun.toml on the committed script both circuit faults are
-caught by cmdr_nominal, at -17.29 dB at worst (cc_undersized, fast_hot) and -17.77 dB
+caught by cmdr_nominal, at -17.30 dB at worst (cc_undersized, fast_hot) and -17.78 dB
 (rl1_copied_from_rl2, fast_cold) against -30 dB. An earlier ac run at tt on copies with Cf and Cd
 at 4.5 um gave -18.0 and -19.0 dB.
 

@@ -258,10 +258,10 @@ The cost in high gain, against the last release's sign-off run of the core witho
 | corner | gain before | gain now | change | NF before | NF now | change |
 |---|---|---|---|---|---|---|
 | tt | 15.72 dB | 14.82 dB | -0.90 dB | 3.47 dB | 3.51 dB | +0.04 dB |
-| slow_cold | 16.45 dB | 15.47 dB | -0.97 dB | 2.75 dB | 2.79 dB | +0.05 dB |
+| slow_cold | 16.45 dB | 15.47 dB | -0.97 dB | 2.75 dB | 2.79 dB | +0.04 dB |
 | slow_hot | 15.24 dB | 14.26 dB | -0.98 dB | 3.91 dB | 3.96 dB | +0.05 dB |
-| fast_cold | 16.01 dB | 15.21 dB | -0.80 dB | 2.94 dB | 2.98 dB | +0.04 dB |
-| fast_hot | 14.91 dB | 14.10 dB | -0.81 dB | 4.16 dB | 4.20 dB | +0.04 dB |
+| fast_cold | 16.01 dB | 15.21 dB | -0.80 dB | 2.94 dB | 2.98 dB | +0.03 dB |
+| fast_hot | 14.91 dB | 14.10 dB | -0.81 dB | 4.16 dB | 4.19 dB | +0.04 dB |
 
 The "before" figures come from `signoff sim signoff/divbalun.toml ac --samples 0` and `noise` at
 each corner on a checkout of the last release, and the "now" figures from the sign-off run of
